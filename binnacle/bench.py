@@ -1,0 +1,78 @@
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+BODY = ROOT / "benches" / "conversion.inc"
+DC_INPUTS = (-0.9, -0.45, 0.0, 0.45, 0.9)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def conversion_deck(vin, header, netlist):
+    """The conversion deck at one input, with the corner's models and the listed cells from signoff."""
+    body = []
+    for line in BODY.read_text().split("\n"):
+        include = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if include:
+            path = ROOT / include[1]
+            # Leaf cells come from the netlist that signoff writes; the core that joins them does not.
+            if path.parent.name == "cells" and path.stem != "binnacle_core":
+                continue
+            line = f".include {path}"
+        body.append(re.sub(r"\$ROOT\b", str(ROOT), line))
+    return "\n".join(["conversion at one input", f".include {header}", f".include {netlist}", *body, f".param vin={vin}", ".end", ""])
+
+
+def values(text):
+    found = {}
+    for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})\s*$", text):
+        found[name.lower()] = float(value)
+    return found
+
+
+def convert(vin, folder, header, netlist):
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "conversion.sp"
+    deck.write_text(conversion_deck(vin, header, netlist))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "conversion.log").write_text(log)
+    found = values(log)
+    errors = [line for line in log.split("\n") if re.match(r"\s*(Error|error:)|.*Timestep too small|.*simulation\(s\) aborted", line)]
+    if done.returncode != 0 or errors or "code" not in found:
+        raise RuntimeError(f"conversion at {vin:+.2f} V failed in {folder}: {(errors or ['no code printed'])[0]}")
+    return found
+
+
+def dc_transfer():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    with ThreadPoolExecutor(len(DC_INPUTS)) as pool:
+        runs = list(pool.map(lambda vin: convert(vin, folder / f"vin{vin:+.2f}", header, netlist), DC_INPUTS))
+    codes = [run["code"] for run in runs]
+    for vin, run in zip(DC_INPUTS, runs):
+        tag = f"{vin:+.2f}".replace("+", "p").replace("-", "m").replace(".", "")
+        print(f"code_{tag} = {run['code']:.0f}")
+        print(f"cm_error_{tag}_mv = {run['cm_error_mv']:.3f}")
+    print(f"idd_max_ma = {max(run['idd_ma'] for run in runs):.4f}")
+    print(f"line_error_codes = {measure.line_error_codes(DC_INPUTS, codes):.3f}")
+    print(f"abs_error_codes = {measure.abs_error_codes(DC_INPUTS, codes):.3f}")
+
+
+def offset():
+    """Post step of the offset bench: reads its run log and prints the offset as code plus residue."""
+    log = Path(os.environ["SIGNOFF_DIR"], "run.log").read_text()
+    found = values(log)
+    missing = [name for name in ("code", "k65", "y64_mv") if name not in found]
+    if missing:
+        raise RuntimeError(f"the offset run printed no {', '.join(missing)}")
+    print(f"offset_mv = {measure.offset_mv(found['code'], found['k65'], found['y64_mv'] / 1e3):.4f}")
+
+
+if __name__ == "__main__":
+    {"dc_transfer": dc_transfer, "offset": offset}[sys.argv[1]]()
