@@ -1,0 +1,237 @@
+comparator: decisions at the seven thresholds, +-2 mV around each tap pair
+.include cells/ladder.spice
+.include cells/comparator.spice
+
+* SUPPLIES
+VDD VDD 0 {vdd}
+VDDCOMP VDDCOMP 0 {vdd}
+VREFP REFPSOURCE 0 {vrefp}
+VREFN REFNSOURCE 0 {vrefn}
+RREFP REFPSOURCE VREFP 10
+RREFN REFNSOURCE VREFN 10
+
+* LADDER
+XLADDER VREFP VREFN T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 0 ladder
+
+* BIAS
+* One diode-connected unit stands in for the bias cell's VBP output.
+IBIAS VBP 0 5u
+XMBIAS VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+CWVBP VBP 0 20f
+
+* STIMULUS
+* Phase 1 from 0 to 97.5 ns, LAT rising at 98 ns, phase 2 from 100.5 to 197 ns.
+VP1 P1SOURCE 0 PULSE(0 {vdd} 0 0.5n 0.5n 96.5n 200n)
+VP2 P2SOURCE 0 PULSE(0 {vdd} 100.5n 0.5n 0.5n 95.5n 200n)
+VLAT LATSOURCE 0 PULSE(0 {vdd} 98n 0.5n 0.5n 101.5n 200n)
+VLATB LATBSOURCE 0 PULSE({vdd} 0 98n 0.5n 0.5n 101.5n 200n)
+RP1 P1SOURCE P1 100
+RP2 P2SOURCE P2 100
+RLAT LATSOURCE LAT 100
+RLATB LATBSOURCE LATB 100
+
+* Preset in cycle 15 against a low input and reset in cycle 16 against a high one.
+VPS PSSOURCE 0 PWL(0 0 3010n 0 3010.5n {vdd} 3150n {vdd} 3150.5n 0)
+VPR PRSOURCE 0 PWL(0 0 3210n 0 3210.5n {vdd} 3350n {vdd} 3350.5n 0)
+RPS PSSOURCE PS 100
+RPR PRSOURCE PR 100
+
+* The integrator output steps during phase 2 around tap 6 (0.829 V), through the OTA's output resistance into its phase-1 load.
+VYP YPSOURCE 0 PWL(
++ 0n 0.542857 130n 0.542857 140n 0.615286 330n 0.615286
++ 340n 0.613286 530n 0.613286 540n 0.686714 730n 0.686714
++ 740n 0.684714 930n 0.684714 940n 0.758143 1130n 0.758143
++ 1140n 0.756143 1330n 0.756143 1340n 0.829571 1530n 0.829571
++ 1540n 0.827571 1730n 0.827571 1740n 0.901000 1930n 0.901000
++ 1940n 0.899000 2130n 0.899000 2140n 0.972429 2330n 0.972429
++ 2340n 0.970429 2530n 0.970429 2540n 1.043857 2730n 1.043857
++ 2740n 1.041857 2930n 1.041857 2940n 0.542857 3130n 0.542857
++ 3140n 1.114286)
+VYN YNSOURCE 0 PWL(
++ 0n 1.114286 130n 1.114286 140n 1.041857 330n 1.041857
++ 340n 1.043857 530n 1.043857 540n 0.970429 730n 0.970429
++ 740n 0.972429 930n 0.972429 940n 0.899000 1130n 0.899000
++ 1140n 0.901000 1330n 0.901000 1340n 0.827571 1530n 0.827571
++ 1540n 0.829571 1730n 0.829571 1740n 0.756143 1930n 0.756143
++ 1940n 0.758143 2130n 0.758143 2140n 0.684714 2330n 0.684714
++ 2340n 0.686714 2530n 0.686714 2540n 0.613286 2730n 0.613286
++ 2740n 0.615286 2930n 0.615286 2940n 1.114286 3130n 1.114286
++ 3140n 0.542857)
+RYP YPSOURCE OUTP 5k
+RYN YNSOURCE OUTN 5k
+CYP OUTP 0 0.8p
+CYN OUTN 0 0.8p
+
+* COMPARATORS
+XC0 OUTP OUTN T3 T9 T1 P1 P2 LAT LATB PS PR D0 DB0 VBP VDDCOMP 0 comparator
+XC1 OUTP OUTN T4 T8 T1 P1 P2 LAT LATB PS PR D1 DB1 VBP VDDCOMP 0 comparator
+XC2 OUTP OUTN T5 T7 T1 P1 P2 LAT LATB PS PR D2 DB2 VBP VDDCOMP 0 comparator
+XC3 OUTP OUTN T6 T6 T1 P1 P2 LAT LATB PS PR D3 DB3 VBP VDDCOMP 0 comparator
+XC4 OUTP OUTN T7 T5 T1 P1 P2 LAT LATB PS PR D4 DB4 VBP VDDCOMP 0 comparator
+XC5 OUTP OUTN T8 T4 T1 P1 P2 LAT LATB PS PR D5 DB5 VBP VDDCOMP 0 comparator
+XC6 OUTP OUTN T9 T3 T1 P1 P2 LAT LATB PS PR D6 DB6 VBP VDDCOMP 0 comparator
+
+* LOADS
+* Each output drives a gate of the DAC switch drivers and its wire.
+XLND0 NEXTD0 D0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLPD0 NEXTD0 D0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CWD0 D0 0 10f
+XLNDB0 NEXTDB0 DB0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLPDB0 NEXTDB0 DB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CWDB0 DB0 0 10f
+XLND1 NEXTD1 D1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLPD1 NEXTD1 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CWD1 D1 0 10f
+XLNDB1 NEXTDB1 DB1 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLPDB1 NEXTDB1 DB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CWDB1 DB1 0 10f
+XLND2 NEXTD2 D2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLPD2 NEXTD2 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CWD2 D2 0 10f
+XLNDB2 NEXTDB2 DB2 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLPDB2 NEXTDB2 DB2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CWDB2 DB2 0 10f
+XLND3 NEXTD3 D3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLPD3 NEXTD3 D3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CWD3 D3 0 10f
+XLNDB3 NEXTDB3 DB3 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLPDB3 NEXTDB3 DB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CWDB3 DB3 0 10f
+XLND4 NEXTD4 D4 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLPD4 NEXTD4 D4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CWD4 D4 0 10f
+XLNDB4 NEXTDB4 DB4 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLPDB4 NEXTDB4 DB4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CWDB4 DB4 0 10f
+XLND5 NEXTD5 D5 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLPD5 NEXTD5 D5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CWD5 D5 0 10f
+XLNDB5 NEXTDB5 DB5 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLPDB5 NEXTDB5 DB5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CWDB5 DB5 0 10f
+XLND6 NEXTD6 D6 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLPD6 NEXTD6 D6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CWD6 D6 0 10f
+XLNDB6 NEXTDB6 DB6 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLPDB6 NEXTDB6 DB6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CWDB6 DB6 0 10f
+
+* MEASURE
+* The default tolerance lets the time step skip across a latch that regenerates in 0.3 ns, which flips 2 mV decisions.
+.option reltol=1e-4
+.control
+save v(vdd) v(lat) v(ypsource) v(ynsource) v(outp) v(outn) i(vddcomp) v(t1) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(xc0.inp) v(xc0.inn) v(xc0.tail) v(xc1.inp) v(xc1.inn) v(xc1.tail) v(xc2.inp) v(xc2.inn) v(xc2.tail) v(xc3.inp) v(xc3.inn) v(xc3.tail) v(xc4.inp) v(xc4.inn) v(xc4.tail) v(xc5.inp) v(xc5.inn) v(xc5.tail) v(xc6.inp) v(xc6.inn) v(xc6.tail)
+tran 0.05n 3.5u 0 0.5n
+linearize
+let dt = time[1] - time[0]
+let half = v(vdd)[0] / 2
+let cycle = 200e-9
+set inp = ".inp"
+set inn = ".inn"
+set tail = ".tail"
+compose ydiff values (-0.571429) (-0.426571) (-0.430571) (-0.283714) (-0.287714) (-0.140857) (-0.144857) 0.002000 (-0.002000) 0.144857 0.140857 0.287714 0.283714 0.430571 0.426571 (-0.571429) 0.571429
+
+* Expected decisions come from the nominal differential input, never from the waveforms.
+let errors = 0
+let preset_errors = 0
+let cm_worst = v(t1)[0]
+let tail_worst = v(vdd)[0]
+foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  let after = floor(($n*cycle + 118e-9) / dt)
+  let held = floor((($n + 1)*cycle + 97e-9) / dt)
+  let before = floor(($n*cycle + 97e-9) / dt)
+  foreach i 0 1 2 3 4 5 6
+    let expected = ydiff[$n] gt (($i - 3)/7)
+    if $n eq 15
+      let expected = 1
+    end
+    if $n eq 16
+      let expected = 0
+    end
+    let early = v(d$i)[after] gt half
+    let late = v(d$i)[held] gt half
+    let wrong = (early ne expected) + (late ne expected)
+    if $n gt 14
+      let preset_errors = preset_errors + wrong
+    else
+      let errors = errors + wrong
+    end
+    let cm = (v(xc$i$inp)[before] + v(xc$i$inn)[before]) / 2
+    if abs(cm - v(t1)[before]) gt abs(cm_worst - v(t1)[before])
+      let cm_worst = cm
+    end
+    let vsd = v(vdd)[before] - v(xc$i$tail)[before]
+    if vsd lt tail_worst
+      let tail_worst = vsd
+    end
+  end
+end
+
+* The comparator on the threshold flips at every test point, so its delay is read there.
+let delay_worst = 0
+foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  let critical = floor(($n - 1)/2)
+  let start = floor(($n*cycle + 96e-9) / dt)
+  let stop = floor(($n*cycle + 106e-9) / dt)
+  let lat_low = mean(v(lat)[start,stop] lt half) * (stop - start + 1)
+  let target = ydiff[$n] gt ((critical - 3)/7)
+  let d_old = 0
+  foreach i 0 1 2 3 4 5 6
+    if critical eq $i
+      let d_old = mean((v(d$i)[start,stop] gt half) ne target) * (stop - start + 1)
+    end
+  end
+  let delay = (d_old - lat_low) * dt
+  if delay gt delay_worst
+    let delay_worst = delay
+  end
+end
+
+* Charge that the seven plates draw from one y node in the first 60 ns of phase 1
+let kick_worst = 0
+foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  let start = floor($n*cycle / dt)
+  let stop = floor(($n*cycle + 60e-9) / dt)
+  let span = (stop - start + 1) * dt
+  let charge_p = mean(v(ypsource)[start,stop] - v(outp)[start,stop]) * span / 5e3
+  let charge_n = mean(v(ynsource)[start,stop] - v(outn)[start,stop]) * span / 5e3
+  if abs(charge_p) gt kick_worst
+    let kick_worst = abs(charge_p)
+  end
+  if abs(charge_n) gt kick_worst
+    let kick_worst = abs(charge_n)
+  end
+end
+
+* Taps at the end of phase 2 against their values before the plates arrive
+let tap_worst = 0
+foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  let quiet = floor(($n*cycle + 96e-9) / dt)
+  let sampled = floor(($n*cycle + 196e-9) / dt)
+  foreach k 1 3 4 5 6 7 8 9
+    let shift = abs(v(t$k)[sampled] - v(t$k)[quiet])
+    if shift gt tap_worst
+      let tap_worst = shift
+    end
+  end
+end
+
+let first = floor(cycle / dt)
+let last = floor(16*cycle / dt)
+let threshold_errors = errors
+let preamp_cm_v = cm_worst
+let latch_delay_ns = delay_worst * 1e9
+let idd_comp_ua = -mean(i(vddcomp)[first,last]) / 7 * 1e6
+let tail_vsd_v = tail_worst
+let kick_fc = kick_worst * 1e15
+let tap_settle_mv = tap_worst * 1e3
+echo "threshold_errors = $&threshold_errors"
+echo "preset_errors = $&preset_errors"
+echo "preamp_cm_v = $&preamp_cm_v"
+echo "latch_delay_ns = $&latch_delay_ns"
+echo "idd_comp_ua = $&idd_comp_ua"
+echo "tail_vsd_v = $&tail_vsd_v"
+echo "kick_fc = $&kick_fc"
+echo "tap_settle_mv = $&tap_settle_mv"
+.endc
+.end

@@ -1,0 +1,269 @@
+ota_ac: OTA loop gain and phase margin in the integration and hold networks
+.param vdd=1.8 vcmi=0.471 vcmo=0.829
+.include cells/bias.spice
+.include cells/ota.spice
+
+* SUPPLIES
+VDD VDD 0 {vdd}
+
+* BIAS
+XBIAS VBP VCP VCN VBN VDD 0 bias
+
+* STIMULUS
+VCMI CMISRC 0 {vcmi}
+RCMI CMISRC VCMI 1k
+CCMI VCMI 0 2p
+VCMO CMOSRC 0 {vcmo}
+RCMO CMOSRC VCMO 1k
+CCMO VCMO 0 2p
+VREF REF 0 0.9
+VHI HI 0 {vdd}
+VLO LO 0 0
+VCHOP CHOPSRC 0 0
+RCHOP CHOPSRC CHOP 100
+VCHOPB CHOPBSRC 0 {vdd}
+RCHOPB CHOPBSRC CHOPB 100
+
+* Integration network (phase 2): the input units are on SUM, the CMFB caps are charged from
+* VCMO and VBN. Hold network (phase 1): SUM sees Cf and the open top-plate switch only, and
+* the CMFB caps sit across the outputs and the control node.
+XOTA SUMP SUMN OUTP OUTN CHOP CHOPB VCMO LO HI HI LO VBP VCP VCN VBN VDD 0 ota
+XHLD HSUMP HSUMN HOUTP HOUTN CHOP CHOPB VCMO HI LO LO HI VBP VCP VCN VBN VDD 0 ota
+
+* LOOP PROBES
+* Series voltage and shunt current probes at the OTA inputs break the differential loop.
+* The common-mode loop is broken at the CMFB control node: a current of jw*Cc*vz from each
+* output into the node stands in for a series source vz at the Cc plates, with jw*Cc taken
+* from a replica of the Cc unit. In the hold network the same is done at the Cs plates.
+* The replicas must match the cell's Cc and Cs, and the probes use the cell's internal
+* node names. The probes run once as voltages and once as currents.
+VZP SUMP NETP dc 0 ac 1
+VZN SUMN NETN dc 0 ac 1 180
+IZP 0 SUMP dc 0 ac 0
+IZN 0 SUMN dc 0 ac 0 180
+VHZP HSUMP HNETP dc 0 ac 1
+VHZN HSUMN HNETN dc 0 ac 1 180
+IHZP 0 HSUMP dc 0 ac 0
+IHZN 0 HSUMN dc 0 ac 0 180
+XCREP CAPSRC CAPRET sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6
+VCAP CAPSRC 0 dc 0 ac 1
+VREP CAPRET 0 0
+FCP OUTP xota.cmc VREP 1
+FCN OUTN xota.cmc VREP 1
+ICM 0 xota.cmc dc 0 ac 0
+XCREPS SCAPSRC SCAPRET sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+VSCAP SCAPSRC 0 dc 0 ac 1
+VSREP SCAPRET 0 0
+FHCP HOUTP xhld.cmc VREP 1
+FHCN HOUTN xhld.cmc VREP 1
+FHSP xhld.sensep xhld.basep VSREP 1
+FHSN xhld.sensen xhld.basen VSREP 1
+IHCM 0 xhld.cmc dc 0 ac 0
+
+* Bias paths that act at DC only: SUM to VCMI, and the CMFB control node to the output
+* common mode less VCMO - VBN, which is where the switched capacitors hold it.
+LSP NETP VCMI 1e9
+LSN NETN VCMI 1e9
+ECM CMDRV 0 vol='(v(outp)+v(outn))/2 - v(vcmo) + v(vbn)'
+LCM CMDRV xota.cmc 1e9
+LHSP HNETP VCMI 1e9
+LHSN HNETN VCMI 1e9
+EHCM HCMDRV 0 vol='(v(houtp)+v(houtn))/2 - v(vcmo) + v(vbn)'
+LHCM HCMDRV xhld.cmc 1e9
+
+* LOADS
+* Integration network
+XCFP NETN OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=14
+XCFN NETP OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=14
+XCIP TOPP REF sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=7
+XCIN TOPN REF sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=7
+XSTP TOPP HI NETP 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSTN TOPN HI NETN 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCLP OUTP VCMI sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=7
+XCLN OUTN VCMI sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=7
+CWSP NETP 0 10f $ wire-load estimate
+CWSN NETN 0 10f $ wire-load estimate
+CWOP OUTP 0 20f $ wire-load estimate
+CWON OUTN 0 20f $ wire-load estimate
+* Hold network
+XHCFP HNETN HOUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=14
+XHCFN HNETP HOUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=14
+XHCIP HTOPP VCMI sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=7
+XHCIN HTOPN VCMI sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=7
+XHSTP HTOPP LO HNETP 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XHSTN HTOPN LO HNETN 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XHCLP HOUTP VCMI sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=7
+XHCLN HOUTN VCMI sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=7
+CHWSP HNETP 0 10f $ wire-load estimate
+CHWSN HNETN 0 10f $ wire-load estimate
+CHWOP HOUTP 0 20f $ wire-load estimate
+CHWON HOUTN 0 20f $ wire-load estimate
+
+* Starting guesses for the operating point. Without them Newton fails at some corners and
+* ngspice falls back to a transient operating point, in which the 1e9 H inductors are open and
+* SUM floats. The guard in MEASURE rejects such a point, and one with the bias off.
+.nodeset v(vbp)={vdd-1.24} v(vcp)={vdd-1.05} v(vcn)=1.08 v(vbn)=0.77 v(xbias.ngd)=0.6 v(xbias.kick)=0
+.nodeset v(xbias.pl)={vdd-0.4} v(xbias.pr)={vdd-0.4} v(xbias.pb)={vdd-0.4} v(xbias.pc)={vdd-0.4}
+.nodeset v(xbias.nl)=0.35 v(xbias.nb)=0.35 v(xbias.nc)=0.35 v(xbias.nr)=0.15 v(xbias.sr)=0.05
+.nodeset v(outp)={vcmo} v(outn)={vcmo} v(xota.cmc)=0.77 v(xota.tail)={vcmi+0.55} v(sump)={vcmi} v(sumn)={vcmi}
+.nodeset v(xota.draina)=0.35 v(xota.drainb)=0.35 v(xota.folda)=0.35 v(xota.foldb)=0.35
+.nodeset v(xota.topa)={vdd-0.4} v(xota.topb)={vdd-0.4} v(xota.sourcea)={vdd-0.4} v(xota.sourceb)={vdd-0.4}
+.nodeset v(houtp)={vcmo} v(houtn)={vcmo} v(xhld.cmc)=0.77 v(xhld.tail)={vcmi+0.55} v(hsump)={vcmi} v(hsumn)={vcmi}
+.nodeset v(xhld.draina)=0.35 v(xhld.drainb)=0.35 v(xhld.folda)=0.35 v(xhld.foldb)=0.35
+.nodeset v(xhld.topa)={vdd-0.4} v(xhld.topb)={vdd-0.4} v(xhld.sourcea)={vdd-0.4} v(xhld.sourceb)={vdd-0.4}
+
+* MEASURE
+.control
+save v(sump) v(sumn) v(netp) v(netn) v(outp) v(outn) v(xota.cmc) i(vzp) i(vzn) i(vrep)
++ v(hsump) v(hsumn) v(hnetp) v(hnetn) v(houtp) v(houtn) v(xhld.cmc) i(vhzp) i(vhzn)
++ v(xhld.sensep) v(xhld.sensen) v(xhld.basep) v(xhld.basen) i(vsrep) v(vcmo) v(vcmi) v(vdd) v(vbp)
+
+op
+let cm_error_mv = 1000 * ((v(outp) + v(outn))/2 - v(vcmo))
+let sum_error = abs(v(netp) - v(vcmi)) + abs(v(netn) - v(vcmi)) + abs(v(hnetp) - v(vcmi)) + abs(v(hnetn) - v(vcmi))
+let op_ok = (sum_error lt 1e-3) * ((v(vdd) - v(vbp)) gt 0.8)
+
+ac dec 20 1 3e9
+setplot ac1
+alter @vzp[acmag] = 0
+alter @vzn[acmag] = 0
+alter @vhzp[acmag] = 0
+alter @vhzn[acmag] = 0
+alter @izp[acmag] = 1
+alter @izn[acmag] = 1
+alter @ihzp[acmag] = 1
+alter @ihzn[acmag] = 1
+alter fcp gain = 0
+alter fcn gain = 0
+alter fhcp gain = 0
+alter fhcn gain = 0
+alter fhsp gain = 0
+alter fhsn gain = 0
+alter @icm[acmag] = 1
+alter @ihcm[acmag] = 1
+ac dec 20 1 3e9
+
+* Middlebrook: T = (Tv Ti - 1)/(Tv + Ti + 2), Tv from the voltage run (ac1), Ti from the current run
+let gain = (ac1.v(outp) - ac1.v(outn)) / (ac1.v(sump) - ac1.v(sumn))
+let tv = -(ac1.v(netp) - ac1.v(netn)) / (ac1.v(sump) - ac1.v(sumn))
+let inet = i(vzp) - i(vzn)
+let ti = inet / (2 - inet)
+let tdm = (tv*ti - 1) / (tv + ti + 2)
+let tv = (1 - ac1.v(xota.cmc)) / ac1.v(xota.cmc)
+let icap = i(vrep) * (v(outp) + v(outn) - 2*v(xota.cmc))
+let ti = -icap / (1 + icap)
+let tcm = (tv*ti - 1) / (tv + ti + 2)
+let tv = -(ac1.v(hnetp) - ac1.v(hnetn)) / (ac1.v(hsump) - ac1.v(hsumn))
+let inet = i(vhzp) - i(vhzn)
+let ti = inet / (2 - inet)
+let thdm = (tv*ti - 1) / (tv + ti + 2)
+let tv = (1 - ac1.v(xhld.cmc)) / ac1.v(xhld.cmc)
+let icap = i(vrep) * (v(houtp) + v(houtn) - 2*v(xhld.cmc)) + i(vsrep) * (v(xhld.sensep) + v(xhld.sensen) - v(xhld.basep) - v(xhld.basen))
+let ti = -icap / (1 + icap)
+let thcm = (tv*ti - 1) / (tv + ti + 2)
+
+let gain_db = db(gain)
+let tdm_db = db(tdm)
+let tcm_db = db(tcm)
+let thdm_db = db(thdm)
+let thcm_db = db(thcm)
+let tdm_ph = 180/pi * cph(tdm)
+let tcm_ph = 180/pi * cph(tcm)
+let thdm_ph = 180/pi * cph(thdm)
+let thcm_ph = 180/pi * cph(thcm)
+
+let ugf = -1
+let fdm = -1
+let fcm = -1
+let fhdm = -1
+let fhcm = -1
+meas ac ugf when gain_db=0 fall=1
+meas ac fdm when tdm_db=0 fall=1
+meas ac fcm when tcm_db=0 fall=1
+meas ac fhdm when thdm_db=0 fall=1
+meas ac fhcm when thcm_db=0 fall=1
+let phdm = -999
+let phcm = -999
+let phhdm = -999
+let phhcm = -999
+if fdm > 0
+  meas ac phdm find tdm_ph at=fdm
+end
+if fcm > 0
+  meas ac phcm find tcm_ph at=fcm
+end
+if fhdm > 0
+  meas ac phhdm find thdm_ph at=fhdm
+end
+if fhcm > 0
+  meas ac phhcm find thcm_ph at=fhcm
+end
+
+let dc_gain_db = -999
+let dc_gain_db = gain_db[0]
+* Margins are folded into (-180, 180], because the continuous phase can start a turn away
+let pm_dm_deg = 180 + phdm
+let pm_cm_deg = 180 + phcm
+let pm_dm_hold_deg = 180 + phhdm
+let pm_cm_hold_deg = 180 + phhcm
+let pm_dm_deg = pm_dm_deg - 360 * floor((pm_dm_deg + 180) / 360)
+let pm_cm_deg = pm_cm_deg - 360 * floor((pm_cm_deg + 180) / 360)
+let pm_dm_hold_deg = pm_dm_hold_deg - 360 * floor((pm_dm_hold_deg + 180) / 360)
+let pm_cm_hold_deg = pm_cm_hold_deg - 360 * floor((pm_cm_hold_deg + 180) / 360)
+let ugf_mhz = ugf / 1e6
+let f_cross_dm_mhz = fdm / 1e6
+let f_cross_cm_mhz = fcm / 1e6
+let f_cross_dm_hold_mhz = fhdm / 1e6
+let f_cross_cm_hold_mhz = fhcm / 1e6
+let cm_error_mv = -9999
+let cm_error_mv = op1.cm_error_mv
+if op1.op_ok = 0
+  echo "operating point rejected"
+  let dc_gain_db = -999
+  let phdm = -999
+  let phcm = -999
+  let phhdm = -999
+  let phhcm = -999
+  let ugf = -1
+  let fdm = -1
+  let fcm = -1
+  let fhdm = -1
+  let fhcm = -1
+  let cm_error_mv = -9999
+end
+
+if dc_gain_db > -999
+  echo "dc_gain_db = $&dc_gain_db"
+end
+if phdm > -999
+  echo "pm_dm_deg = $&pm_dm_deg"
+end
+if phcm > -999
+  echo "pm_cm_deg = $&pm_cm_deg"
+end
+if phhdm > -999
+  echo "pm_dm_hold_deg = $&pm_dm_hold_deg"
+end
+if phhcm > -999
+  echo "pm_cm_hold_deg = $&pm_cm_hold_deg"
+end
+if ugf > 0
+  echo "ugf_mhz = $&ugf_mhz"
+end
+if fdm > 0
+  echo "f_cross_dm_mhz = $&f_cross_dm_mhz"
+end
+if fcm > 0
+  echo "f_cross_cm_mhz = $&f_cross_cm_mhz"
+end
+if fhdm > 0
+  echo "f_cross_dm_hold_mhz = $&f_cross_dm_hold_mhz"
+end
+if fhcm > 0
+  echo "f_cross_cm_hold_mhz = $&f_cross_cm_hold_mhz"
+end
+if cm_error_mv > -9999
+  echo "cm_error_mv = $&cm_error_mv"
+end
+.endc
+.end

@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reading and hand calculation against the
+specification. Each finding below gives the failing case, its severity, the fix taken into the
+plan, and the test or run that covers it. A second review of the plan added case S1. Status says
+what the project runs today; "pending" rows are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - Reading an offset as CODE plus y[64] counts the last decision twice, because k[65] already
+       quantizes y[64]. Each seed is then off by Vref (k65 - 3.5)/224, about 2.2 mV, and a perfect
+       circuit reads 7 to 8 mV as absolute mean plus 3 sigma against 4 mV.
+     - serious
+     - The reading uses S64 = CODE - k[65]: u = Vref (S64 - 224)/224 + y[64]/(64 g), with y[64]
+       taken in phase 1 of cycle 65 before the latch.
+     - ``tests/test_measure.py``: ideal-loop conversions at +1 mV and -1 mV, in both orders, with
+       k[65] forced to 3 and to 4; a missing or garbled residue fails.
+     - covered
+   * - 2
+     - At ss_cold and 1.62 V a thin-oxide switch on a node near 0.83 V does not conduct, so
+       comparator sampling, tap tracking, CMFB refresh and the integrator reset stop.
+     - serious
+     - Native NMOS (nfet_03v3_nvt, L 0.5 um) on every node between 0.6 and 1.1 V; the output
+       chopper sits inside the OTA at the fold and PMOS-source nodes.
+     - Bench ``switches``: on-resistance and off-leakage of each switch type from 0.4 to 1.4 V
+       at ss_cold and ff_hot; ``dc_transfer`` at ss_cold.
+     - covered
+   * - 3
+     - A pfet_01v8 input pair at 0.47 V common mode leaves 0.05 to 0.25 V for the tail at
+       ss_cold, so slewing and settling fail.
+     - serious
+     - OTA and preamplifier pairs are pfet_01v8_lvt.
+     - Bench ``ota_op`` prints the least Vsd - Vdsat of the tail and current sources (row
+       ``tail_headroom``, at least 50 mV); ``ota_settle`` at ss_cold.
+     - covered
+   * - 4
+     - In a one-conversion transient the CMFB control, SUM and comparator inputs start undefined,
+       and one reset cycle is far short of the cycles the SC-CMFB needs.
+     - serious
+     - ``.ic`` on the floating nodes at their held-phase values, RST_N low for 8 cycles, SC-CMFB
+       sized to settle within 8 cycles.
+     - ``dc_transfer`` prints the output CM error at the end of reset for every input (row
+       ``reset_cm_point`` at -0.9 V, within 10 mV).
+     - covered
+   * - 5
+     - A converter of 1,000 or more transistors takes 4 to 10 CPU minutes a conversion, and five
+       conversions in one deck pass the 30-minute run limit.
+     - serious
+     - At most 600 transistors; one conversion per ngspice process, five side by side; the
+       conversion is timed at tt before the rest is costed.
+     - Timed conversion at tt in the README; CI wall time recorded there.
+     - covered
+   * - 6
+     - Faults judged by ``dc_transfer`` or ``offset`` rerun 10 to 25 conversions each, past the
+       time aim of CI.
+     - serious
+     - Circuit faults aim at ``ota_ac``, ``ota_settle``, ``startup`` or the model.
+     - A full sign-off run with all four faults, with wall time recorded.
+     - pending (three faults not built)
+   * - 7
+     - With outputs of about 20 Mohm the OTA's CM gain is 1e4, so an AC bench that copies the
+       CMFB control voltage puts the outputs at a rail.
+     - serious
+     - ``ota_ac`` closes the CM loop at DC only, through the bench, and breaks the loops above DC.
+     - ``ota_ac`` prints the output CM error of its operating point (row ``ota_cm_point``, within
+       10 mV).
+     - covered
+   * - 8
+     - A supply ramp alone starts a self-biased reference through junction charging, so a ramp
+       bench passes with the start-up branch removed.
+     - serious
+     - A second start-up run at full VDD from the zero-current state; the figures are the worse
+       of the two runs.
+     - ``startup`` at every corner; a planted fault opens the start-up branch and must fail
+       ``startup_current``.
+     - covered
+   * - 9
+     - In phase 1 the feedback factor rises to about 0.9, the crossing to 33 to 48 MHz, and the
+       hold-phase margin to 27 to 47 degrees; the comparators' kick takes up to 60 ns to settle.
+     - minor
+     - Phase-2 margin aimed at 66 degrees at tt, hold-phase margins printed, 60 ns recovery
+       budget.
+     - ``ota_ac`` prints the hold-phase margins at every corner.
+     - printed
+   * - 10
+     - Charge sharing throws y about 0.6 V the wrong way before it slews to its final value, so
+       1.17 V of slewing is needed, and SUM moves by up to 0.35 V.
+     - minor
+     - Budget restated; the SUM switches are native devices sized for the excursion.
+     - ``ota_settle`` prints the peak of y, the SUM extremes and the slewing time.
+     - printed
+   * - 11
+     - Tap pairs centred on 0.9 V with y centred on 0.829 V put the preamplifier inputs 60 mV
+       below their planned level.
+     - minor
+     - Tap pairs centred on tap 6 (VCMO).
+     - Bench ``comparator`` at each threshold +-2 mV (row ``comparator_thresholds``), printing
+       the preamplifier input level.
+     - covered
+   * - 12
+     - The supply bench runs the controller as RTL, which draws no current.
+     - minor
+     - The datasheet says so and adds the routed controller's power from the flow.
+     - Power report of the controller flow.
+     - pending (flow not built)
+   * - S1
+     - After power-up the bias may take until 20 us to settle, yet 8 cycles of reset end at
+       11.6 us for a 10 us ramp. The first conversion then runs with an unsettled bias and CMFB,
+       and every bench misses it because they start with VDD up and ``.ic`` on the floating nodes.
+     - serious
+     - RST_N must stay low until 20 us after the ramp starts and then for 8 more cycles.
+     - See the status column.
+     - see below

@@ -1,0 +1,66 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix. Figures are from the
+schematic at the corner named.
+
+OTA
+---
+
+- **Gain of 52 dB in the first cut.** The bias levels put the unit sinks and top sources at or
+  below their saturation voltage, so their intrinsic gain collapsed. Halving the output branches
+  to 25 uA gained 4 dB, and the rest is tracked under the OTA gain row.
+- **Output common mode 26 to 33 mV above VCMO.** Channel charge of the native CMFB switches
+  landed on the control node. We narrowed the switches to 0.84 um, added half-size dummies and
+  enlarged Cc and Cs. The error is now within 3.4 mV, and 9.4 mV at ff_hot.
+- **CMFB control 39 mV above VBN.** The tail runs at a larger Vds than the bias reference and
+  carried 8% more current per unit, while the chopper switch drops pulled the sinks below their
+  level. All sinks are now under CMFB control, the chopper switches are larger, and the tail has
+  28 units instead of 30.
+- **Reset left y at -0.25 V in the settling bench.** The open differential loop drifted during
+  reset. The reset now also shorts OUTP to OUTN with a native switch.
+- **CMFB 10.9 mV off after 8 cycles with Cs = Cc.** Cs is now 1.5 Cc.
+- **No port reaches the CMFB loop for a loop-gain probe.** The AC bench injects at the internal
+  control node through replica capacitors and controlled sources. The method was checked on the
+  differential loop against a true port probe (82.9 degrees and 59.2 MHz both ways).
+- **The first probe mixed the CM excitation into the differential one.** It used single-ended
+  voltages. It now uses differential and sum quantities.
+
+Bias and phases
+---------------
+
+- **Runaway to a high-current state.** Moving the resistor to the diode side of the core gave a
+  loop gain above 1 (27 uA, VBP at 15 mV). The resistor is back in the source of the K side.
+- **Supply sensitivity of 12 %/V.** The K-side NMOS had no cascode. Adding one at VBN gives
+  about 1.5 %/V at tt.
+- **A one-transistor start-up left a DC state at ss_cold.** A high VCP starved the PMOS
+  cascodes. The start-up is now an inverter-driven kick that pulls VBP low and lifts the core
+  gate.
+- **The kick switched itself off too early.** Sensing the core gate raised its own sense node.
+  It now senses VBN, which rises only once the PMOS mirror conducts.
+- **The kick held VBP high.** Connected from VBP to the core gate, lifting the gate also lifted
+  VBP. The kick now pulls VBP to VSS.
+- **No pfet model bin at L = 80 um** for the weak pull-up. It is L = 20 um with its gate at VBN.
+- **Non-overlap of 2.94 ns at ff_hot** with a 49 um delay resistor. The resistor is 56 um.
+
+Comparator
+----------
+
+- **Threshold shift from the y switches.** The latch decides after P1 opens, while the
+  preamplifier inputs already float, so the charge the y switches leave on the plates moved every
+  threshold by 5 mV at tt with 1 um switches. Minimum-size switches and an 8 ns pole at the
+  preamplifier output keep that step away from the latch until it has decided.
+- **Wrong decisions at ff_cold that looked like hysteresis.** The default time-step control
+  stepped over a 0.3 ns latch decision. The comparator bench runs at reltol 1e-4, and results
+  then match a 50 ps maximum step.
+- **557 nA of apparent off-leakage.** The far terminal of the switch bench sat below the node
+  instead of above it.
+
+Whole converter
+---------------
+
+- **Timestep too small at the first clock edge.** The DC operating point had SUM floating and
+  the OTA at a rail. The conversion bench now starts SUM, the outputs, the CMFB control and the
+  comparator inputs with ``.ic`` at their held-phase values.
+- **Timestep too small where a noise step met a clock edge.** The seeded input noise stepped
+  exactly on the clock edges. Its steps are now offset by 37 ns from them.
