@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl gmid convert test signoff check clean
+.PHONY: all rtl gmid convert test signoff check plots clean
 
 all: rtl gmid
 
@@ -30,6 +30,10 @@ signoff: rtl
 check: all test signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# Plots for the documents, from the last signoff run
+plots:
+	$(PYTHON) -m binnacle.plots build/signoff/binnacle/spec/dc_transfer doc/dc_transfer.png
 
 clean:
 	rm -rf build

@@ -1,94 +1,69 @@
-ota_settle: largest integrator step, u = -1 V against the preset code
-.param vdd=1.8 vcmi=0.471 vcmo=0.829
+ota_settle: largest integrator step, u = -1 V against the preset code, and the kick recovery after it
+.param vdd=1.8 vrefp=1.4 vrefn=0.4 vcmi=0.471 vcmo=0.829
+.include cells/ladder.spice
 .include cells/bias.spice
+.include cells/phases.spice
+.include cells/sampler.spice
 .include cells/ota.spice
+.include cells/comparator.spice
 
 * SUPPLIES
 VDD VDD 0 {vdd}
 
-* BIAS
+* REFERENCES AND BIAS
+VREFP REFPSRC 0 {vrefp}
+RREFP REFPSRC VREFP 10
+VREFN REFNSRC 0 {vrefn}
+RREFN REFNSRC VREFN 10
+XLADDER VREFP VREFN VCMI T2 T3 T4 T5 VCMO T7 T8 T9 T10 T11 T12 T13 0 ladder
 XBIAS VBP VCP VCN VBN VDD 0 bias
 
 * STIMULUS
-* Three reset cycles with the integrator cleared and the CMFB settling from a wrong start,
-* then one sampling phase and a 1 us integration phase with the preset code k = 4.
-VCMI CMISRC 0 {vcmi}
-RCMI CMISRC VCMI 1k
-CCMI VCMI 0 2p
-VCMO CMOSRC 0 {vcmo}
-RCMO CMOSRC VCMO 1k
-CCMO VCMO 0 2p
-VREFP REFPSRC 0 1.4
-RREFP REFPSRC VREFP 20
-VREFN REFNSRC 0 0.4
-RREFN REFNSRC VREFN 20
+* CLK starts in phase 2. Cycles starting at 100, 300 and 500 ns reset the integrator while the
+* CMFB settles. The preset cycle starts at 700 ns, and its phase 2 lasts from 800 to 1800 ns.
+* The phase 1 from 1800 ns holds the full-scale y against the comparators' kick up to the latch.
 VINP INPSRC 0 0.4
 RINP INPSRC VINP 100
 VINN INNSRC 0 1.4
 RINN INNSRC VINN 100
 
-VP1 P1SRC 0 PWL(0n 0 1.5n 0 2.0n {vdd} 96.5n {vdd} 97.0n 0 201.5n 0 202.0n {vdd} 296.5n {vdd} 297.0n 0 401.5n 0 402.0n {vdd} 496.5n {vdd} 497.0n 0 601.5n 0 602.0n {vdd} 696.5n {vdd} 697.0n 0)
-VP1B P1BSRC 0 PWL(0n {vdd} 1.5n {vdd} 2.0n 0 96.5n 0 97.0n {vdd} 201.5n {vdd} 202.0n 0 296.5n 0 297.0n {vdd} 401.5n {vdd} 402.0n 0 496.5n 0 497.0n {vdd} 601.5n {vdd} 602.0n 0 696.5n 0 697.0n {vdd})
-VP1E P1ESRC 0 PWL(0n 0 1.5n 0 2.0n {vdd} 95.5n {vdd} 96.0n 0 201.5n 0 202.0n {vdd} 295.5n {vdd} 296.0n 0 401.5n 0 402.0n {vdd} 495.5n {vdd} 496.0n 0 601.5n 0 602.0n {vdd} 695.5n {vdd} 696.0n 0)
-VP2 P2SRC 0 PWL(0n 0 100n 0 100.5n {vdd} 196.5n {vdd} 197.0n 0 300n 0 300.5n {vdd} 396.5n {vdd} 397.0n 0 500n 0 500.5n {vdd} 596.5n {vdd} 597.0n 0 700n 0 700.5n {vdd})
-VP2B P2BSRC 0 PWL(0n {vdd} 100n {vdd} 100.5n 0 196.5n 0 197.0n {vdd} 300n {vdd} 300.5n 0 396.5n 0 397.0n {vdd} 500n {vdd} 500.5n 0 596.5n 0 597.0n {vdd} 700n {vdd} 700.5n 0)
-VRSTI RSTISRC 0 PWL(0n {vdd} 597.5n {vdd} 598n 0)
-RP1 P1SRC P1 100
-RP1B P1BSRC P1B 100
-RP1E P1ESRC P1E 100
-RP2 P2SRC P2 100
-RP2B P2BSRC P2B 100
+VCLK CLKSRC 0 PWL(0 0 99.75n 0 100.25n {vdd} 199.75n {vdd} 200.25n 0 299.75n 0 300.25n {vdd}
++ 399.75n {vdd} 400.25n 0 499.75n 0 500.25n {vdd} 599.75n {vdd} 600.25n 0 699.75n 0 700.25n {vdd}
++ 799.75n {vdd} 800.25n 0 1799.75n 0 1800.25n {vdd} 1899.75n {vdd} 1900.25n 0)
+RCLK CLKSRC CLK 100
+
+* The controller changes RSTI, PRESET and INTEN 2 ns after a CLK rising edge. PRESET is also held
+* through the reset cycles, because comparator 3 sees exactly zero input there and a noise-free
+* run could leave it metastable.
+VRSTI RSTISRC 0 PWL(0 {vdd} 702n {vdd} 702.5n 0)
 RRSTI RSTISRC RSTI 100
+VPRESET PRESETSRC 0 PWL(0 {vdd} 1802n {vdd} 1802.5n 0)
+RPRESET PRESETSRC PRESET 100
+VINTEN INTENSRC 0 PWL(0 0 702n 0 702.5n {vdd})
+RINTEN INTENSRC INTEN 100
 VCHOP CHOPSRC 0 0
 RCHOP CHOPSRC CHOP 100
 VCHOPB CHOPBSRC 0 {vdd}
 RCHOPB CHOPBSRC CHOPB 100
 
+XPHASES CLK INTEN P1 P1B P1E P1EB P2 P2B P2I P2IB LAT LATB VDD 0 phases
+
+* INTEGRATOR
+XSAMPLER VINP VINN VREFP VREFN VCMI SUMP SUMN OUTP OUTN D0 D1 D2 D3 D4 D5 D6 DB0 DB1 DB2 DB3 DB4 DB5 DB6
++ P1 P1B P1E P2I RSTI VDD 0 sampler
 XOTA SUMP SUMN OUTP OUTN CHOP CHOPB VCMO P1 P1B P2 P2B VBP VCP VCN VBN VDD 0 ota
 
 * LOADS
-* Stand-in for the sampler: per side 7 units of 100 fF with a common top plate, split into
-* the four units that the preset code sends to one reference and the three sent to the other.
-* The units sampling VINP feed SUMN, so that y steps by g (u - v).
-XCAP1 TOPX BOTX1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=4
-XCAP2 TOPX BOTX2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=3
-XSXN1 BOTX1 P1 VINP 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSXP1 BOTX1 P1B VINP VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XSXN2 BOTX2 P1 VINP 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XSXP2 BOTX2 P1B VINP VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XRXP BOTX1 P2B VREFP VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRXN BOTX2 P2 VREFN 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XTXC TOPX P1E VCMI 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTXS TOPX P2 SUMN 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-XCAP3 TOPY BOTY1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=4
-XCAP4 TOPY BOTY2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=3
-XSYN1 BOTY1 P1 VINN 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSYP1 BOTY1 P1B VINN VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XSYN2 BOTY2 P1 VINN 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XSYP2 BOTY2 P1B VINN VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XRYN BOTY1 P2 VREFN 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRYP BOTY2 P2B VREFP VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XTYC TOPY P1E VCMI 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTYS TOPY P2 SUMP 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* Feedback capacitors and integrator reset
-XCFP SUMN OUTP sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=14
-XCFN SUMP OUTN sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=14
-XRSP SUMP RSTI VCMI 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRSN SUMN RSTI VCMI 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRSO OUTP RSTI OUTN 0 sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* Comparator inputs
-XCLP OUTP VCMI sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=7
-XCLN OUTN VCMI sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=7
-
-CWSP SUMP 0 10f $ wire-load estimate
-CWSN SUMN 0 10f $ wire-load estimate
-CWOP OUTP 0 20f $ wire-load estimate
-CWON OUTN 0 20f $ wire-load estimate
-CWTX TOPX 0 10f $ wire-load estimate
-CWTY TOPY 0 10f $ wire-load estimate
+* The flash as wired in the core, with the real kickback and the latched code for the DAC
+XCMP0 OUTP OUTN T3 T9 VCMI P1 P2 LAT LATB PRESET 0 D0 DB0 VBP VDD 0 comparator
+XCMP1 OUTP OUTN T4 T8 VCMI P1 P2 LAT LATB PRESET 0 D1 DB1 VBP VDD 0 comparator
+XCMP2 OUTP OUTN T5 T7 VCMI P1 P2 LAT LATB PRESET 0 D2 DB2 VBP VDD 0 comparator
+XCMP3 OUTP OUTN VCMO VCMO VCMI P1 P2 LAT LATB PRESET 0 D3 DB3 VBP VDD 0 comparator
+XCMP4 OUTP OUTN T7 T5 VCMI P1 P2 LAT LATB 0 PRESET D4 DB4 VBP VDD 0 comparator
+XCMP5 OUTP OUTN T8 T4 VCMI P1 P2 LAT LATB 0 PRESET D5 DB5 VBP VDD 0 comparator
+XCMP6 OUTP OUTN T9 T3 VCMI P1 P2 LAT LATB 0 PRESET D6 DB6 VBP VDD 0 comparator
+CWY1 OUTP 0 30f $ wire-load estimate, y runs past seven comparators
+CWY2 OUTN 0 30f $ wire-load estimate
 
 * Starting guesses for the bias operating point, so that Newton converges and the bias never
 * starts from a transient operating point.
@@ -99,48 +74,104 @@ CWTY TOPY 0 10f $ wire-load estimate
 .nodeset v(xota.topa)={vdd-0.4} v(xota.topb)={vdd-0.4} v(xota.sourcea)={vdd-0.4} v(xota.sourceb)={vdd-0.4}
 .nodeset v(xota.tail)={vcmi+0.55}
 
-* MEASURE
-.ic v(xota.cmc)=0.7 v(outp)={vcmo} v(outn)={vcmo} v(sump)={vcmi} v(sumn)={vcmi}
-.control
-save v(outp) v(outn) v(sump) v(sumn) v(vdd) v(vbp)
-tran 0.1n 1700n
-let y = v(outp) - v(outn)
+* FLOATING NODES
+.ic v(xota.cmc)=0.78 v(sump)={vcmi} v(sumn)={vcmi} v(outp)={vcmo} v(outn)={vcmo}
+.ic v(xcmp0.inp)=0.471 v(xcmp0.inn)=0.471 v(xcmp1.inp)=0.471 v(xcmp1.inn)=0.471
+.ic v(xcmp2.inp)=0.471 v(xcmp2.inn)=0.471 v(xcmp3.inp)=0.471 v(xcmp3.inn)=0.471
+.ic v(xcmp4.inp)=0.471 v(xcmp4.inn)=0.471 v(xcmp5.inp)=0.471 v(xcmp5.inn)=0.471
+.ic v(xcmp6.inp)=0.471 v(xcmp6.inn)=0.471
 
+* MEASURE
+.control
+save v(outp) v(outn) v(sump) v(sumn) v(vdd) v(vbp) v(p1) v(p1e) v(p2i)
++ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
+* A 0.2 ns step halves the CPU time of a 0.1 ns step. Both, and reltol 1e-4, agree on the error
+* to 1 uV and on the peak of y to 0.5 mV.
+tran 0.2n 1915n
+let y = v(outp) - v(outn)
+let half = 0.5 * v(vdd)[0]
+
+* Step edges
+* Phase 2 of the preset cycle starts when P2I rises. The next phase 1 starts when P1 rises, and
+* it ends when P1E falls, before any switch on y opens.
+let t2 = -1
+let t1 = -1
+let t1e = -1
+meas tran t2 when v(p2i)=$&half rise=1 td=790n
+meas tran t1 when v(p1)=$&half rise=1 td=1790n
+meas tran t1e when v(p1e)=$&half fall=1 td=1850n
+
+* Preset code
+* The DAC must use k = 4 through the step.
+let k4 = 1
+foreach bit d0 d1 d2 d3
+  let level = -1
+  meas tran level find v($bit) at=1300n
+  if level < 0.9 * v(vdd)[0]
+    let k4 = 0
+  end
+end
+foreach bit d4 d5 d6
+  let level = 2
+  meas tran level find v($bit) at=1300n
+  if level > 0.1 * v(vdd)[0]
+    let k4 = 0
+  end
+end
+
+* The bias must already be on when the step starts.
+let vsg = -1e3
+let vsgwave = v(vdd) - v(vbp)
+meas tran vsg find vsgwave at=790n
+
+* Integration step
 * Slewing ends when y first comes within 5 % of the way from its peak to its final value.
 let yfin = -1e3
 let ypk = -1e3
 let y90 = -1e3
-let sumlo = -1e3
-let sumhi = -1e3
+let splo = -1e3
+let sphi = -1e3
 let snlo = -1e3
 let snhi = -1e3
 let tend = -1
-let vsg = -1e3
-meas tran yfin find y at=1699n
-let vsgwave = v(vdd) - v(vbp)
-meas tran vsg find vsgwave at=700n
-meas tran ypk max y from=700n to=1699n
-meas tran y90 find y at=790n
-meas tran sumlo min v(sump) from=700n to=1699n
-meas tran sumhi max v(sump) from=700n to=1699n
-meas tran snlo min v(sumn) from=700n to=1699n
-meas tran snhi max v(sumn) from=700n to=1699n
-if ypk > yfin
-  let ythr = yfin + 0.05 * (ypk - yfin)
-  meas tran tend when y=ythr fall=1 from=700n
+meas tran yfin find y at=1799n
+meas tran ypk max y from=800n to=1799n
+meas tran splo min v(sump) from=800n to=1799n
+meas tran sphi max v(sump) from=800n to=1799n
+meas tran snlo min v(sumn) from=800n to=1799n
+meas tran snhi max v(sumn) from=800n to=1799n
+if t2 > 790n
+  let t90 = t2 + 90n
+  meas tran y90 find y at=$&t90
+  if ypk > yfin
+    let ythr = yfin + 0.05 * (ypk - yfin)
+    meas tran tend when y=$&ythr fall=1 td=$&t2
+  end
 end
 
-* The bias must already be on when the step starts.
-if yfin > -1e3 & y90 > -1e3 & sumlo > -1e3 & snlo > -1e3 & vsg > 0.8
+* Kick recovery
+* Recovery ends at the last time y leaves a 2 mV band around its value at the end of phase 1.
+let yend = -1e3
+let eklast = -1
+let ekmax = -1
+let tk = -1
+if t1 > 1790n & t1e > t1
+  meas tran yend find y at=$&t1e
+  let ek = abs(y - yend)
+  meas tran ekmax max ek from=$&t1 to=$&t1e
+  meas tran tk when ek=2m cross=last from=$&t1 to=$&t1e
+end
+
+if k4 > 0 & vsg > 0.8 & t2 > 790n & yfin > -1e3 & ypk > -1e3 & y90 > -1e3 & splo > -1e3 & snlo > -1e3 & sphi > -1e3 & snhi > -1e3
   let error_mv = 1000 * abs(y90 - yfin)
-  let y_final_v = yfin
   let y_peak_v = ypk
-  let sum_min_v = sumlo
-  if snlo < sumlo
+  let y_final_v = yfin
+  let sum_min_v = splo
+  if snlo < splo
     let sum_min_v = snlo
   end
-  let sum_max_v = sumhi
-  if snhi > sumhi
+  let sum_max_v = sphi
+  if snhi > sphi
     let sum_max_v = snhi
   end
   echo "error_mv = $&error_mv"
@@ -148,10 +179,22 @@ if yfin > -1e3 & y90 > -1e3 & sumlo > -1e3 & snlo > -1e3 & vsg > 0.8
   echo "y_final_v = $&y_final_v"
   echo "sum_min_v = $&sum_min_v"
   echo "sum_max_v = $&sum_max_v"
-end
-if tend > 0 & vsg > 0.8
-  let slew_ns = (tend - 700n) * 1e9
-  echo "slew_ns = $&slew_ns"
+  if tend > t2
+    let slew_ns = (tend - t2) * 1e9
+    echo "slew_ns = $&slew_ns"
+  end
+  if yend > -1e3 & ekmax >= 0
+    if ekmax < 2m
+      let kick_recovery_ns = 0
+      echo "kick_recovery_ns = $&kick_recovery_ns"
+    end
+    if ekmax >= 2m & tk > t1
+      let kick_recovery_ns = (tk - t1) * 1e9
+      echo "kick_recovery_ns = $&kick_recovery_ns"
+    end
+  end
+else
+  echo "ota_settle: no valid step (preset code, bias or a measure failed)"
 end
 .endc
 .end

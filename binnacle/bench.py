@@ -5,7 +5,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import measure
+from . import measure, sim
 
 ROOT = Path(__file__).resolve().parent.parent
 BODY = ROOT / "benches" / "conversion.inc"
@@ -13,19 +13,16 @@ DC_INPUTS = (-0.9, -0.45, 0.0, 0.45, 0.9)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
+def _leaf_cell(path):
+    # Leaf cells come from the netlist that signoff writes; the core that joins them does not.
+    return path.parent.name == "cells" and path.stem != "binnacle_core"
+
+
 def conversion_deck(vin, header, netlist):
     """The conversion deck at one input, with the corner's models and the listed cells from signoff."""
-    body = []
-    for line in BODY.read_text().split("\n"):
-        include = re.match(r"\s*\.include\s+(\S+)", line, re.I)
-        if include:
-            path = ROOT / include[1]
-            # Leaf cells come from the netlist that signoff writes; the core that joins them does not.
-            if path.parent.name == "cells" and path.stem != "binnacle_core":
-                continue
-            line = f".include {path}"
-        body.append(re.sub(r"\$ROOT\b", str(ROOT), line))
-    return "\n".join(["conversion at one input", f".include {header}", f".include {netlist}", *body, f".param vin={vin}", ".end", ""])
+    body = "\n".join(sim.inlined(BODY, skip=_leaf_cell))
+    body = re.sub(r"\$ROOT\b", str(ROOT), body)
+    return "\n".join(["conversion at one input", f".include {header}", f".include {netlist}", body, f".param vin={vin}", ".end", ""])
 
 
 def values(text):

@@ -9,8 +9,11 @@ from . import kit
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def inlined(path, seen=()):
-    """The file's lines with the project's .include files read in, as signoff reads a deck."""
+def inlined(path, seen=(), skip=lambda path: False):
+    """The file's lines with the project's .include files read in, as signoff reads a deck.
+
+    Files for which skip(path) is true are left out.
+    """
     lines = []
     for line in Path(path).read_text().split("\n"):
         match = re.match(r"""\s*\.include\s+['"]?([^'"\s]+)""", line, re.I)
@@ -19,8 +22,8 @@ def inlined(path, seen=()):
             continue
         other = Path(path).parent / match[1]
         other = other if other.exists() else ROOT / match[1]
-        if other.resolve() not in seen:
-            lines += inlined(other, (*seen, Path(path).resolve()))
+        if other.resolve() not in seen and not skip(other):
+            lines += inlined(other, (*seen, Path(path).resolve()), skip)
     return lines
 
 

@@ -9,7 +9,7 @@ XMN1 NL NGD VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=4
 XMP2 PR VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPC2 VBP VCP PR VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMNC2 VBP VBN NR VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58           $ holds MN2 near 0.2 V, supply rejection
-XMN2 NR NGD SR VSS sky130_fd_pr__nfet_01v8 w=20 l=2 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMN2 NR NGD SR VSS sky130_fd_pr__nfet_01v8 w=20 l=2 m=4 mult=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XR1 SR VSS VSS sky130_fd_pr__res_high_po w=0.69 l=19.6                                           $ 9.8 k, 5 uA at tt
 
 * VBN

@@ -16,7 +16,7 @@ CWIP INP VSS 1f   $ wire load estimate
 CWIN INN VSS 1f   $ wire load estimate
 
 * PREAMPLIFIER
-XMTAIL TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ four 5 uA bias units
+XMTAIL TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ four 5 uA bias units
 XMINP AMPN INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 2.5 uA/um, gm/ID 11 at ss_cold, 9.5 at tt (L=0.35 table), about 10 fF of gate
 XMINN AMPP INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRLOADP AMPN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=34   $ 35 k puts the outputs near 0.35 V for the PMOS latch, gain about 3.5

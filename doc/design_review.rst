@@ -6,6 +6,12 @@ specification. Each finding below gives the failing case, its severity, the fix 
 plan, and the test or run that covers it. A second review of the plan added case S1. Status says
 what the project runs today; "pending" rows are listed in ``signoff/pending``.
 
+Case S1 held for the plan, whose start-up row allows 20 us. With the bias as built, which settles
+in 8.1 us at tt and 10.0 us at ss_cold after the ramp starts, a hand run of the ``powerup`` deck
+with RST_N released after the old 8 cycles (11.65 us) also gave a valid first code at tt (328
+against 328.3 ideal at +0.45 V), as did the bench at the new release time. The new rule keeps
+its margin for any bias that meets the start-up row.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 28 20 10
@@ -114,10 +120,13 @@ what the project runs today; "pending" rows are listed in ``signoff/pending``.
      - Power report of the controller flow.
      - pending (flow not built)
    * - S1
-     - After power-up the bias may take until 20 us to settle, yet 8 cycles of reset end at
-       11.6 us for a 10 us ramp. The first conversion then runs with an unsettled bias and CMFB,
-       and every bench misses it because they start with VDD up and ``.ic`` on the floating nodes.
+     - After power-up the bias may take until 20 us to settle and still meet its start-up row,
+       yet 8 cycles of reset end at 11.6 us after a 10 us ramp. The first conversion would then
+       run with an unsettled bias and CMFB, and the benches would miss it because they start
+       with VDD up and ``.ic`` on the floating nodes.
      - serious
-     - RST_N must stay low until 20 us after the ramp starts and then for 8 more cycles.
-     - See the status column.
-     - see below
+     - RST_N must stay low until 20 us after the ramp starts and then for 8 more cycles (stated
+       in the datasheet).
+     - Bench ``powerup``: one conversion at tt from a 10 us ramp with no initial conditions and
+       RST_N released at 21.65 us (row ``powerup_conversion``, within 9 codes of the ideal).
+     - covered

@@ -59,8 +59,18 @@ Comparator
 Whole converter
 ---------------
 
-- **Timestep too small at the first clock edge.** The DC operating point had SUM floating and
-  the OTA at a rail. The conversion bench now starts SUM, the outputs, the CMFB control and the
-  comparator inputs with ``.ic`` at their held-phase values.
-- **Timestep too small where a noise step met a clock edge.** The seeded input noise stepped
-  exactly on the clock edges. Its steps are now offset by 37 ns from them.
+- **OTA at a rail in the first operating point.** SUM has no DC path, so the DC solution left the
+  OTA's outputs at VDD and SUM at 0 V. The conversion bench starts SUM, the outputs, the CMFB
+  control and the comparator inputs with ``.ic`` at their held-phase values, and gives the bias
+  starting guesses.
+- **Timestep too small at the first clock edge (200 ns).** The seeded input noise stepped exactly
+  on the clock edges. Its steps are now offset by 37 ns, and the conversion runs through.
+- **10.7 CPU minutes for one conversion at tt**, against a budget of 4. The print step of 0.5 ns
+  also capped the time step at 0.5 ns, and the XSPICE bridges cut trtol from 7 to 1 for the
+  whole circuit. A print step of 5 ns and ``set xtrtol=7`` bring it to 3.2 to 4 minutes, with
+  the same CODE (295 at +0.3 V) and y[64] within 0.1 mV of the 0.5 ns run.
+- **Mismatch of a fingered device drawn as that of one finger.** Copies made with ``m`` share one
+  mismatch draw, and the kit scales the draw by the area of one finger. Every fingered device
+  now repeats its ``m`` as ``mult``, which the kit's mismatch terms divide by. The standard
+  deviation of a 20-finger device's current then falls from 1.4 to 0.31 uA over eight seeds at
+  tt, the expected factor of 4.5.

@@ -1,0 +1,75 @@
+binnacle-chop datasheet
+=======================
+
+binnacle-chop is a fully differential, first-order incremental ADC with a 3-bit flash quantizer
+and one-step chopping, on SKY130 at 1.8 V. Seven comparators close the loop through a
+seven-unit MIM DAC. The OTA is chopped once per conversion, after 32 of its 64 integrations, so
+its offset and 1/f noise cancel in the accumulated code.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - VINP, VINN
+     - analog input
+     - 0.4 to 1.4 V per pin, 0.9 V common mode, +-1.0 V differential full scale
+   * - VREFP, VREFN
+     - analog input
+     - 1.4 V and 0.4 V from the system's reference; the threshold ladder draws about 30 uA
+   * - CLK
+     - digital input
+     - 5 MHz; high is phase 1 (sampling), low is phase 2 (integration)
+   * - RST_N
+     - digital input
+     - active low; holds the converter in its reset cycle
+   * - CODE[8:0]
+     - digital output
+     - result, 0 to 455, registered at the end of each conversion
+   * - EOC
+     - digital output
+     - one-cycle pulse when CODE is new
+
+Operation
+---------
+
+A conversion takes 66 cycles of CLK (13.2 us, 75.76 kS/s). Cycle 0 clears the integrator. In
+cycle 1 the comparators are preset to k = 4, and cycles 1 to 64 integrate. The chopper changes
+state at the start of cycle 33. In cycle 65 the integrator holds and the flash decides on the
+final residue. The controller adds the thermometer count at each rising edge that ends cycles 1
+to 65, registers CODE and pulses EOC at the edge that starts the next conversion's cycle 0.
+Conversions follow each other without a gap while RST_N is high.
+
+With the differential input u and Vref = VREFP - VREFN = 1.0 V, the ideal transfer is
+
+    CODE = 227.5 + 224 u / Vref   (1 LSB = 4.46 mV)
+
+An input of more than about +-1.01 V clips the code at 4 and 452.
+
+The final residue y[64] reads an input to better than an LSB, which the offset test uses:
+
+    u = Vref (CODE - k[65] - 224)/224 + y[64]/(64 g),   g = 0.5
+
+Reset after power-up
+--------------------
+
+RST_N must stay low until 20 us after the supply ramp starts and then for at least 8 more cycles
+of CLK. The bias network may take up to 20 us to settle after a 10 us ramp, and the SC-CMFB
+needs 8 cycles with the bias up. A conversion that starts earlier runs with an unsettled bias and
+its first CODE is not valid.
+
+Figures
+-------
+
+FIGURES
+
+The supply current is taken from VDD alone. The controller runs as RTL in these simulations and
+draws no current, so its routed power is not included; the ladder's current comes from the
+reference and is not included either.
