@@ -4,7 +4,7 @@ CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl gmid convert test signoff check plots clean
+.PHONY: all rtl gmid convert test signoff check plots tables clean
 
 all: rtl gmid
 
@@ -34,6 +34,9 @@ check: all test signoff
 # Plots for the documents, from the last signoff run
 plots:
 	$(PYTHON) -m binnacle.plots build/signoff/binnacle/spec/dc_transfer doc/dc_transfer.png
+
+tables:
+	$(PYTHON) -m binnacle.tables build/signoff/binnacle/spec/values.csv doc/figures.rst
 
 clean:
 	rm -rf build

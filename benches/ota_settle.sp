@@ -81,6 +81,11 @@ CWY2 OUTN 0 30f $ wire-load estimate
 .ic v(xcmp4.inp)=0.471 v(xcmp4.inn)=0.471 v(xcmp5.inp)=0.471 v(xcmp5.inn)=0.471
 .ic v(xcmp6.inp)=0.471 v(xcmp6.inn)=0.471
 
+* At ff_cold the default gmin and source stepping fail, and the transient operating point that
+* ngspice then falls back on drops every .ic. More DC iterations and 200 fixed source steps with
+* KLU find the operating point at every corner, and the first measure below checks it.
+.option klu itl1=500 itl6=200
+
 * MEASURE
 .control
 save v(outp) v(outn) v(sump) v(sumn) v(vdd) v(vbp) v(p1) v(p1e) v(p2i)
@@ -90,6 +95,13 @@ save v(outp) v(outn) v(sump) v(sumn) v(vdd) v(vbp) v(p1) v(p1e) v(p2i)
 tran 0.2n 1915n
 let y = v(outp) - v(outn)
 let half = 0.5 * v(vdd)[0]
+
+* Operating point
+* The floating nodes must start at their .ic values.
+let icheld = 0
+if abs(v(sump)[0] - 0.471) < 1m & abs(v(sumn)[0] - 0.471) < 1m & abs(v(outp)[0] - 0.829) < 1m & abs(v(outn)[0] - 0.829) < 1m
+  let icheld = 1
+end
 
 * Step edges
 * Phase 2 of the preset cycle starts when P2I rises. The next phase 1 starts when P1 rises, and
@@ -103,20 +115,25 @@ meas tran t1e when v(p1e)=$&half fall=1 td=1850n
 
 * Preset code
 * The DAC must use k = 4 through the step.
-let k4 = 1
-foreach bit d0 d1 d2 d3
-  let level = -1
-  meas tran level find v($bit) at=1300n
-  if level < 0.9 * v(vdd)[0]
-    let k4 = 0
-  end
-end
-foreach bit d4 d5 d6
-  let level = 2
-  meas tran level find v($bit) at=1300n
-  if level > 0.1 * v(vdd)[0]
-    let k4 = 0
-  end
+let k4 = 0
+let dhi = 0.9 * v(vdd)[0]
+let dlo = 0.1 * v(vdd)[0]
+let d0mid = -1
+let d1mid = -1
+let d2mid = -1
+let d3mid = -1
+let d4mid = 2
+let d5mid = 2
+let d6mid = 2
+meas tran d0mid find v(d0) at=1300n
+meas tran d1mid find v(d1) at=1300n
+meas tran d2mid find v(d2) at=1300n
+meas tran d3mid find v(d3) at=1300n
+meas tran d4mid find v(d4) at=1300n
+meas tran d5mid find v(d5) at=1300n
+meas tran d6mid find v(d6) at=1300n
+if d0mid > dhi & d1mid > dhi & d2mid > dhi & d3mid > dhi & d4mid < dlo & d5mid < dlo & d6mid < dlo
+  let k4 = 1
 end
 
 * The bias must already be on when the step starts.
@@ -152,7 +169,6 @@ end
 * Kick recovery
 * Recovery ends at the last time y leaves a 2 mV band around its value at the end of phase 1.
 let yend = -1e3
-let eklast = -1
 let ekmax = -1
 let tk = -1
 if t1 > 1790n & t1e > t1
@@ -162,7 +178,7 @@ if t1 > 1790n & t1e > t1
   meas tran tk when ek=2m cross=last from=$&t1 to=$&t1e
 end
 
-if k4 > 0 & vsg > 0.8 & t2 > 790n & yfin > -1e3 & ypk > -1e3 & y90 > -1e3 & splo > -1e3 & snlo > -1e3 & sphi > -1e3 & snhi > -1e3
+if icheld > 0 & k4 > 0 & vsg > 0.8 & t2 > 790n & yfin > -1e3 & ypk > -1e3 & y90 > -1e3 & splo > -1e3 & snlo > -1e3 & sphi > -1e3 & snhi > -1e3
   let error_mv = 1000 * abs(y90 - yfin)
   let y_peak_v = ypk
   let y_final_v = yfin
@@ -194,7 +210,7 @@ if k4 > 0 & vsg > 0.8 & t2 > 790n & yfin > -1e3 & ypk > -1e3 & y90 > -1e3 & splo
     end
   end
 else
-  echo "ota_settle: no valid step (preset code, bias or a measure failed)"
+  echo "ota_settle: no valid step (operating point, preset code, bias or a measure failed)"
 end
 .endc
 .end

@@ -218,8 +218,10 @@ XCFn11 SUMP OUTN sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 XCFn12 SUMP OUTN sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 XCFn13 SUMP OUTN sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 * RESET
+* SUM has no other DC path, so reset ties it to VCMI as well as clearing the differential charge.
 XMZO OUTP RSTI OUTN VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ native, the outputs sit near 0.83 V
-XMZS SUMP RSTI SUMN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ SUM sits at VCMI
+XMZSP SUMP RSTI VCMI VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ SUM sits at VCMI, Vgs 1.15 V at ss_cold
+XMZSN SUMN RSTI VCMI VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CWsp SUMP VSS 10f   $ wire-load estimate
 CWsn SUMN VSS 10f
 .ends

@@ -20,6 +20,11 @@ OTA
 - **Reset left y at -0.25 V in the settling bench.** The open differential loop drifted during
   reset. The reset now also shorts OUTP to OUTN with a native switch.
 - **CMFB 10.9 mV off after 8 cycles with Cs = Cc.** Cs is now 1.5 Cc.
+- **A settling run that passed on a wrong operating point.** In the full network at ff_cold,
+  gmin and source stepping both failed, and ngspice fell back to a transient operating point that
+  dropped every ``.ic``. SUM started at 1.55 V, yet the error printed 0.003 mV. The settling
+  bench now uses KLU with more iterations, which finds the operating point at all five corners,
+  and prints nothing when SUM or the outputs do not start at their ``.ic`` values.
 - **No port reaches the CMFB loop for a loop-gain probe.** The AC bench injects at the internal
   control node through replica capacitors and controlled sources. The method was checked on the
   differential loop against a true port probe (82.9 degrees and 59.2 MHz both ways).
@@ -63,6 +68,11 @@ Whole converter
   OTA's outputs at VDD and SUM at 0 V. The conversion bench starts SUM, the outputs, the CMFB
   control and the comparator inputs with ``.ic`` at their held-phase values, and gives the bias
   starting guesses.
+- **SUM common mode held by no switch.** The reset shorted SUMP to SUMN but tied neither to
+  VCMI, and the units reach SUM only in integration phases. Its common mode was then set only by
+  ``.ic`` in simulation, or by power-up history on the chip. In an ff_cold run that lost its
+  ``.ic``, SUM fell only from 1.30 to 1.13 V in the first integration, and that step was 4 mV
+  off. The reset now ties SUMP and SUMN to VCMI.
 - **Timestep too small at the first clock edge (200 ns).** The seeded input noise stepped exactly
   on the clock edges. Its steps are now offset by 37 ns, and the conversion runs through.
 - **10.7 CPU minutes for one conversion at tt**, against a budget of 4. The print step of 0.5 ns
