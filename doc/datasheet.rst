@@ -68,7 +68,31 @@ its first CODE is not valid.
 Figures
 -------
 
-FIGURES
+Every figure comes from the schematic with junction areas and estimated wire loads. The table
+of every row at every corner is in ``figures.rst``, made from the same sign-off run as the
+worst figures in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Value
+   * - Codes at -0.9, -0.45, 0, +0.45, +0.9 V
+     - every corner
+     - 26, 127, 228, 328, 429
+   * - Distance from the ideal transfer
+     - five DC inputs, every corner
+     - 0.5 codes
+   * - Offset, absolute mean plus 3 sigma
+     - ss_hot, 1.62 V, 105 C, 10 mismatch seeds
+     - 0.31 mV
+   * - Supply current
+     - tt, 1.8 V, 27 C, one conversion at +0.45 V
+     - 0.281 mA
+   * - Supply current
+     - ff_hot, 1.98 V, 105 C, worst of the five DC conversions
+     - 0.40 mA
 
 The supply current is taken from VDD alone. The controller runs as RTL in these simulations and
 draws no current, so its routed power is not included; the ladder's current comes from the

@@ -96,14 +96,18 @@ its margin for any bias that meets the start-up row.
      - minor
      - Phase-2 margin aimed at 66 degrees at tt, hold-phase margins printed, 60 ns recovery
        budget.
-     - ``ota_ac`` prints the hold-phase margins at every corner.
+     - ``ota_ac`` prints the hold-phase margins at every corner; ``ota_settle`` runs the OTA in
+       the real sampler with seven comparators and prints the recovery from their kick in the
+       phase 1 after the largest step. The chop transient of cycle 33 is not measured on its
+       own; every whole conversion passes through it.
      - printed
    * - 10
      - Charge sharing throws y about 0.6 V the wrong way before it slews to its final value, so
        1.17 V of slewing is needed, and SUM moves by up to 0.35 V.
      - minor
      - Budget restated; the SUM switches are native devices sized for the excursion.
-     - ``ota_settle`` prints the peak of y, the SUM extremes and the slewing time.
+     - ``ota_settle``, in the real sampler, prints the peak of y, the SUM extremes and the
+       slewing time.
      - printed
    * - 11
      - Tap pairs centred on 0.9 V with y centred on 0.829 V put the preamplifier inputs 60 mV
