@@ -74,7 +74,8 @@ these runs.
 
 One conversion at tt takes 2.2 CPU minutes in one ngspice thread (`make convert VIN=0.3`, user
 time, 15.25 us of transient), against a budget of 4. The whole sign-off run took 22 minutes of
-wall time and 166 CPU minutes on 8 cores.
+wall time and 166 CPU minutes on 8 cores. CI (`bash .ci/run` in a clean clone with an empty HOME,
+8 cores) took 21 minutes of wall time and 156 CPU minutes, and ended with SIGNOFF OPEN.
 
 ## Set-up
 
