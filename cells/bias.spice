@@ -3,13 +3,13 @@
 * Weak-inversion beta multiplier, K = 4, so Iref = n VT ln(K) / R1. MP2 takes its gate from the
 * drain of MPC2, so every PMOS unit in the bias runs at the same VSD as the units it feeds.
 XMP1 PL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ unit source, 5 uA
-XMPC1 NGD VCP PL VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPC1 NGD VCP PL VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ cascode unit at the density VCP is set for
 XMNC1 NGD VCN NL VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMN1 NL NGD VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58           $ gm/ID 20, 0.25 uA/um from the L=2 table
 XMP2 PR VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPC2 VBP VCP PR VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMNC2 VBP VBN NR VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58           $ holds MN2 near 0.2 V, supply rejection
-XMN2 NR NGD SR VSS sky130_fd_pr__nfet_01v8 w=20 l=2 m=4 mult=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMN2 NR NGD SR VSS sky130_fd_pr__nfet_01v8 w=20 l=2 m=4 mult=4 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ K = 4 against MN1, which sets ln(K) in the reference current
 XR1 SR VSS VSS sky130_fd_pr__res_high_po w=0.69 l=19.6                                           $ 9.8 k, 5 uA at tt
 
 * VBN
@@ -37,13 +37,13 @@ XMN5 VCP NGD VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=
 * KICK is high until the VBN branch carries current. It then pulls VBP low and lifts NGD, which
 * frees both the zero-current state and the state in which a high VCP starves the PMOS cascodes.
 * Once VBN is up, KICK sits at VSS and both kick devices are off.
-XMS1 VBP KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS2 VDD KICK NGD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS1 VBP KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ pulls VBP low against its 0.8 pF decoupling
+XMS2 VDD KICK NGD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, lifts NGD only until the loop conducts
 XMS3 KICK VBN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ weak pull-up
-XMS4 KICK VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMS4 KICK VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ strong against the L=20 pull-up, so KICK sits at VSS once VBN is up
 
 * DECOUPLING
-XCBP VBP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCBP VBP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF holds VBP through the current steps of the OTA and comparator tails
 XCCP VCP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCCN VCN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCBN VBN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
