@@ -1,12 +1,24 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 VIN ?= 0.3
 CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl gmid convert test signoff check plots tables clean
+# The sign-off command starts the project's own scripts as python3, so the environment comes first.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-all: rtl gmid
+.PHONY: all venv rtl gmid convert test signoff check plots tables clean
+
+all: venv rtl gmid
+
+# PYTHON ENVIRONMENT
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 rtl: build/rtl/controller.vvp
 
@@ -14,17 +26,17 @@ build/rtl/controller.vvp: rtl/controller.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-gmid:
+gmid: venv
 	$(PYTHON) -m binnacle.gmid build/gmid doc/gmid.png
 
 # One conversion of the whole converter at one corner, printing its code
-convert: rtl
+convert: venv rtl
 	$(PYTHON) -m binnacle.convert --vin $(VIN) --corner $(CORNER)
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: venv rtl
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 check: all test signoff
@@ -32,10 +44,10 @@ check: all test signoff
 	@cat signoff/pending
 
 # Plots for the documents, from the last signoff run
-plots:
+plots: venv
 	$(PYTHON) -m binnacle.plots build/signoff/binnacle/spec/dc_transfer doc/dc_transfer.png
 
-tables:
+tables: venv
 	$(PYTHON) -m binnacle.tables build/signoff/binnacle/spec/values.csv doc/figures.rst
 
 clean:
