@@ -1,5 +1,7 @@
+import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -45,21 +47,30 @@ def table(path):
     return np.column_stack([vgs, current, gm, gds, cgg, vth])
 
 
+def _run(stem):
+    with open(stem.with_suffix(".log"), "w") as log:
+        if subprocess.run(["ngspice", "-b", str(stem.with_suffix(".sp"))], stdout=log, stderr=subprocess.STDOUT).returncode != 0:
+            raise RuntimeError(f"ngspice failed on {stem}.sp")
+    return stem
+
+
 def sweep(folder, corners=("tt", "ss_cold")):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    jobs = []
+    stems = []
     for corner in corners:
         for device, (_, lengths) in DEVICES.items():
             for length in lengths:
                 stem = folder / (f"{device}_L{length:g}_{corner}".replace(".", "p"))
                 stem.with_suffix(".sp").write_text(deck(corner, device, length, stem.with_suffix(".raw.txt")))
-                jobs.append((stem, subprocess.Popen(["ngspice", "-b", str(stem.with_suffix(".sp"))],
-                                                    stdout=open(stem.with_suffix(".log"), "w"), stderr=subprocess.STDOUT)))
+                stems.append(stem)
+
+    # One ngspice process per core at most
+    with ThreadPoolExecutor(len(os.sched_getaffinity(0))) as pool:
+        done = list(pool.map(_run, stems))
+
     tables = {}
-    for stem, process in jobs:
-        if process.wait() != 0:
-            raise RuntimeError(f"ngspice failed on {stem}.sp")
+    for stem in done:
         data = table(stem.with_suffix(".raw.txt"))
         current = np.maximum(data[:, 1], 1e-15)
         gm_id = data[:, 2] / current
