@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # The sign-off command starts the project's own scripts as python3, so the environment comes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl gmid convert test signoff check plots tables clean
+.PHONY: all venv rtl gmid convert test signoff check plots tables crossed ota-offset clean
 
 all: venv rtl gmid
 
@@ -49,6 +49,10 @@ plots: venv
 
 tables: venv
 	$(PYTHON) -m binnacle.tables build/signoff/binnacle/spec/values.csv doc/figures.rst
+
+# Short benches at the crossed corners, three ngspice runs at a time, outside CI
+crossed: venv
+	$(PYTHON) -m binnacle.crossed --jobs 3
 
 clean:
 	rm -rf build

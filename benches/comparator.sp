@@ -1,4 +1,4 @@
-comparator: decisions at the seven thresholds, +-2 mV around each tap pair
+comparator: decisions at the seven thresholds, +-2 mV around each tap pair, and each threshold's offset
 .include cells/ladder.spice
 .include cells/comparator.spice
 
@@ -37,7 +37,7 @@ RPS PSSOURCE PS 100
 RPR PRSOURCE PR 100
 
 * The integrator output steps during phase 2 around tap 6 (0.829 V), through the OTA's output resistance into its phase-1 load.
-VYP YPSOURCE 0 PWL(
+VYP YPSTEPS 0 PWL(
 + 0n 0.542857 130n 0.542857 140n 0.615286 330n 0.615286
 + 340n 0.613286 530n 0.613286 540n 0.686714 730n 0.686714
 + 740n 0.684714 930n 0.684714 940n 0.758143 1130n 0.758143
@@ -47,7 +47,7 @@ VYP YPSOURCE 0 PWL(
 + 2340n 0.970429 2530n 0.970429 2540n 1.043857 2730n 1.043857
 + 2740n 1.041857 2930n 1.041857 2940n 0.542857 3130n 0.542857
 + 3140n 1.114286)
-VYN YNSOURCE 0 PWL(
+VYN YNSTEPS 0 PWL(
 + 0n 1.114286 130n 1.114286 140n 1.041857 330n 1.041857
 + 340n 1.043857 530n 1.043857 540n 0.970429 730n 0.970429
 + 740n 0.972429 930n 0.972429 940n 0.899000 1130n 0.899000
@@ -57,6 +57,29 @@ VYN YNSOURCE 0 PWL(
 + 2340n 0.686714 2530n 0.686714 2540n 0.613286 2730n 0.613286
 + 2740n 0.615286 2930n 0.615286 2940n 1.114286 3130n 1.114286
 + 3140n 0.542857)
+* Threshold search: with SEARCH high, y sits at threshold j plus its estimate VEj from phase 2 of
+* cycle j to phase 2 of cycle j + 1, so comparator j decides on it at the latch of cycle j + 1.
+VSEARCH SEARCH 0 0
+VE0 E0 0 0
+VE1 E1 0 0
+VE2 E2 0 0
+VE3 E3 0 0
+VE4 E4 0 0
+VE5 E5 0 0
+VE6 E6 0 0
+VW0 W0 0 PWL(0 0 130n 0 140n 1 330n 1 340n 0)
+VW1 W1 0 PWL(0 0 330n 0 340n 1 530n 1 540n 0)
+VW2 W2 0 PWL(0 0 530n 0 540n 1 730n 1 740n 0)
+VW3 W3 0 PWL(0 0 730n 0 740n 1 930n 1 940n 0)
+VW4 W4 0 PWL(0 0 930n 0 940n 1 1130n 1 1140n 0)
+VW5 W5 0 PWL(0 0 1130n 0 1140n 1 1330n 1 1340n 0)
+VW6 W6 0 PWL(0 0 1330n 0 1340n 1 1530n 1 1540n 0)
+BYP YPSOURCE 0 V = (1 - v(search))*v(ypsteps) + v(search)*(0.828571 + 0.5*(
++ v(w0)*(v(e0) - 3/7) + v(w1)*(v(e1) - 2/7) + v(w2)*(v(e2) - 1/7) + v(w3)*v(e3)
++ + v(w4)*(v(e4) + 1/7) + v(w5)*(v(e5) + 2/7) + v(w6)*(v(e6) + 3/7)))
+BYN YNSOURCE 0 V = (1 - v(search))*v(ynsteps) + v(search)*(0.828571 - 0.5*(
++ v(w0)*(v(e0) - 3/7) + v(w1)*(v(e1) - 2/7) + v(w2)*(v(e2) - 1/7) + v(w3)*v(e3)
++ + v(w4)*(v(e4) + 1/7) + v(w5)*(v(e5) + 2/7) + v(w6)*(v(e6) + 3/7)))
 RYP YPSOURCE OUTP 5k
 RYN YNSOURCE OUTN 5k
 CYP OUTP 0 0.8p
@@ -233,5 +256,48 @@ echo "idd_comp_ua = $&idd_comp_ua"
 echo "tail_vsd_v = $&tail_vsd_v"
 echo "kick_fc = $&kick_fc"
 echo "tap_settle_mv = $&tap_settle_mv"
+
+* THRESHOLD SEARCH
+* Eight bisection passes from +-32 mV down to 0.25 mV around each ideal threshold (j - 3)/7 V,
+* so the offset holds the ladder's error too. The plots of each pass are dropped to save memory,
+* and the estimates live in the VEj sources because vectors do not outlive their plot.
+destroy all
+alter vsearch = 1
+set search_failed = 0
+foreach step 0.032 0.016 0.008 0.004 0.002 0.001 0.0005 0.00025
+  tran 0.05n 1.56u 0 0.5n
+  linearize v(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
+  let dt = time[1] - time[0]
+  if time[length(time) - 1] lt 1.559e-6
+    set search_failed = 1
+  end
+  foreach i 0 1 2 3 4 5 6
+    let at = floor((($i + 1)*200e-9 + 150e-9) / dt)
+    let estimate = @ve{$i}[dc] + $step
+    if v(d$i)[at] gt v(vdd)[at] / 2
+      let estimate = @ve{$i}[dc] - $step
+    end
+    alter ve$i = $&estimate
+  end
+  destroy all
+end
+
+* An estimate at the end of its range (63.75 mV) only bounds the offset.
+if $search_failed eq 0
+  let threshold_offset_0_mv = 1e3 * @ve0[dc]
+  let threshold_offset_1_mv = 1e3 * @ve1[dc]
+  let threshold_offset_2_mv = 1e3 * @ve2[dc]
+  let threshold_offset_3_mv = 1e3 * @ve3[dc]
+  let threshold_offset_4_mv = 1e3 * @ve4[dc]
+  let threshold_offset_5_mv = 1e3 * @ve5[dc]
+  let threshold_offset_6_mv = 1e3 * @ve6[dc]
+  echo "threshold_offset_0_mv = $&threshold_offset_0_mv"
+  echo "threshold_offset_1_mv = $&threshold_offset_1_mv"
+  echo "threshold_offset_2_mv = $&threshold_offset_2_mv"
+  echo "threshold_offset_3_mv = $&threshold_offset_3_mv"
+  echo "threshold_offset_4_mv = $&threshold_offset_4_mv"
+  echo "threshold_offset_5_mv = $&threshold_offset_5_mv"
+  echo "threshold_offset_6_mv = $&threshold_offset_6_mv"
+end
 .endc
 .end

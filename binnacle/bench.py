@@ -71,5 +71,24 @@ def offset():
     print(f"offset_mv = {measure.offset_mv(found['code'], found['k65'], found['y64_mv'] / 1e3):.4f}")
 
 
+COMPARATORS = 7
+
+
+def threshold_figures(found):
+    """The worst of the seven threshold offsets that the comparator bench printed."""
+    names = [f"threshold_offset_{index}_mv" for index in range(COMPARATORS)]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise RuntimeError(f"the comparator run printed no {', '.join(missing)}")
+    return {"threshold_offset_worst_mv": measure.worst_signed([found[name] for name in names])}
+
+
+def comparator():
+    """Post step of the comparator bench: prints the worst threshold offset."""
+    found = values(Path(os.environ["SIGNOFF_DIR"], "run.log").read_text())
+    for name, value in threshold_figures(found).items():
+        print(f"{name} = {value:.4f}")
+
+
 if __name__ == "__main__":
-    {"dc_transfer": dc_transfer, "offset": offset}[sys.argv[1]]()
+    {"dc_transfer": dc_transfer, "offset": offset, "comparator": comparator}[sys.argv[1]]()

@@ -10,6 +10,31 @@ CORNERS = {
     "ff_hot": ("ff", 1.98, 105, "low"),
 }
 
+# CROSSED CORNERS
+# Run by make crossed, outside sign-off. The ss crossing at 1.98 V keeps the high passives of
+# the locked ss corners.
+CROSSINGS = {
+    "ss_cold_1v62_low": ("ss", 1.62, -40, "low"),
+    "ff_hot_1v62_high": ("ff", 1.62, 105, "high"),
+    "ff_hot_1v62_low": ("ff", 1.62, 105, "low"),
+    "ss_hot_1v98_high": ("ss", 1.98, 105, "high"),
+    "sf_cold_1v62_high": ("sf", 1.62, -40, "high"),
+    "fs_cold_1v62_high": ("fs", 1.62, -40, "high"),
+    "sf_hot_1v98_low": ("sf", 1.98, 105, "low"),
+    "fs_hot_1v98_low": ("fs", 1.98, 105, "low"),
+    "tt_high": ("tt", 1.8, 27, "high"),
+    "tt_low": ("tt", 1.8, 27, "low"),
+}
+
+
+def conditions(corner):
+    """Process, supply, temperature and passives of a locked corner or a crossing."""
+    if corner in CORNERS:
+        return CORNERS[corner]
+    if corner in CROSSINGS:
+        return CROSSINGS[corner]
+    raise KeyError(f"no corner or crossing named {corner}")
+
 
 def library():
     root = os.environ.get("PDK_ROOT")
@@ -47,7 +72,7 @@ def model_lines(process, passives="nom", mismatch=False):
 
 
 def header(corner, seed=None):
-    process, vdd, temp, passives = CORNERS[corner]
+    process, vdd, temp, passives = conditions(corner)
     lines = [model_lines(process, passives, seed is not None), f".option seed={seed or 1}", f".temp {temp}",
              f".param vdd={vdd} vrefp=1.4 vrefn=0.4 vcm=0.9 fclk=5e6"]
     return "\n".join(lines) + "\n"

@@ -118,3 +118,19 @@ def settling_time(times, values, tolerance, start=None, final=None):
     if last >= times.size - 2:
         raise ValueError("the record never settles within the band")
     return float(times[last + 1] - start)
+
+
+# OFFSET SPREAD
+
+def worst_signed(values):
+    """The value of largest magnitude, with its sign; the first one wins a tie."""
+    values = _finite(values, "values")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def mean_and_sigma(values):
+    """Mean and sample standard deviation (n - 1) of a set of seeds."""
+    values = _finite(values, "values")
+    if values.size < 2:
+        raise ValueError("a spread needs at least two values")
+    return float(values.mean()), float(values.std(ddof=1))

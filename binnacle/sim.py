@@ -33,7 +33,7 @@ def compose(deck, corner, seed=None):
     body = "\n".join(inlined(deck)[1:])
     body = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), body)
     body = re.sub(r"(?im)^\s*\.end\s*$", "", body)
-    process, vdd, temp, passives = kit.CORNERS[corner]
+    process, vdd, temp, passives = kit.conditions(corner)
     params = f".param vdd={vdd} vrefp=1.4 vrefn=0.4 vcm=0.9 fclk=5e6"
     return "\n".join([lines[0], kit.model_lines(process, passives, seed is not None), f".option seed={seed or 1}",
                       f".temp {temp}", body, params, ".end", ""])
@@ -53,7 +53,7 @@ def run(deck, corner, folder, seed=None):
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description="run one bench deck at one corner by hand")
     parser.add_argument("deck")
-    parser.add_argument("--corner", default="tt", choices=sorted(kit.CORNERS))
+    parser.add_argument("--corner", default="tt", choices=sorted(kit.CORNERS | kit.CROSSINGS))
     parser.add_argument("--seed", type=int)
     parser.add_argument("--out", default="build/runs/hand")
     arguments = parser.parse_args()

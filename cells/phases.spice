@@ -16,9 +16,9 @@ XMNB2 X2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 * FEEDBACK DELAY
 * Each phase may start only after the RC copy of the other has fallen. The RC (about 5 ns) sets
 * the non-overlap, so it varies with the resistor and MIM corners rather than with gate delay.
-XRD1 P1 D1 VSS sky130_fd_pr__res_high_po w=0.35 l=56   $ 56 k with 0.1 pF
+XRD1 P1 D1 VSS sky130_fd_pr__res_high_po w=0.35 l=60   $ 60 k with 0.1 pF, 3.2 ns of non-overlap at fs, 1.98 V, 105 C with low passives
 XCD1 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XRD2 P2 D2 VSS sky130_fd_pr__res_high_po w=0.35 l=56
+XRD2 P2 D2 VSS sky130_fd_pr__res_high_po w=0.35 l=60
 XCD2 D2 VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * PHASE 1
