@@ -54,5 +54,9 @@ tables: venv
 crossed: venv
 	$(PYTHON) -m binnacle.crossed --jobs 3
 
+# Input-referred OTA offset over ten mismatch seeds at ss_hot, three ngspice runs at a time
+ota-offset: venv
+	$(PYTHON) -m binnacle.seeds benches/ota_op.sp ota_offset_mv --corner ss_hot --seeds 10 --jobs 3 --out build/ota_offset
+
 clean:
 	rm -rf build

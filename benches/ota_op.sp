@@ -1,4 +1,4 @@
-ota_op: bias point and current-source headroom of the OTA
+ota_op: bias point, current-source headroom and input-referred offset of the OTA
 .param vdd=1.8 vcmi=0.471 vcmo=0.829
 .include cells/bias.spice
 .include cells/ota.spice
@@ -59,7 +59,7 @@ CWON OUTN 0 20f $ wire-load estimate
 * common-mode error after eight cycles shows the switched-capacitor loop recovering.
 .ic v(xota.cmc)=0.6
 .control
-save v(outp) v(outn) i(vota) v(vcmo)
+save v(outp) v(outn) v(sump) v(sumn) i(vota) v(vcmo)
 + @m.xota.xmt.msky130_fd_pr__pfet_01v8[vds] @m.xota.xmt.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xota.xmta.msky130_fd_pr__pfet_01v8[vds] @m.xota.xmta.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xota.xmtb.msky130_fd_pr__pfet_01v8[vds] @m.xota.xmtb.msky130_fd_pr__pfet_01v8[vdsat]
@@ -81,6 +81,7 @@ let tb = -1e3
 let sa = -1e3
 let sb = -1e3
 let idd = -1e3
+let vid = -1e3
 meas tran cm8 find ocm at=1.6u
 meas tran cmend find ocm at=2.99u
 meas tran tl find mtail at=2.99u
@@ -89,6 +90,12 @@ meas tran tb find mtopb at=2.99u
 meas tran sa find msinka at=2.99u
 meas tran sb find msinkb at=2.99u
 meas tran idd avg i(vota) from=2.6u to=3u
+* Offset
+* The servo's differential input over the last two cycles nulls the output. It leaves
+* vod = -5 vid, so the reading falls short by 5/A of itself, 0.25% at 66 dB. It is
+* rounded to 1 uV, so that a nominal run does not print a figure like 9e-11 mV.
+let vsum = v(sump) - v(sumn)
+meas tran vid avg vsum from=2.6u to=3u
 
 if tl > -1e3 & ta > -1e3 & tb > -1e3 & sa > -1e3 & sb > -1e3
   let margin_tail_mv = 1000 * tl
@@ -115,6 +122,10 @@ end
 if idd > -1e3
   let idd_ota_ua = 1e6 * idd
   echo "idd_ota_ua = $&idd_ota_ua"
+end
+if vid > -1e3
+  let ota_offset_mv = floor(1e6 * vid + 0.5) / 1000
+  echo "ota_offset_mv = $&ota_offset_mv"
 end
 if cm8 > -1e3 & cmend > -1e3
   let cm_error_8_cycles_mv = 1000 * cm8

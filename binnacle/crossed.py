@@ -102,8 +102,11 @@ def document(results, limits):
         "crossing without mismatch, through the hand runner (binnacle.sim).",
         "",
         "Each printed figure is held to the limit of every row that it feeds in the sign-off",
-        "configuration, including rows that sign-off runs at fewer corners. A bench that errors,",
-        "prints nothing or leaves out a row's figure fails.",
+        "configuration, including rows that sign-off runs at fewer corners. A row that sign-off",
+        "judges over mismatch seeds is held here to its bounds by the nominal figure. A bench that",
+        "errors, prints nothing or leaves out a row's figure fails. The ss crossing at 1.98 V keeps",
+        "the high passives of the locked ss corners. Causes and fixes of the misses are kept with",
+        "the other design failures.",
         "",
     ]
     lines += _table(["crossing", "process", "VDD (V)", "temperature (C)", "resistors and capacitors"],
@@ -125,7 +128,7 @@ def document(results, limits):
             figures, misses = results[crossing, owner]
             value = figures.get(name.lower())
             missed = any(miss.startswith(f"{row['name']}:") for row in limited for miss in misses)
-            cells.append("--" if value is None else f"{value:.4g}{' *' if missed else ''}")
+            cells.append("none" if value is None else f"{value:.4g}{' *' if missed else ''}")
         label = ", ".join(row["name"] for row in limited)
         body.append([f"{label} ({figure}, {bounds})", *cells])
     lines += _table(["row", *crossings], body)

@@ -60,6 +60,16 @@ Comparator
   then match a 50 ps maximum step.
 - **557 nA of apparent off-leakage.** The far terminal of the switch bench sat below the node
   instead of above it.
+- **Threshold offsets far above the 20 mV budget under mismatch (open).** The comparator bench's
+  threshold search gives the worst of the seven offsets as 84.8 mV at tt and 78.4 mV at ss_cold
+  (absolute mean plus 3 sigma over 10 seeds, schematic), with 10 to 18 mV sigma for each
+  comparator. Nominal offsets stay within 2.25 mV at all five corners. A run of the comparator's
+  device pairs alone over the same 10 seeds at tt gave 11.6 mV rms of Vgs mismatch for the
+  pfet_01v8_lvt input pair (w=4 l=0.35), 10 mV for the latch pair (divided by the preamplifier
+  gain of about 3.5) and 1.1% for the load resistors, so the input pair sets the offset. Four
+  times less needs about 16 times the pair's area, and its gate capacitance would then
+  attenuate the 50 fF sampling capacitors' signal, so a fix needs larger capacitors or an
+  offset-cancelling preamplifier. The row stays in as a miss.
 
 Whole converter
 ---------------
@@ -84,3 +94,25 @@ Whole converter
   now repeats its ``m`` as ``mult``, which the kit's mismatch terms divide by. The standard
   deviation of a 20-finger device's current then falls from 1.4 to 0.31 uA over eight seeds at
   tt, the expected factor of 4.5.
+
+Crossed corners
+---------------
+
+- **Non-overlap of 2.98 ns at fs, 1.98 V, 105 C with low passives**, against 3 ns. The RC copy of
+  each phase sets the gap, and that crossing has the low res_high_po and MIM corners together
+  with the fast NMOS. The delay resistors are now 60 um long instead of 56 um. The gap is then
+  3.19 ns there and 3.47 ns at ff, 1.62 V, 105 C with low passives (hand runner), and 3.47 to
+  7.50 ns at the five locked corners at 1.62 and 1.98 V (signoff sim). The phases bench has a
+  second row that holds the gap at both supply ends of every corner, which covers the crossed
+  supply but not the fs process.
+- **No operating point in the AC bench at ss, 1.62 V, -40 C with low passives and at sf,
+  1.62 V, -40 C with high passives (open).** Gmin and source stepping fail, and the transient
+  operating point that ngspice falls back on leaves SUM at 1.1 to 1.3 V with the 1e9 H bias
+  inductors open. The bench's guard refuses it and prints no figure. Starting guesses for the
+  CMFB control node and the tail, a smaller gmin, and KLU with 1,000 iterations all failed the
+  same way. The OTA is biased at both crossings in its operating-point bench (tail margin 94 and
+  119 mV, output common mode within 4 mV), and it settles there in its settling bench.
+- **No operating point in the settling bench at fs, 1.62 V, -40 C with high passives (open).**
+  The DC solution fails as above, the transient operating point drops the ``.ic`` values, and
+  the bench's guard prints no error figure.
+
