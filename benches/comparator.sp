@@ -258,8 +258,8 @@ echo "kick_fc = $&kick_fc"
 echo "tap_settle_mv = $&tap_settle_mv"
 
 * THRESHOLD SEARCH
-* Eight bisection passes from +-32 mV down to 0.25 mV around each ideal threshold (j - 3)/7 V,
-* so the offset holds the ladder's error too. The plots of each pass are dropped to save memory,
+* Eight bisection steps, 32 mV down to 0.25 mV, around each ideal threshold (j - 3)/7 V, so
+* the offset holds the ladder's error too. The plots of each pass are dropped to save memory,
 * and the estimates live in the VEj sources because vectors do not outlive their plot.
 destroy all
 alter vsearch = 1

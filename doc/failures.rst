@@ -66,10 +66,11 @@ Comparator
   comparator. Nominal offsets stay within 2.25 mV at all five corners. A run of the comparator's
   device pairs alone over the same 10 seeds at tt gave 11.6 mV rms of Vgs mismatch for the
   pfet_01v8_lvt input pair (w=4 l=0.35), 10 mV for the latch pair (divided by the preamplifier
-  gain of about 3.5) and 1.1% for the load resistors, so the input pair sets the offset. Four
-  times less needs about 16 times the pair's area, and its gate capacitance would then
-  attenuate the 50 fF sampling capacitors' signal, so a fix needs larger capacitors or an
-  offset-cancelling preamplifier. The row stays in as a miss.
+  gain of about 3.5) and 1.1% for the load resistors, so the input pair sets the offset. The
+  same run with w=8 l=1 and w=16 l=2 gave 5.1 and 2.5 mV, about 14 mV um over the square root
+  of the gate area. Four times less offset needs about 16 times the pair's area, and its gate
+  capacitance would then attenuate the 50 fF sampling capacitors' signal, so a fix needs larger
+  capacitors or an offset-cancelling preamplifier. The row stays in as a miss.
 
 Whole converter
 ---------------
