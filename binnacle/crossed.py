@@ -37,6 +37,8 @@ def verdict(bench_name, log, returncode, limits):
     if returncode != 0:
         misses.append(f"ngspice exited with {returncode}")
     misses += [f"ngspice: {line.strip()}" for line in log.split("\n") if ERROR.match(line)][:3]
+    said = re.compile(rf"\s*(operating point rejected|{bench_name}: .*)$")
+    misses += [f"bench: {line.strip()}" for line in log.split("\n") if said.match(line)]
     if not figures:
         misses.append("no figure printed")
     elif bench_name in POST:
