@@ -111,8 +111,13 @@ Crossed corners
   operating point that ngspice falls back on leaves SUM at 1.1 to 1.3 V with the 1e9 H bias
   inductors open. The bench's guard refuses it and prints no figure. Starting guesses for the
   CMFB control node and the tail, a smaller gmin, and KLU with 1,000 iterations all failed the
-  same way. The OTA is biased at both crossings in its operating-point bench (tail margin 94 and
-  119 mV, output common mode within 4 mV), and it settles there in its settling bench.
+  same way. The fixed starting guesses are the cause. At ss, 1.62 V, -40 C with low passives the
+  tail sits at 1.22 V against a guess of 1.02 V, the folds at 0.30 V against 0.35 V and the
+  CMFB control at 0.82 V against 0.77 V. With every guess taken from the operating-point bench's
+  final state at the same crossing, the AC bench finds its operating point without stepping and
+  gives 72.6 and 73.7 dB of gain, 73.7 and 77.5 degrees differential and 82.0 and 83.0 degrees
+  common-mode margin (schematic, hand runner, the two crossings in the order above). The AC bench
+  still carries the fixed guesses, so the crossed table lists these two runs as failed.
 - **No operating point in the settling bench at fs, 1.62 V, -40 C with high passives (open).**
   The DC solution fails as above, the transient operating point drops the ``.ic`` values, and
   the bench's guard prints no error figure.
