@@ -60,6 +60,17 @@ Comparator
   then match a 50 ps maximum step.
 - **557 nA of apparent off-leakage.** The far terminal of the switch bench sat below the node
   instead of above it.
+- **Threshold offsets far above the 20 mV budget under mismatch (open).** The comparator bench's
+  threshold search gives the worst of the seven offsets as 84.8 mV at tt and 78.4 mV at ss_cold
+  (absolute mean plus 3 sigma over 10 seeds, schematic), with 10 to 18 mV sigma for each
+  comparator. Nominal offsets stay within 2.25 mV at all five corners. A run of the comparator's
+  device pairs alone over the same 10 seeds at tt gave 11.6 mV rms of Vgs mismatch for the
+  pfet_01v8_lvt input pair (w=4 l=0.35), 10 mV for the latch pair (divided by the preamplifier
+  gain of about 3.5) and 1.1% for the load resistors, so the input pair sets the offset. The
+  same run with w=8 l=1 and w=16 l=2 gave 5.1 and 2.5 mV, about 14 mV um over the square root
+  of the gate area. Four times less offset needs about 16 times the pair's area, and its gate
+  capacitance would then attenuate the 50 fF sampling capacitors' signal, so a fix needs larger
+  capacitors or an offset-cancelling preamplifier. The row stays in as a miss.
 
 Whole converter
 ---------------
@@ -84,3 +95,30 @@ Whole converter
   now repeats its ``m`` as ``mult``, which the kit's mismatch terms divide by. The standard
   deviation of a 20-finger device's current then falls from 1.4 to 0.31 uA over eight seeds at
   tt, the expected factor of 4.5.
+
+Crossed corners
+---------------
+
+- **Non-overlap of 2.98 ns at fs, 1.98 V, 105 C with low passives**, against 3 ns. The RC copy of
+  each phase sets the gap, and that crossing has the low res_high_po and MIM corners together
+  with the fast NMOS. The delay resistors are now 60 um long instead of 56 um. The gap is then
+  3.19 ns there and 3.47 ns at ff, 1.62 V, 105 C with low passives (hand runner), and 3.47 to
+  7.50 ns at the five locked corners at 1.62 and 1.98 V (signoff sim). The phases bench has a
+  second row that holds the gap at both supply ends of every corner, which covers the crossed
+  supply but not the fs process.
+- **No operating point in the AC bench at ss, 1.62 V, -40 C with low passives and at sf,
+  1.62 V, -40 C with high passives (open).** Gmin and source stepping fail, and the transient
+  operating point that ngspice falls back on leaves SUM at 1.1 to 1.3 V with the 1e9 H bias
+  inductors open. The bench's guard refuses it and prints no figure. Starting guesses for the
+  CMFB control node and the tail, a smaller gmin, and KLU with 1,000 iterations all failed the
+  same way. The fixed starting guesses are the cause. At ss, 1.62 V, -40 C with low passives the
+  tail sits at 1.22 V against a guess of 1.02 V, the folds at 0.30 V against 0.35 V and the
+  CMFB control at 0.82 V against 0.77 V. With every guess taken from the operating-point bench's
+  final state at the same crossing, the AC bench finds its operating point without stepping and
+  gives 72.6 and 73.7 dB of gain, 73.7 and 77.5 degrees differential and 82.0 and 83.0 degrees
+  common-mode margin (schematic, hand runner, the two crossings in the order above). The AC bench
+  still carries the fixed guesses, so the crossed table lists these two runs as failed.
+- **No operating point in the settling bench at fs, 1.62 V, -40 C with high passives (open).**
+  The DC solution fails as above, the transient operating point drops the ``.ic`` values, and
+  the bench's guard prints no error figure.
+
