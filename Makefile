@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # The sign-off command starts the project's own scripts as python3, so the environment comes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl gmid convert test signoff check plots tables clean
+.PHONY: all venv rtl layout layout-plot gmid convert test signoff check plots tables clean
 
 all: venv rtl gmid
 
@@ -26,6 +26,14 @@ build/rtl/controller.vvp: rtl/controller.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# The script is cheap, so the layout is always drawn again, also after a patch that keeps its date.
+layout: venv
+	mkdir -p build/gds
+	$(PYTHON) layout/ota.py build/gds/ota.gds
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py build/gds/ota.gds doc/ota_layout.png
+
 gmid: venv
 	$(PYTHON) -m binnacle.gmid build/gmid doc/gmid.png
 
@@ -36,7 +44,7 @@ convert: venv rtl
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv rtl
+signoff: venv rtl layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 check: all test signoff
