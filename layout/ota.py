@@ -401,9 +401,9 @@ def draw_spines(drawing):
     for index, net in enumerate(right):
         trunk_x.setdefault(net, []).append(snap(row_right + 1.0 + index * TRUNK_PITCH))
 
-    y_low = min(line[2] for line in drawing.lines) - 0.5
-    y_high = max(line[2] for line in drawing.lines) + 0.5
     for net, xs in trunk_x.items():
+        y_low = min(line[2] for line in drawing.lines if line[0] == net) - 0.5
+        y_high = max(line[2] for line in drawing.lines if line[0] == net) + 0.5
         for x in xs:
             drawing.box(MET3, x - TRUNK / 2, y_low, x + TRUNK / 2, y_high)
             drawing.labels.append((net, MET3, x, y_high - 0.3))
