@@ -91,84 +91,104 @@ class Drawing:
 
 
 # DEVICES
+class Island:
+    """One diffusion: strips of source or drain nets with a gate between each two."""
+
+    def __init__(self, width, length, strips, gates, lvt=False):
+        assert len(strips) == len(gates) + 1
+        self.width = width
+        self.length = length
+        self.strips = strips
+        self.gates = gates
+        self.lvt = lvt
+
+    def span(self):
+        return len(self.gates) * (self.length + STRIP) + STRIP
+
+    def pad(self):
+        return max(self.length, 0.27)
+
+    def staggered(self):
+        return self.length + STRIP - self.pad() < 0.21
+
+    def mirrored(self):
+        return Island(self.width, self.length, [SWAP.get(net, net) for net in reversed(self.strips)],
+                      [SWAP.get(net, net) for net in reversed(self.gates)], self.lvt)
+
+
 class Row:
     """One row of devices: islands of diffusion side by side, gates contacted below on met1
     buses, sources and drains strapped in met1 up to met2 tracks, all inside a tap ring."""
 
-    def __init__(self, name, kind, length, islands, ring_net, gap=0.8):
+    def __init__(self, name, kind, islands, ring_net, gap=0.8):
         self.name = name
-        self.kind = kind              # n, p, plvt or native
-        self.length = length
-        self.islands = islands        # (width, strips, gates) left to right
+        self.kind = kind              # n, p or native
+        self.islands = islands        # left to right
         self.ring_net = ring_net
         self.gap = gap
-        self.thick = kind == "native"
 
     def width(self):
-        inner = sum(len(gates) * (self.length + STRIP) + STRIP for _, _, gates in self.islands)
-        inner += self.gap * (len(self.islands) - 1)
+        inner = sum(island.span() for island in self.islands) + self.gap * (len(self.islands) - 1)
         return inner + 2 * (RING + 0.6)
 
     def draw(self, drawing, xc, y0):
-        length = self.length
         width = self.width()
         xr0 = snap(xc - width / 2)
         xr1 = xr0 + width
 
         bus_nets = []
         track_nets = []
-        for _, strips, gates in self.islands:
-            for net in gates:
+        for island in self.islands:
+            for net in island.gates:
                 if net not in bus_nets:
                     bus_nets.append(net)
-            for net in strips:
+            for net in island.strips:
                 if net not in track_nets:
                     track_nets.append(net)
 
-        pad = max(length, 0.27)
-        stagger = (length + STRIP) - pad < 0.21
-        levels = 2 if stagger else 1
-
+        levels = 2 if any(island.staggered() for island in self.islands) else 1
         bus_y = {net: y0 + RING + 0.6 + BUS / 2 + index * BUS_PITCH for index, net in enumerate(bus_nets)}
         top_bus = y0 + RING + 0.6 + BUS / 2 + (len(bus_nets) - 1) * BUS_PITCH
         licon_low = top_bus + BUS / 2 + 0.35          # lowest gate contact
         licon_high = licon_low + 0.6 * (levels - 1)
         yd = licon_high + 0.17 + 0.3                     # diffusion bottom
         track_y = {net: yd + 0.3 + index * TRACK_PITCH for index, net in enumerate(track_nets)}
-        top_diff = max(w for w, _, _ in self.islands)
+        top_diff = max(island.width for island in self.islands)
         content_top = max(yd + top_diff + 0.13, max(track_y.values()) + TRACK / 2)
         yr1 = content_top + 0.6 + RING                  # ring top
 
         # GATES, STRIPS AND STRAPS
         x = xr0 + RING + 0.6
-        gate_count = 0
         diff_boxes = []
-        for w, strips, gates in self.islands:
+        for island in self.islands:
+            w, length = island.width, island.length
             x_start = x
-            for index, net in enumerate(strips):
+            for index, net in enumerate(island.strips):
                 sx = x + STRIP / 2
                 self.strip(drawing, sx, yd, w, net, track_y[net])
-                if index < len(gates):
+                if index < len(island.gates):
                     gx = x + STRIP
-                    level = gate_count % levels
-                    licon_bottom = licon_high - 0.6 * level if stagger else licon_low
-                    self.gate(drawing, gx, yd, w, licon_bottom, gates[index], bus_y[gates[index]], pad)
-                    gate_count += 1
+                    if island.staggered():
+                        licon_bottom = licon_high - 0.6 * (index % 2)
+                    else:
+                        licon_bottom = licon_high
+                    net = island.gates[index]
+                    self.gate(drawing, gx, length, yd, w, licon_bottom, bus_y[net], island.pad())
                     x = gx + length
             x_end = x + STRIP
             drawing.box(DIFF, x_start, yd, x_end, yd + w)
             diff_boxes.append((x_start, x_end, w))
+            if island.lvt:
+                drawing.box(LVTN, x_start - 0.18, yd - 0.18, x_end + 0.18, yd + w + 0.18)
             x = x_end + self.gap
 
         dx0 = diff_boxes[0][0]
         dx1 = diff_boxes[-1][1]
-        implant = PSDM if self.kind.startswith("p") else NSDM
+        implant = PSDM if self.kind == "p" else NSDM
         for x_start, x_end, w in diff_boxes:
             drawing.box(implant, x_start - 0.125, yd - 0.125, x_end + 0.125, yd + w + 0.125)
         drawing.box(NPC, dx0 - 0.1, licon_low - 0.1, dx1 + 0.1, licon_high + 0.27)
-        if self.kind == "plvt":
-            drawing.box(LVTN, dx0 - 0.18, yd - 0.18, dx1 + 0.18, yd + top_diff + 0.18)
-        if self.thick:
+        if self.kind == "native":
             for layer in (HVI, LVTN, LVID):
                 drawing.box(layer, dx0 - 0.3, licon_low - 0.3, dx1 + 0.3, yd + top_diff + 0.4)
 
@@ -182,7 +202,7 @@ class Row:
 
         # RING
         self.ring(drawing, xr0, y0, xr1, yr1)
-        if self.kind != "native" and not self.kind.startswith("n"):
+        if self.kind == "p":
             drawing.box(NWELL, xr0 - 0.18, y0 - 0.18, xr1 + 0.18, yr1 + 0.18)
         return yr1
 
@@ -195,8 +215,7 @@ class Row:
                     max(m_last + 0.145, ty + 0.16))
         drawing.square(VIA1, sx, ty, 0.15)
 
-    def gate(self, drawing, gx, yd, w, licon_bottom, net, by, pad):
-        length = self.length
+    def gate(self, drawing, gx, length, yd, w, licon_bottom, by, pad):
         cx = gx + length / 2
         drawing.box(POLY, gx, licon_bottom - 0.08, gx + length, yd + w + 0.13)
         drawing.box(POLY, cx - pad / 2, licon_bottom - 0.08, cx + pad / 2, licon_bottom + 0.25)
@@ -205,7 +224,7 @@ class Row:
         drawing.square(MCON, cx, by, 0.17)
 
     def ring(self, drawing, x0, y0, x1, y1):
-        implant = NSDM if self.kind in ("p", "plvt") else PSDM
+        implant = NSDM if self.kind == "p" else PSDM
         sides = [(x0, y0, x1, y0 + RING), (x0, y1 - RING, x1, y1),
                  (x0, y0, x0 + RING, y1), (x1 - RING, y0, x1, y1)]
         for bx0, by0, bx1, by1 in sides:
@@ -222,19 +241,9 @@ class Row:
         drawing.line(self.ring_net, MET1, y1 - RING / 2, x0, x1)
 
 
-def interleave(source, first, second, fingers):
-    """Strips and gates of a switch pair on one source: fingers of (gate, drain) first and then
-    of the second."""
-    strips, gates = [source], []
-    for gate, drain in (first, second):
-        for index in range(fingers):
-            strips.append(drain if index % 2 == 0 else source)
-            gates.append(gate)
-    return strips, gates
-
-
-def mirrored(strips, gates, swap):
-    return [swap.get(net, net) for net in reversed(strips)], [swap.get(net, net) for net in reversed(gates)]
+def switch_pair(width, source, first, second):
+    """Two single-finger switches on a shared source: (gate, drain) of each."""
+    return Island(width, 0.15, [first[1], source, second[1]], [first[0], second[0]])
 
 
 SWAP = {}
@@ -244,12 +253,7 @@ for left, right in (("SUMP", "SUMN"), ("GATEP", "GATEN"), ("DRAINA", "DRAINB"), 
     SWAP[left], SWAP[right] = right, left
 
 
-def symmetric(width, strips, gates):
-    back = mirrored(strips, gates, SWAP)
-    return [(width, strips, gates), (width, back[0], back[1])]
-
-
-def pair_row(cross):
+def pair_island(cross):
     """Twenty fingers of each pair device in AABB order (BBAA in the other row), on TAIL sources,
     with a shorted dummy at each end."""
     order = ["DRAINB", "DRAINA"] if cross else ["DRAINA", "DRAINB"]
@@ -261,69 +265,69 @@ def pair_row(cross):
         gates += [gate, gate]
     strips.append("TAIL")
     gates.append("TAIL")
-    return [(7.5, strips, gates)]
+    return Island(7.5, 1.5, strips, gates, lvt=True)
 
 
-def sink_row():
+def sink_island():
     """Sinks in ABBA order with drains at the ends, so both devices share one centroid."""
-    strips, gates = [], []
+    strips = []
     for index in range(11):
         strips.append("DRAINA" if index % 2 == 0 else "DRAINB")
         if index < 10:
             strips.append("VSS")
-    return [(2.0, strips, ["CMC"] * (len(strips) - 1))]
+    return Island(2.0, 2.0, strips, ["CMC"] * 20)
 
 
-def mirror_row():
-    """Tail units on both sides and the top sources in AABBBBAA order in the middle, all on VBP."""
-    strips = ["VDD"]
+def mirror_island():
+    """Tail units on both sides and the top sources in AABBBBAA order in the middle, all on VBP,
+    with a shorted dummy at each end."""
+    strips = ["VDD", "VDD"]
     for _ in range(3):
         strips += ["TAIL", "VDD"]
     for drain in ("TOPA", "TOPB", "TOPB", "TOPA"):
         strips += [drain, "VDD"]
     for _ in range(3):
         strips += ["TAIL", "VDD"]
-    strips = ["VDD"] + strips + ["VDD"]
-    gates = ["VDD"] + ["VBP"] * 20 + ["VDD"]
-    return [(2.0, strips, gates)]
+    strips.append("VDD")
+    return Island(2.0, 1.0, strips, ["VDD"] + ["VBP"] * 20 + ["VDD"])
 
 
-def cascode_islands(width, fingers, source, drain, gate):
+def cascode_island(width, length, fingers, source, drain, gate, lvt=False):
     strips = [source]
     for index in range(fingers):
         strips.append(drain if index % 2 == 0 else source)
-    return symmetric(width, strips, [gate] * fingers)
+    return Island(width, length, strips, [gate] * fingers, lvt)
 
 
 def cmfb_islands():
     """The P half of the CMFB switches from the centre outwards, then mirrored for the N half."""
     right = [
-        (0.6, ["CMC", "CMC"], ["P1B"]),
-        (0.84, ["CMC", "BASEP", "VBN"], ["P1", "P2"]),
-        (0.6, ["BASEP", "BASEP"], ["P2B"]),
-        (0.84, ["OUTP", "SENSEP", "VCMO"], ["P1", "P2"]),
+        Island(0.6, 0.5, ["CMC", "CMC"], ["P1B"]),
+        Island(0.84, 0.5, ["CMC", "BASEP", "VBN"], ["P1", "P2"]),
+        Island(0.6, 0.5, ["BASEP", "BASEP"], ["P2B"]),
+        Island(0.84, 0.5, ["OUTP", "SENSEP", "VCMO"], ["P1", "P2"]),
     ]
-    left = []
-    for width, strips, gates in reversed(right):
-        back = mirrored(strips, gates, SWAP)
-        left.append((width, back[0], back[1]))
-    return left + right
+    return [island.mirrored() for island in reversed(right)] + right
+
+
+def halves(*islands):
+    """Islands of the A half from the outside in, followed by their mirror images."""
+    return list(islands) + [island.mirrored() for island in reversed(islands)]
 
 
 ROWS = [
-    Row("cmfb", "native", 0.5, cmfb_islands(), "VSS", gap=0.9),
-    Row("sinks", "n", 2.0, sink_row(), "VSS"),
-    Row("fold_chopper", "n", 0.15,
-        symmetric(2.5, *interleave("DRAINA", ("CHOPB", "FOLDA"), ("CHOP", "FOLDB"), 4)), "VSS"),
-    Row("n_cascodes", "n", 2.0, cascode_islands(4.0, 8, "FOLDA", "OUTN", "VCN"), "VSS"),
-    Row("input_chopper", "n", 0.15,
-        symmetric(2.0, *interleave("SUMP", ("CHOPB", "GATEP"), ("CHOP", "GATEN"), 2)), "VSS"),
-    Row("pair_bottom", "plvt", 1.5, pair_row(False), "TAIL"),
-    Row("pair_top", "plvt", 1.5, pair_row(True), "TAIL"),
-    Row("mirror", "p", 1.0, mirror_row(), "VDD"),
-    Row("source_chopper", "p", 0.15,
-        symmetric(5.0, *interleave("SOURCEA", ("CHOP", "TOPA"), ("CHOPB", "TOPB"), 4)), "VDD"),
-    Row("p_cascodes", "plvt", 1.0, cascode_islands(5.0, 16, "SOURCEA", "OUTN", "VCP"), "VDD"),
+    Row("cmfb", "native", cmfb_islands(), "VSS", gap=0.9),
+    Row("sinks", "n", [sink_island()], "VSS"),
+    Row("n_core", "n", halves(
+        cascode_island(8.0, 2.0, 4, "FOLDA", "OUTN", "VCN"),
+        switch_pair(10.0, "DRAINA", ("CHOPB", "FOLDA"), ("CHOP", "FOLDB")),
+        switch_pair(4.0, "SUMP", ("CHOPB", "GATEP"), ("CHOP", "GATEN"))), "VSS"),
+    Row("pair_bottom", "p", [pair_island(False)], "TAIL"),
+    Row("pair_top", "p", [pair_island(True)], "TAIL"),
+    Row("mirror", "p", [mirror_island()], "VDD"),
+    Row("p_core", "p", halves(
+        cascode_island(20.0, 1.0, 4, "SOURCEA", "OUTN", "VCP", lvt=True),
+        switch_pair(20.0, "SOURCEA", ("CHOP", "TOPA"), ("CHOPB", "TOPB"))), "VDD"),
 ]
 
 # Rows on one well share a ring side. Where the well changes, the space keeps nwell spacing.
@@ -438,7 +442,7 @@ def build():
     y = draw_caps(drawing, 0.0) + 1.6
     previous = "caps"
     for row in ROWS:
-        well = "n" if row.kind in ("n", "native") else row.ring_net
+        well = "n" if row.kind != "p" else row.ring_net
         if previous != well:
             y += WELL_GAP
         else:
