@@ -84,3 +84,26 @@ Whole converter
   now repeats its ``m`` as ``mult``, which the kit's mismatch terms divide by. The standard
   deviation of a 20-finger device's current then falls from 1.4 to 0.31 uA over eight seeds at
   tt, the expected factor of 4.5.
+
+Layout
+------
+
+The layout figures are from ``signoff run signoff/ota.toml`` on the GDS of ``make layout``.
+
+- **Wells and implants of stacked rows 0.04 um apart.** Each row's nwell and tap implant ended
+  just short of the next row's, which broke nwell.2a, nsdm.1 and psdm.1 in the KLayout deck and
+  hvi.5 in Magic. Rows on one well now share a ring side, and a change of well leaves 2 um.
+- **Contacts of a shared ring side placed twice.** The two rows centred their contacts on rings
+  of different widths, so the cuts overlapped with an offset (156 mcon.2 errors). Ring contacts
+  are now placed on a pitch grid from the origin, and both rows draw the same cuts.
+- **1.1 pF of extracted wiring in the first cut.** Every met3 trunk ran the full height of the
+  block. The trunks now end at the last row of their net, and the wiring fell to 852 fF. OUTP and
+  OUTN still carry about 80 fF each because they reach the capacitors, the CMFB switches and
+  both cascode rows.
+- **No operating point in ota_settle at ss_cold with the extracted OTA.** Dynamic and true gmin
+  stepping and source stepping all fail, ngspice falls back on a transient operating point that
+  drops the ``.ic`` values, and the bench rightly prints no error. The schematic converges with
+  dynamic gmin stepping alone. Removing every extracted capacitor does not help, so the cause is
+  the finger-by-finger netlist (each finger gets its own gmin). A hand run of the same deck with
+  ``.option rshunt=1e12`` completes true gmin stepping and gives an error of 0.0069 mV. The bench
+  is not changed yet.
