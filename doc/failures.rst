@@ -103,7 +103,7 @@ The layout figures are from ``signoff run signoff/ota.toml`` on the GDS of ``mak
 - **No operating point in ota_settle at ss_cold with the extracted OTA.** Dynamic and true gmin
   stepping and source stepping all fail, ngspice falls back on a transient operating point that
   drops the ``.ic`` values, and the bench rightly prints no error. The schematic converges with
-  dynamic gmin stepping alone. Removing every extracted capacitor does not help, so the cause is
-  the finger-by-finger netlist (each finger gets its own gmin). A hand run of the same deck with
+  dynamic gmin stepping alone. Removing every extracted capacitor does not help, so the cause
+  lies in the devices, most likely in the 186 single fingers that stand for 39 instances. A hand run of the same deck with
   ``.option rshunt=1e12`` completes true gmin stepping and gives an error of 0.0069 mV. The bench
   is not changed yet.
