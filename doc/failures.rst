@@ -103,7 +103,10 @@ The layout figures are from ``signoff run signoff/ota.toml`` on the GDS of ``mak
 - **No operating point in ota_settle at ss_cold with the extracted OTA.** Dynamic and true gmin
   stepping and source stepping all fail, ngspice falls back on a transient operating point that
   drops the ``.ic`` values, and the bench rightly prints no error. The schematic converges with
-  dynamic gmin stepping alone. Removing every extracted capacitor does not help, so the cause
-  lies in the devices, most likely in the 186 single fingers that stand for 39 instances. A hand run of the same deck with
+  dynamic gmin stepping alone. In hand runs of the operating point, neither removing every
+  extracted capacitor nor merging the fingers back into 36 devices helped, while giving the ten
+  native CMFB devices the schematic's junction areas did. On CMC, BASEP and BASEN, Magic's
+  junction areas add up to about 1.7 times the drawn diffusion, because each S=D dummy carries
+  its whole net's area on one terminal and a strip of it on the other. A hand run of the whole deck with
   ``.option rshunt=1e12`` completes true gmin stepping and gives an error of 0.0069 mV. The bench
   is not changed yet.
