@@ -116,6 +116,19 @@ class Island:
                       [SWAP.get(net, net) for net in reversed(self.gates)], self.lvt)
 
 
+def paired(nets):
+    """Each net of the A half followed at once by its B partner, so that both see the same
+    neighbours."""
+    ordered = []
+    for net in nets:
+        if net in ordered:
+            continue
+        ordered.append(net)
+        if SWAP.get(net) in nets:
+            ordered.append(SWAP[net])
+    return ordered
+
+
 class Row:
     """One row of devices: islands of diffusion side by side, gates contacted below on met1
     buses, sources and drains strapped in met1 up to met2 tracks, all inside a tap ring."""
@@ -146,6 +159,7 @@ class Row:
                 if net not in track_nets:
                     track_nets.append(net)
 
+        track_nets = paired(track_nets)
         levels = 2 if any(island.staggered() for island in self.islands) else 1
         bus_y = {net: y0 + RING + 0.6 + BUS / 2 + index * BUS_PITCH for index, net in enumerate(bus_nets)}
         top_bus = y0 + RING + 0.6 + BUS / 2 + (len(bus_nets) - 1) * BUS_PITCH
@@ -395,8 +409,10 @@ def draw_spines(drawing):
     for net in shared:
         if net not in LEFT and net not in RIGHT:
             raise SystemExit(f"net {net} has no side")
+        if SWAP[net] not in shared:
+            raise SystemExit(f"net {net} has a trunk but {SWAP[net]} has none")
     left = [net for net in both if net in groups] + [net for net in shared if net in LEFT]
-    right = [net for net in both if net in groups] + [net for net in shared if net in RIGHT]
+    right = [SWAP.get(net, net) for net in left]
     row_left = min(line[3] for line in drawing.lines)
     row_right = max(line[4] for line in drawing.lines)
     trunk_x = {}
