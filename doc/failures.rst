@@ -100,13 +100,15 @@ The layout figures are from ``signoff run signoff/ota.toml`` on the GDS of ``mak
   block. The trunks now end at the last row of their net, and the wiring fell to 852 fF. OUTP and
   OUTN still carry about 80 fF each because they reach the capacitors, the CMFB switches and
   both cascode rows.
-- **No operating point in ota_settle at ss_cold with the extracted OTA.** Dynamic and true gmin
-  stepping and source stepping all fail, ngspice falls back on a transient operating point that
-  drops the ``.ic`` values, and the bench rightly prints no error. The schematic converges with
-  dynamic gmin stepping alone. In hand runs of the operating point, neither removing every
-  extracted capacitor nor merging the fingers back into 36 devices helped, while giving the ten
-  native CMFB devices the schematic's junction areas did. On CMC, BASEP and BASEN, Magic's
-  junction areas add up to about 1.7 times the drawn diffusion, because each S=D dummy carries
-  its whole net's area on one terminal and a strip of it on the other. A hand run of the whole deck with
-  ``.option rshunt=1e12`` completes true gmin stepping and gives an error of 0.0069 mV. The bench
-  is not changed yet.
+- **No operating point in ota_settle at ss_cold with an earlier drawing.** Dynamic and true gmin
+  stepping and source stepping all failed, ngspice fell back on a transient operating point that
+  drops the ``.ic`` values, and the bench rightly printed no error. The schematic converges with
+  dynamic gmin stepping alone. In hand runs of that netlist, neither removing every extracted
+  capacitor nor merging the fingers back into 36 devices helped, while giving the ten native
+  CMFB devices the schematic's junction areas did, and so did ``.option rshunt=1e12`` (error
+  0.0069 mV). The present drawing has the same devices and junction areas, and its operating
+  point converges with dynamic gmin stepping (error 0.0035 mV). The point is therefore marginal
+  at ss_cold and can be lost by a change as small as the order of the extracted netlist. Note
+  that on CMC, BASEP and BASEN, Magic's junction areas add up to about 1.7 times the drawn
+  diffusion, because each S=D dummy carries its whole net's area on one terminal and a strip of
+  it on the other. The bench is not changed.
