@@ -64,5 +64,4 @@ XD2 BASEP P2B BASEP VSS sky130_fd_pr__nfet_03v3_nvt w=0.6 l=0.5 ad=0.174 as=0.17
 XD4 BASEN P2B BASEN VSS sky130_fd_pr__nfet_03v3_nvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XD6 CMC P1B CMC VSS sky130_fd_pr__nfet_03v3_nvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XD8 CMC P1B CMC VSS sky130_fd_pr__nfet_03v3_nvt w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
-
 .ends
