@@ -122,3 +122,31 @@ Crossed corners
   The DC solution fails as above, the transient operating point drops the ``.ic`` values, and
   the bench's guard prints no error figure.
 
+
+Layout
+------
+
+The layout figures are from ``signoff run signoff/ota.toml`` on the GDS of ``make layout``.
+
+- **Wells and implants of stacked rows 0.04 um apart.** Each row's nwell and tap implant ended
+  just short of the next row's, which broke nwell.2a, nsdm.1 and psdm.1 in the KLayout deck and
+  hvi.5 in Magic. Rows on one well now share a ring side, and a change of well leaves 2 um.
+- **Contacts of a shared ring side placed twice.** The two rows centred their contacts on rings
+  of different widths, so the cuts overlapped with an offset (156 mcon.2 errors). Ring contacts
+  are now placed on a pitch grid from the origin, and both rows draw the same cuts.
+- **1.1 pF of extracted wiring in the first cut.** Every met3 trunk ran the full height of the
+  block. The trunks now end at the last row of their net, and the wiring fell to 852 fF. OUTP and
+  OUTN still carry about 80 fF each because they reach the capacitors, the CMFB switches and
+  both cascode rows.
+- **No operating point in ota_settle at ss_cold with an earlier drawing.** Dynamic and true gmin
+  stepping and source stepping all failed, ngspice fell back on a transient operating point that
+  drops the ``.ic`` values, and the bench rightly printed no error. The schematic converges with
+  dynamic gmin stepping alone. In hand runs of that netlist, neither removing every extracted
+  capacitor nor merging the fingers back into 36 devices helped, while giving the ten native
+  CMFB devices the schematic's junction areas did, and so did ``.option rshunt=1e12`` (error
+  0.0069 mV). The present drawing has the same devices and junction areas, and its operating
+  point converges with dynamic gmin stepping (error 0.0035 mV). The point is therefore marginal
+  at ss_cold and can be lost by a change as small as the order of the extracted netlist. Note
+  that on CMC, BASEP and BASEN, Magic's junction areas add up to about 1.7 times the drawn
+  diffusion, because each S=D dummy carries its whole net's area on one terminal and a strip of
+  it on the other. The bench is not changed.
