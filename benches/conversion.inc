@@ -10,10 +10,15 @@ Vclk clk_s 0 pulse(0 {vdd} {1/fclk} 0.5n 0.5n {0.5/fclk - 0.5n} {1/fclk})
 Rclk clk_s clk 50
 Vrstn rstn 0 pwl(0 0 1.85u 0 1.8505u {vdd})
 
-* Starting guesses for the bias, so that Newton finds its operating point and no transient fallback
-* leaves a node unsettled.
-.nodeset v(xcore.vbp)={vdd-1.24} v(xcore.vcp)={vdd-1.05} v(xcore.vcn)=1.08 v(xcore.vbn)=0.77
-.nodeset v(xcore.xbias.ngd)=0.6 v(xcore.xbias.kick)=0
+* STARTING GUESSES
+* Every node that Newton needs near its corner's operating point, taken from the operating points
+* of the five corners and chosen by VDD. With the bias alone, Newton failed at every corner but tt and
+* the fallback to source stepping left the comparator latches metastable.
+.include benches/guesses.inc
+
+* SOLVER
+* KLU gives the same CODE, k[65] and y[64] as the default solver at tt, in a fifth less CPU time.
+.option klu
 
 * FLOATING NODES
 * Held-phase values: SUM and the preamplifier inputs at VCMI, the outputs at VCMO, the CMFB control at VBN.

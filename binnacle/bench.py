@@ -2,7 +2,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import measure, sim
@@ -49,8 +48,8 @@ def convert(vin, folder, header, netlist):
 def dc_transfer():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    with ThreadPoolExecutor(len(DC_INPUTS)) as pool:
-        runs = list(pool.map(lambda vin: convert(vin, folder / f"vin{vin:+.2f}", header, netlist), DC_INPUTS))
+    # One conversion at a time, because the sign-off run gives this bench one core of its own.
+    runs = [convert(vin, folder / f"vin{vin:+.2f}", header, netlist) for vin in DC_INPUTS]
     codes = [run["code"] for run in runs]
     for vin, run in zip(DC_INPUTS, runs):
         tag = f"{vin:+.2f}".replace("+", "p").replace("-", "m").replace(".", "")
