@@ -13,6 +13,10 @@ Vclk clk_s 0 pulse(0 {vdd} 10u 0.5n 0.5n {0.5/fclk - 0.5n} {1/fclk})
 Rclk clk_s clk 50
 Vrstn rstn 0 pwl(0 0 {t_release} 0 {t_release + 0.5n} {vdd})
 
+* SOLVER
+* KLU, as in the conversion bench.
+.option klu
+
 * MEASURE
 .control
 save v(vinp_s) v(vinn_s) v(eoc) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(xcore.outp) v(xcore.outn) v(xcore.vcmo)

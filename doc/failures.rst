@@ -79,6 +79,33 @@ Whole converter
   also capped the time step at 0.5 ns, and the XSPICE bridges cut trtol from 7 to 1 for the
   whole circuit. A print step of 5 ns and ``set xtrtol=7`` bring it to 3.2 to 4 minutes, with
   the same CODE (295 at +0.3 V) and y[64] within 0.1 mV of the 0.5 ns run.
+- **Operating point by source stepping at every corner but tt.** The bench's starting guesses
+  were the bias levels at tt. From them Newton failed at the other four corners, and after gmin
+  stepping failed, source stepping took 3,800 to 4,800 iterations (about 20 CPU seconds) and
+  left every comparator latch metastable, with SET and RESET at 0.76 to 0.92 V and D0 at 0.63 V
+  at ss_cold. Guesses on the bias and the latches alone did not help, and no subset of the nodes
+  that we tried was enough. The bench now gives every node a starting guess from the operating
+  points of the five corners, chosen by VDD, and every latch a decided state. Newton then
+  converges in 16 to 30 iterations at all five corners.
+- **dc_transfer held five ngspice processes in one slot of the sign-off run.** The sign-off run
+  starts as many benches as it has cores, and a clean-clone run on 8 cores held 28 processes,
+  so dc_transfer at ff_cold passed its 40-minute time-out. The five conversions now run one after
+  another, and the bench never holds more than one process.
+- **Twice the Newton iterations per time point at -40 C with a tt or ff process** (not mended).
+  Over the first 2.5 us at +0.3 V (schematic, seed 1, the conversion deck stopped early) a
+  conversion at tt and -40 C took 11.4 iterations per accepted point, against 6.0 at 27 C. For
+  diagnosis we replaced one block at a time by ideal sources (bias, bootstrap, controller
+  buffers, DAC drivers, OTA, comparators), and none of them moved the count by more than 10%.
+  Ideal phase signals brought it to 4.4 (3.7 at 27 C), and ideal copies of the phase generator's
+  outputs to 7.0 (6.4 at 27 C), but buffering the phase inputs of any one block, or any one group
+  of phase signals, changed little. The slowdown appears without this design as well. A plain
+  chain of four minimum-length inverters takes 7.4 iterations per point at ff, 1.98 V and -40 C,
+  against 3.2 at 27 C, 3.7 at tt and 3.4 at ss at -40 C. It falls with VDD (5.8 at 1.8 V and 4.5
+  at 1.62 V) and with temperature (4.6 at 0 C), and 20 fF on the chain's inner nodes removes it.
+  We found no node in the converter that oscillates or fights, and the output curves of both
+  devices are smooth at -40 C, so we read it as a property of the models in fast switching
+  logic and left the circuit as it is. The direct operating point and KLU bring a whole
+  conversion at ff_cold to 201 CPU seconds.
 - **Mismatch of a fingered device drawn as that of one finger.** Copies made with ``m`` share one
   mismatch draw, and the kit scales the draw by the area of one finger. Every fingered device
   now repeats its ``m`` as ``mult``, which the kit's mismatch terms divide by. The standard
