@@ -95,7 +95,7 @@ Whole converter
   Over the first 2.5 us at +0.3 V (schematic, seed 1, the conversion deck stopped early) a
   conversion at tt and -40 C took 11.4 iterations per accepted point, against 6.0 at 27 C. For
   diagnosis we replaced one block at a time by ideal sources (bias, bootstrap, controller
-  buffers, DAC drivers, OTA, comparators), and none of them moved the count by more than 10%.
+  buffers, DAC drivers, OTA, comparators), and none of them lowered the count.
   Ideal phase signals brought it to 4.4 (3.7 at 27 C), and ideal copies of the phase generator's
   outputs to 7.0 (6.4 at 27 C), but buffering the phase inputs of any one block, or any one group
   of phase signals, changed little. The slowdown appears without this design as well. A plain
