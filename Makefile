@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # The sign-off command starts the project's own scripts as python3, so the environment comes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl layout layout-plot gmid convert test signoff check plots tables crossed ota-offset clean
+.PHONY: all venv rtl layout layout-plot gmid convert test signoff check plots tables guesses crossed ota-offset clean
 
 all: venv rtl gmid
 
@@ -57,6 +57,10 @@ plots: venv
 
 tables: venv
 	$(PYTHON) -m binnacle.tables build/signoff/binnacle/spec/values.csv doc/figures.rst
+
+# Starting guesses of the conversion benches, from the operating points of the five corners
+guesses: venv rtl
+	$(PYTHON) -m binnacle.guesses benches/guesses.inc
 
 # Short benches at the crossed corners, three ngspice runs at a time, outside CI
 crossed: venv

@@ -39,7 +39,10 @@ def convert(vin, folder, header, netlist):
     log = done.stdout + done.stderr
     (folder / "conversion.log").write_text(log)
     found = values(log)
-    errors = [line for line in log.split("\n") if re.match(r"\s*(Error|error:)|.*Timestep too small|.*simulation\(s\) aborted", line)]
+    # A starting guess on a node that no longer exists is only a warning in ngspice, and the slow
+    # fallback it brings leaves latches metastable, so it fails the run.
+    errors = [line for line in log.split("\n")
+              if re.match(r"\s*(Error|error:)|.*Timestep too small|.*simulation\(s\) aborted|.*non-existent node", line)]
     if done.returncode != 0 or errors or "code" not in found:
         raise RuntimeError(f"conversion at {vin:+.2f} V failed in {folder}: {(errors or ['no code printed'])[0]}")
     return found
