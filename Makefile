@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # The sign-off command starts the project's own scripts as python3, so the environment comes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl layout layout-plot gmid convert test signoff check plots tables guesses crossed ota-offset clean
+.PHONY: all venv rtl layout layout-plot gmid convert test signoff check plots tables schematic guesses crossed ota-offset clean
 
 all: venv rtl gmid
 
@@ -55,8 +55,13 @@ check: all test signoff
 plots: venv
 	$(PYTHON) -m binnacle.plots build/signoff/binnacle/spec/dc_transfer doc/dc_transfer.png
 
+# Every bench of the converter with the OTA's schematic, for the documents' comparison with the extracted OTA
+BENCHES = ota_ac ota_settle startup dc_transfer offset supply powerup ota_op comparator switches phases
+schematic: venv rtl layout
+	signoff sim signoff/binnacle.toml $(BENCHES) --schematic --out build/signoff/schematic
+
 tables: venv
-	$(PYTHON) -m binnacle.tables build/signoff/binnacle/spec/values.csv doc/figures.rst
+	$(PYTHON) -m binnacle.tables build/signoff/binnacle/spec/values.csv build/signoff/schematic/spec/values.csv doc/figures.rst
 
 # Starting guesses of the conversion benches, from the operating points of the five corners
 guesses: venv rtl
