@@ -41,6 +41,7 @@ XMS1 VBP KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 XMS2 VDD KICK NGD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, lifts NGD only until the loop conducts
 XMS3 KICK VBN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ weak pull-up
 XMS4 KICK VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ strong against the L=20 pull-up, so KICK sits at VSS once VBN is up
+CWk KICK VSS 2f   $ wire-load estimate
 
 * DECOUPLING
 XCBP VBP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF holds VBP through the current steps of the OTA and comparator tails

@@ -19,6 +19,10 @@ XMC1p CHOPB CHOP_D VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 XMC2n CHOP CHOPB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMC2p CHOP CHOPB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 CWr RSTI VSS 10f   $ wire-load estimate
+CWrx RSTIX VSS 2f   $ between the two stages
+CWsx PRESETX VSS 2f
+CWex INTENX VSS 2f
+CWe INTEN VSS 10f   $ to the phase generator
 CWs PRESET VSS 20f   $ wire-load estimate, runs past seven comparators
 CWc CHOP VSS 10f   $ wire-load estimate
 CWcb CHOPB VSS 10f

@@ -26,4 +26,11 @@ XC8 T8 VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XC9 T9 VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 CWT1 T1 VSS 10f   $ wire load estimate, VCMI bus to the sampler and comparators
 CWT6 T6 VSS 10f   $ wire load estimate, VCMO bus to the OTA
+* Each remaining tap pair runs along the comparator row (25 um pitch) to the two comparators it feeds.
+CWT3 T3 VSS 25f   $ comparators 0 and 6
+CWT9 T9 VSS 25f
+CWT4 T4 VSS 15f   $ comparators 1 and 5
+CWT8 T8 VSS 15f
+CWT5 T5 VSS 10f   $ comparators 2 and 4
+CWT7 T7 VSS 10f
 .ends

@@ -9,6 +9,9 @@ XMB5p Kp P1 BBp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XMB6p VINP Gp BBp VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ lifts the bottom plate to the input
 XMB7p Gp VDD GXp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ limits the drain voltage of XMB8
 XMB8p GXp P1B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ turns the switches off in phase 2
+CWtp BTp VSS 3f   $ wire-load estimate, local to the bootstrap
+CWbp BBp VSS 3f
+CWkp Kp VSS 2f
 CWpg Gp VSS 15f   $ wire-load estimate, gate line to seven switches
 * BOOTSTRAP N
 XCBn BTn BBn sky130_fd_pr__cap_mim_m3_1 w=12 l=12   $ 290 fF against about 40 fF on the gate line keeps Vgs near 0.85 VDD
@@ -20,6 +23,9 @@ XMB5n Kn P1 BBn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XMB6n VINN Gn BBn VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ lifts the bottom plate to the input
 XMB7n Gn VDD GXn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ limits the drain voltage of XMB8
 XMB8n GXn P1B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ turns the switches off in phase 2
+CWtn BTn VSS 3f
+CWbn BBn VSS 3f
+CWkn Kn VSS 2f
 CWng Gn VSS 15f   $ wire-load estimate, gate line to seven switches
 * DAC DRIVERS
 * A = P2I.D sends the P side to VREFP and the N side to VREFN, B = P2I.DB the other way.
@@ -35,6 +41,10 @@ XMG0i BB0 P2I VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XMG0j BB0 DB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMG0k B0 BB0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG0l B0 BB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CWab0 AB0 VSS 5f   $ wire-load estimate, about 30 um to the unit's switch
+CWbb0 BB0 VSS 5f
+CWa0 A0 VSS 5f
+CWb0 B0 VSS 5f
 XMG1a AB1 P2I YA1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMG1b YA1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMG1c AB1 P2I VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -47,6 +57,10 @@ XMG1i BB1 P2I VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XMG1j BB1 DB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMG1k B1 BB1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG1l B1 BB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CWab1 AB1 VSS 5f
+CWbb1 BB1 VSS 5f
+CWa1 A1 VSS 5f
+CWb1 B1 VSS 5f
 XMG2a AB2 P2I YA2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMG2b YA2 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMG2c AB2 P2I VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -59,6 +73,10 @@ XMG2i BB2 P2I VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XMG2j BB2 DB2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMG2k B2 BB2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG2l B2 BB2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CWab2 AB2 VSS 5f
+CWbb2 BB2 VSS 5f
+CWa2 A2 VSS 5f
+CWb2 B2 VSS 5f
 XMG3a AB3 P2I YA3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMG3b YA3 D3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMG3c AB3 P2I VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -71,6 +89,10 @@ XMG3i BB3 P2I VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XMG3j BB3 DB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMG3k B3 BB3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG3l B3 BB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CWab3 AB3 VSS 5f
+CWbb3 BB3 VSS 5f
+CWa3 A3 VSS 5f
+CWb3 B3 VSS 5f
 XMG4a AB4 P2I YA4 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMG4b YA4 D4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMG4c AB4 P2I VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -83,6 +105,10 @@ XMG4i BB4 P2I VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XMG4j BB4 DB4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMG4k B4 BB4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG4l B4 BB4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CWab4 AB4 VSS 5f
+CWbb4 BB4 VSS 5f
+CWa4 A4 VSS 5f
+CWb4 B4 VSS 5f
 XMG5a AB5 P2I YA5 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMG5b YA5 D5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMG5c AB5 P2I VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -95,6 +121,10 @@ XMG5i BB5 P2I VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XMG5j BB5 DB5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMG5k B5 BB5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG5l B5 BB5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CWab5 AB5 VSS 5f
+CWbb5 BB5 VSS 5f
+CWa5 A5 VSS 5f
+CWb5 B5 VSS 5f
 XMG6a AB6 P2I YA6 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMG6b YA6 D6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMG6c AB6 P2I VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -107,6 +137,10 @@ XMG6i BB6 P2I VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XMG6j BB6 DB6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMG6k B6 BB6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMG6l B6 BB6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CWab6 AB6 VSS 5f
+CWbb6 BB6 VSS 5f
+CWa6 A6 VSS 5f
+CWb6 B6 VSS 5f
 * UNITS P
 XMSp0 VINP Gp BPp0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ bootstrapped, Ron near 1 k at ss_cold and 1.4 V, 0.1 ns with Cu
 XCUp0 TOPP BPp0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9   $ unit Cu, 100 fF

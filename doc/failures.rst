@@ -177,3 +177,31 @@ The layout figures are from ``signoff run signoff/ota.toml`` on the GDS of ``mak
   that on CMC, BASEP and BASEN, Magic's junction areas add up to about 1.7 times the drawn
   diffusion, because each S=D dummy carries its whole net's area on one terminal and a strip of
   it on the other. The bench is not changed.
+
+Run cost
+--------
+
+- **Cold Newton cost with wire loads on the logic nodes** (not mended). The inner nodes of the
+  phase generator, the first stages of the controller buffers and INTEN, the DAC drivers, the
+  bootstrap nodes and KICK had no wire-load estimate. They now carry 2 to 5 fF, and the ladder
+  taps 10 to 25 fF, by the rule stated in the phase generator's netlist. The loads do not
+  remove the cold cost. At +0.3 V (schematic, KLU, one thread, conversion deck with
+  ``rusage all``) the first 2.5 us took 11.3 iterations per accepted point at tt and -40 C
+  (12.2 before) and 15.6 at ff_cold (14.2 before), against 5.7 at tt and 27 C (6.4 before).
+  A whole conversion took 170 CPU seconds and 14.4 iterations per point at ff_cold (172 s and
+  14.9 before) and 57 s and 6.2 at tt (54 s and 6.5 before). CODE stayed 295 and k[65] 5, y[64]
+  moved from 188.2 to 189.2 mV at ff_cold and stayed 181.1 mV at tt, and the operating point
+  converged directly in 20 and 16 iterations.
+
+  The phases bench alone shows the effect, 7.5 iterations per point at ff_cold against 4.6 at
+  ff, 1.98 V and 27 C with a 5 ns print step. The extra iterations fall where the two driver
+  chains switch (P1E to P1 and Z2 to P2B), and Z2 rings to 2.13 V in the solution. More load is
+  not the lever. With 20 fF on every node named above the conversion still took 14.3 per point
+  at ff_cold, and 100 fF on every inner node of the phase generator left 5.8 in its bench. The
+  count also stays without junction areas (6.6), with the body resistor network switched off in
+  a copy of the models (7.5), and with a larger gmin or itl4 of 30. A time step held below
+  0.2 ns makes both temperatures equal, but it triples the iterations.
+
+  In the phases bench the non-overlap grew by 0.15 to 0.5 ns at the five locked corners (least
+  3.63 ns at ff_hot and 1.62 V, 3.47 ns before), because the delay nodes and the latch outputs
+  carry 3 fF more. The lead of P1E, the LAT delay and the edges moved by less than 0.03 ns.
