@@ -6,6 +6,14 @@ Xbias VBP VCP VCN VBN VDD VSS bias
 * PHASES AND CONTROLS
 Xphases CLK INTEN P1 P1B P1E P1EB P2 P2B P2I P2IB LAT LATB VDD VSS phases
 Xctlbuf RSTI_D PRESET_D INTEN_D CHOP_D RSTI PRESET INTEN CHOP CHOPB VDD VSS ctlbuf
+CWp1 P1 VSS 50f   $ wire-load estimate, sampler, OTA and seven comparators
+CWp1b P1B VSS 25f
+CWp1e P1E VSS 10f   $ top-plate switches only
+CWp2 P2 VSS 50f
+CWp2b P2B VSS 25f
+CWp2i P2I VSS 20f
+CWlat LAT VSS 35f   $ along the comparator row
+CWlatb LATB VSS 35f
 
 * INTEGRATOR
 Xsampler VINP VINN VREFP VREFN VCMI SUMP SUMN OUTP OUTN D0 D1 D2 D3 D4 D5 D6 DB0 DB1 DB2 DB3 DB4 DB5 DB6
