@@ -68,6 +68,10 @@ ECM CMDRV 0 vol='(v(outp)+v(outn))/2 - v(vcmo) + v(vbn)'
 LCM CMDRV xota.cmc 1e9
 LHSP HNETP VCMI 1e9
 LHSN HNETN VCMI 1e9
+* The sampler holds the top plates at VCMI in phase 1. Left floating, their DC level rests on
+* leakage alone, and at the cold corners Newton fails on it.
+LHTP HTOPP VCMI 1e9
+LHTN HTOPN VCMI 1e9
 EHCM HCMDRV 0 vol='(v(houtp)+v(houtn))/2 - v(vcmo) + v(vbn)'
 LHCM HCMDRV xhld.cmc 1e9
 
@@ -99,32 +103,84 @@ CHWSN HNETN 0 10f $ wire-load estimate
 CHWOP HOUTP 0 20f $ wire-load estimate
 CHWON HOUTN 0 20f $ wire-load estimate
 
-* Starting guesses for the operating point. Without them Newton fails at some corners and
-* ngspice falls back to a transient operating point, in which the 1e9 H inductors are open and
-* SUM floats. The guard in MEASURE rejects such a point, and one with the bias off.
-.nodeset v(vbp)={vdd-1.24} v(vcp)={vdd-1.05} v(vcn)=1.08 v(vbn)=0.77 v(xbias.ngd)=0.6 v(xbias.kick)=0
-.nodeset v(xbias.pl)={vdd-0.4} v(xbias.pr)={vdd-0.4} v(xbias.pb)={vdd-0.4} v(xbias.pc)={vdd-0.4}
-.nodeset v(xbias.nl)=0.35 v(xbias.nb)=0.35 v(xbias.nc)=0.35 v(xbias.nr)=0.15 v(xbias.sr)=0.05
-.nodeset v(outp)={vcmo} v(outn)={vcmo} v(xota.cmc)=0.77 v(xota.tail)={vcmi+0.55} v(sump)={vcmi} v(sumn)={vcmi}
-.nodeset v(xota.draina)=0.35 v(xota.drainb)=0.35 v(xota.folda)=0.35 v(xota.foldb)=0.35
-.nodeset v(xota.topa)={vdd-0.4} v(xota.topb)={vdd-0.4} v(xota.sourcea)={vdd-0.4} v(xota.sourceb)={vdd-0.4}
-.nodeset v(houtp)={vcmo} v(houtn)={vcmo} v(xhld.cmc)=0.77 v(xhld.tail)={vcmi+0.55} v(hsump)={vcmi} v(hsumn)={vcmi}
-.nodeset v(xhld.draina)=0.35 v(xhld.drainb)=0.35 v(xhld.folda)=0.35 v(xhld.foldb)=0.35
-.nodeset v(xhld.topa)={vdd-0.4} v(xhld.topb)={vdd-0.4} v(xhld.sourcea)={vdd-0.4} v(xhld.sourceb)={vdd-0.4}
+* STARTING POINT
+* The operating point is solved twice. The first solve pulls the outputs to VCMO, and the nodes
+* that the 1e9 H paths bias to the levels that those paths give them, through 1 S, which
+* opens both high-gain loops. That network has one solution, and ngspice's fallbacks (gmin and
+* source stepping, then the transient operating point) all reach it. The second solve is the
+* real network, with the pulls at zero and the guesses below set to the first one's levels.
+.param hold=1
+GFIRSTOP 0 OUTP VCMO OUTP {hold}
+GFIRSTON 0 OUTN VCMO OUTN {hold}
+GFIRSTHOP 0 HOUTP VCMO HOUTP {hold}
+GFIRSTHON 0 HOUTN VCMO HOUTN {hold}
+GFIRSTSP 0 NETP VCMI NETP {hold}
+GFIRSTSN 0 NETN VCMI NETN {hold}
+GFIRSTHSP 0 HNETP VCMI HNETP {hold}
+GFIRSTHSN 0 HNETN VCMI HNETN {hold}
+GFIRSTHTP 0 HTOPP VCMI HTOPP {hold}
+GFIRSTHTN 0 HTOPN VCMI HTOPN {hold}
+GFIRSTCMC 0 xota.cmc VBN xota.cmc {hold}
+GFIRSTHCMC 0 xhld.cmc VBN xhld.cmc {hold}
+
+.param guess_vbp={vdd-1.24} guess_vcp={vdd-1.05} guess_vcn=1.08 guess_vbn=0.77
+.param guess_bias_ngd=0.6 guess_bias_kick=0 guess_bias_nr=0.15 guess_bias_sr=0.05
+.param guess_bias_pl={vdd-0.4} guess_bias_pr={vdd-0.4} guess_bias_pb={vdd-0.4} guess_bias_pc={vdd-0.4}
+.param guess_bias_nl=0.35 guess_bias_nb=0.35 guess_bias_nc=0.35
+.param guess_ota_tail={vcmi+0.55} guess_ota_cmc=0.77 guess_ota_gatep={vcmi} guess_ota_gaten={vcmi}
+.param guess_ota_draina=0.35 guess_ota_drainb=0.35 guess_ota_folda=0.35 guess_ota_foldb=0.35
+.param guess_ota_topa={vdd-0.4} guess_ota_topb={vdd-0.4} guess_ota_sourcea={vdd-0.4} guess_ota_sourceb={vdd-0.4}
+.param guess_hold_tail={vcmi+0.55} guess_hold_cmc=0.77 guess_hold_gatep={vcmi} guess_hold_gaten={vcmi}
+.param guess_hold_draina=0.35 guess_hold_drainb=0.35 guess_hold_folda=0.35 guess_hold_foldb=0.35
+.param guess_hold_topa={vdd-0.4} guess_hold_topb={vdd-0.4} guess_hold_sourcea={vdd-0.4} guess_hold_sourceb={vdd-0.4}
+
+.nodeset v(vbp)={guess_vbp} v(vcp)={guess_vcp} v(vcn)={guess_vcn} v(vbn)={guess_vbn}
+.nodeset v(xbias.ngd)={guess_bias_ngd} v(xbias.kick)={guess_bias_kick} v(xbias.nr)={guess_bias_nr} v(xbias.sr)={guess_bias_sr}
+.nodeset v(xbias.pl)={guess_bias_pl} v(xbias.pr)={guess_bias_pr} v(xbias.pb)={guess_bias_pb} v(xbias.pc)={guess_bias_pc}
+.nodeset v(xbias.nl)={guess_bias_nl} v(xbias.nb)={guess_bias_nb} v(xbias.nc)={guess_bias_nc}
+.nodeset v(outp)={vcmo} v(outn)={vcmo} v(sump)={vcmi} v(sumn)={vcmi}
+.nodeset v(houtp)={vcmo} v(houtn)={vcmo} v(hsump)={vcmi} v(hsumn)={vcmi}
+.nodeset v(xota.tail)={guess_ota_tail} v(xota.cmc)={guess_ota_cmc} v(xota.gatep)={guess_ota_gatep} v(xota.gaten)={guess_ota_gaten}
+.nodeset v(xota.draina)={guess_ota_draina} v(xota.drainb)={guess_ota_drainb} v(xota.folda)={guess_ota_folda} v(xota.foldb)={guess_ota_foldb}
+.nodeset v(xota.topa)={guess_ota_topa} v(xota.topb)={guess_ota_topb} v(xota.sourcea)={guess_ota_sourcea} v(xota.sourceb)={guess_ota_sourceb}
+.nodeset v(xhld.tail)={guess_hold_tail} v(xhld.cmc)={guess_hold_cmc} v(xhld.gatep)={guess_hold_gatep} v(xhld.gaten)={guess_hold_gaten}
+.nodeset v(xhld.draina)={guess_hold_draina} v(xhld.drainb)={guess_hold_drainb} v(xhld.folda)={guess_hold_folda} v(xhld.foldb)={guess_hold_foldb}
+.nodeset v(xhld.topa)={guess_hold_topa} v(xhld.topb)={guess_hold_topb} v(xhld.sourcea)={guess_hold_sourcea} v(xhld.sourceb)={guess_hold_sourceb}
 
 * MEASURE
 .control
+* First solve
+op
+foreach node vbp vcp vcn vbn
+  let level = v($node)
+  alterparam guess_$node = $&level
+end
+foreach node ngd kick nr sr pl pr pb pc nl nb nc
+  let level = v(xbias.$node)
+  alterparam guess_bias_$node = $&level
+end
+foreach node tail cmc gatep gaten draina drainb folda foldb topa topb sourcea sourceb
+  let level = v(xota.$node)
+  alterparam guess_ota_$node = $&level
+  let level = v(xhld.$node)
+  alterparam guess_hold_$node = $&level
+end
+alterparam hold = 0
+reset
+
+* Real network
 save v(sump) v(sumn) v(netp) v(netn) v(outp) v(outn) v(xota.cmc) i(vzp) i(vzn) i(vrep)
 + v(hsump) v(hsumn) v(hnetp) v(hnetn) v(houtp) v(houtn) v(xhld.cmc) i(vhzp) i(vhzn)
 + v(xhld.sensep) v(xhld.sensen) v(xhld.basep) v(xhld.basen) i(vsrep) v(vcmo) v(vcmi) v(vdd) v(vbp)
-
 op
 let cm_error_mv = 1000 * ((v(outp) + v(outn))/2 - v(vcmo))
 let sum_error = abs(v(netp) - v(vcmi)) + abs(v(netn) - v(vcmi)) + abs(v(hnetp) - v(vcmi)) + abs(v(hnetn) - v(vcmi))
 let op_ok = (sum_error lt 1e-3) * ((v(vdd) - v(vbp)) gt 0.8)
+set op_accepted = $&op_ok
+set op_cm_error_mv = $&cm_error_mv
 
 ac dec 20 1 3e9
-setplot ac1
+set voltage_run = $curplot
 alter @vzp[acmag] = 0
 alter @vzn[acmag] = 0
 alter @vhzp[acmag] = 0
@@ -144,20 +200,20 @@ alter @ihcm[acmag] = 1
 ac dec 20 1 3e9
 
 * Middlebrook: T = (Tv Ti - 1)/(Tv + Ti + 2), Tv from the voltage run (ac1), Ti from the current run
-let gain = (ac1.v(outp) - ac1.v(outn)) / (ac1.v(sump) - ac1.v(sumn))
-let tv = -(ac1.v(netp) - ac1.v(netn)) / (ac1.v(sump) - ac1.v(sumn))
+let gain = ({$voltage_run}.v(outp) - {$voltage_run}.v(outn)) / ({$voltage_run}.v(sump) - {$voltage_run}.v(sumn))
+let tv = -({$voltage_run}.v(netp) - {$voltage_run}.v(netn)) / ({$voltage_run}.v(sump) - {$voltage_run}.v(sumn))
 let inet = i(vzp) - i(vzn)
 let ti = inet / (2 - inet)
 let tdm = (tv*ti - 1) / (tv + ti + 2)
-let tv = (1 - ac1.v(xota.cmc)) / ac1.v(xota.cmc)
+let tv = (1 - {$voltage_run}.v(xota.cmc)) / {$voltage_run}.v(xota.cmc)
 let icap = i(vrep) * (v(outp) + v(outn) - 2*v(xota.cmc))
 let ti = -icap / (1 + icap)
 let tcm = (tv*ti - 1) / (tv + ti + 2)
-let tv = -(ac1.v(hnetp) - ac1.v(hnetn)) / (ac1.v(hsump) - ac1.v(hsumn))
+let tv = -({$voltage_run}.v(hnetp) - {$voltage_run}.v(hnetn)) / ({$voltage_run}.v(hsump) - {$voltage_run}.v(hsumn))
 let inet = i(vhzp) - i(vhzn)
 let ti = inet / (2 - inet)
 let thdm = (tv*ti - 1) / (tv + ti + 2)
-let tv = (1 - ac1.v(xhld.cmc)) / ac1.v(xhld.cmc)
+let tv = (1 - {$voltage_run}.v(xhld.cmc)) / {$voltage_run}.v(xhld.cmc)
 let icap = i(vrep) * (v(houtp) + v(houtn) - 2*v(xhld.cmc)) + i(vsrep) * (v(xhld.sensep) + v(xhld.sensen) - v(xhld.basep) - v(xhld.basen))
 let ti = -icap / (1 + icap)
 let thcm = (tv*ti - 1) / (tv + ti + 2)
@@ -216,8 +272,8 @@ let f_cross_cm_mhz = fcm / 1e6
 let f_cross_dm_hold_mhz = fhdm / 1e6
 let f_cross_cm_hold_mhz = fhcm / 1e6
 let cm_error_mv = -9999
-let cm_error_mv = op1.cm_error_mv
-if op1.op_ok = 0
+let cm_error_mv = $op_cm_error_mv
+if $op_accepted = 0
   echo "operating point rejected"
   let dc_gain_db = -999
   let phdm = -999

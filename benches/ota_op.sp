@@ -45,33 +45,94 @@ XCLN OUTN VCMI sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=7
 CWOP OUTP 0 20f $ wire-load estimate
 CWON OUTN 0 20f $ wire-load estimate
 
-* Starting guesses for the bias operating point, so that Newton converges and the bias never
-* starts from a transient operating point.
-.nodeset v(vbp)={vdd-1.24} v(vcp)={vdd-1.05} v(vcn)=1.08 v(vbn)=0.77 v(xbias.ngd)=0.6 v(xbias.kick)=0
-.nodeset v(xbias.pl)={vdd-0.4} v(xbias.pr)={vdd-0.4} v(xbias.pb)={vdd-0.4} v(xbias.pc)={vdd-0.4}
-.nodeset v(xbias.nl)=0.35 v(xbias.nb)=0.35 v(xbias.nc)=0.35 v(xbias.nr)=0.15 v(xbias.sr)=0.05
-.nodeset v(xota.draina)=0.35 v(xota.drainb)=0.35 v(xota.folda)=0.35 v(xota.foldb)=0.35
-.nodeset v(xota.topa)={vdd-0.4} v(xota.topb)={vdd-0.4} v(xota.sourcea)={vdd-0.4} v(xota.sourceb)={vdd-0.4}
-.nodeset v(xota.tail)={vcmi+0.55}
+* HEADROOM REPLICAS
+* The extracted OTA's devices carry no names that a bench can probe, so a unit of each current
+* source is copied outside the IP. Each replica sees the gate, source and drain voltages of the
+* units it stands for, through controlled sources that only sense the OTA's nodes, and its
+* vdsat is read in their place.
+ETAILD TAILD 0 xota.tail 0 1
+ETOPAD TOPAD 0 xota.topa 0 1
+ETOPBD TOPBD 0 xota.topb 0 1
+ESINKAD SINKAD 0 xota.draina 0 1
+ESINKBD SINKBD 0 xota.drainb 0 1
+EBIASP BIASP 0 VBP 0 1
+EBIASN BIASN 0 xota.cmc 0 1
+ESUPPLY SUPPLY 0 VDDOTA 0 1
+XRTAIL TAILD BIASP SUPPLY SUPPLY sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRTOPA TOPAD BIASP SUPPLY SUPPLY sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRTOPB TOPBD BIASP SUPPLY SUPPLY sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRSINKA SINKAD BIASN 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRSINKB SINKBD BIASN 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* STARTING POINT
+* The operating point is solved twice. The first solve pulls the CMFB control node to its
+* starting level, and the CMFB capacitor nodes, which no switch holds at this instant, to
+* VCMO and VBN, through 1 S. Every node then has a DC path, so ngspice's fallbacks (gmin and
+* source stepping, then the transient operating point) all reach the same solution. The
+* transient starts from a second solve of the real network, with the pulls at zero and the
+* guesses below set to the first one's levels.
+.param hold=1 cmc_start=0.6
+VCMCSTART CMCSTART 0 {cmc_start}
+GFIRSTCMC 0 xota.cmc CMCSTART xota.cmc {hold}
+GFIRSTSP 0 xota.sensep VCMO xota.sensep {hold}
+GFIRSTSN 0 xota.sensen VCMO xota.sensen {hold}
+GFIRSTBP 0 xota.basep VBN xota.basep {hold}
+GFIRSTBN 0 xota.basen VBN xota.basen {hold}
+
+.param guess_vbp={vdd-1.24} guess_vcp={vdd-1.05} guess_vcn=1.08 guess_vbn=0.77
+.param guess_outp={vdd} guess_outn={vdd}
+.param guess_bias_ngd=0.6 guess_bias_kick=0 guess_bias_nr=0.15 guess_bias_sr=0.05
+.param guess_bias_pl={vdd-0.4} guess_bias_pr={vdd-0.4} guess_bias_pb={vdd-0.4} guess_bias_pc={vdd-0.4}
+.param guess_bias_nl=0.35 guess_bias_nb=0.35 guess_bias_nc=0.35
+.param guess_ota_tail={vcmi+0.55} guess_ota_gatep={vcmi} guess_ota_gaten={vcmi} guess_ota_draina=0.35
+.param guess_ota_drainb=0.35 guess_ota_folda=0.35 guess_ota_foldb=0.35 guess_ota_topa={vdd-0.4}
+.param guess_ota_topb={vdd-0.4} guess_ota_sourcea={vdd-0.4} guess_ota_sourceb={vdd-0.4} guess_ota_sensep={vcmo}
+.param guess_ota_sensen={vcmo} guess_ota_basep=0.77 guess_ota_basen=0.77
+
+.nodeset v(vbp)={guess_vbp} v(vcp)={guess_vcp} v(vcn)={guess_vcn} v(vbn)={guess_vbn} v(outp)={guess_outp} v(outn)={guess_outn}
+.nodeset v(xbias.ngd)={guess_bias_ngd} v(xbias.kick)={guess_bias_kick} v(xbias.nr)={guess_bias_nr} v(xbias.sr)={guess_bias_sr}
+.nodeset v(xbias.pl)={guess_bias_pl} v(xbias.pr)={guess_bias_pr} v(xbias.pb)={guess_bias_pb} v(xbias.pc)={guess_bias_pc}
+.nodeset v(xbias.nl)={guess_bias_nl} v(xbias.nb)={guess_bias_nb} v(xbias.nc)={guess_bias_nc}
+.nodeset v(xota.tail)={guess_ota_tail} v(xota.gatep)={guess_ota_gatep} v(xota.gaten)={guess_ota_gaten} v(xota.draina)={guess_ota_draina}
+.nodeset v(xota.drainb)={guess_ota_drainb} v(xota.folda)={guess_ota_folda} v(xota.foldb)={guess_ota_foldb} v(xota.topa)={guess_ota_topa}
+.nodeset v(xota.topb)={guess_ota_topb} v(xota.sourcea)={guess_ota_sourcea} v(xota.sourceb)={guess_ota_sourceb} v(xota.sensep)={guess_ota_sensep}
+.nodeset v(xota.sensen)={guess_ota_sensen} v(xota.basep)={guess_ota_basep} v(xota.basen)={guess_ota_basen}
 
 * MEASURE
 * The CMFB control node starts 0.2 V low, so the outputs begin near the rail and the
 * common-mode error after eight cycles shows the switched-capacitor loop recovering.
-.ic v(xota.cmc)=0.6
+.ic v(xota.cmc)={cmc_start}
 .control
+* First solve
+op
+foreach node vbp vcp vcn vbn outp outn
+  let level = v($node)
+  alterparam guess_$node = $&level
+end
+foreach node ngd kick nr sr pl pr pb pc nl nb nc
+  let level = v(xbias.$node)
+  alterparam guess_bias_$node = $&level
+end
+foreach node tail gatep gaten draina drainb folda foldb topa topb sourcea sourceb sensep sensen basep basen
+  let level = v(xota.$node)
+  alterparam guess_ota_$node = $&level
+end
+alterparam hold = 0
+reset
+
+* Real network
 save v(outp) v(outn) v(sump) v(sumn) i(vota) v(vcmo)
-+ @m.xota.xmt.msky130_fd_pr__pfet_01v8[vds] @m.xota.xmt.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xota.xmta.msky130_fd_pr__pfet_01v8[vds] @m.xota.xmta.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xota.xmtb.msky130_fd_pr__pfet_01v8[vds] @m.xota.xmtb.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xota.xmsa.msky130_fd_pr__nfet_01v8[vds] @m.xota.xmsa.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xota.xmsb.msky130_fd_pr__nfet_01v8[vds] @m.xota.xmsb.msky130_fd_pr__nfet_01v8[vdsat]
++ v(vddota) v(xota.tail) v(xota.topa) v(xota.topb) v(xota.draina) v(xota.drainb)
++ @m.xrtail.msky130_fd_pr__pfet_01v8[vdsat] @m.xrtopa.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xrtopb.msky130_fd_pr__pfet_01v8[vdsat] @m.xrsinka.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xrsinkb.msky130_fd_pr__nfet_01v8[vdsat]
 tran 0.2n 3u
 let ocm = (v(outp) + v(outn))/2 - v(vcmo)
-let mtail = @m.xota.xmt.msky130_fd_pr__pfet_01v8[vds] - @m.xota.xmt.msky130_fd_pr__pfet_01v8[vdsat]
-let mtopa = @m.xota.xmta.msky130_fd_pr__pfet_01v8[vds] - @m.xota.xmta.msky130_fd_pr__pfet_01v8[vdsat]
-let mtopb = @m.xota.xmtb.msky130_fd_pr__pfet_01v8[vds] - @m.xota.xmtb.msky130_fd_pr__pfet_01v8[vdsat]
-let msinka = @m.xota.xmsa.msky130_fd_pr__nfet_01v8[vds] - @m.xota.xmsa.msky130_fd_pr__nfet_01v8[vdsat]
-let msinkb = @m.xota.xmsb.msky130_fd_pr__nfet_01v8[vds] - @m.xota.xmsb.msky130_fd_pr__nfet_01v8[vdsat]
+let mtail = v(vddota) - v(xota.tail) - @m.xrtail.msky130_fd_pr__pfet_01v8[vdsat]
+let mtopa = v(vddota) - v(xota.topa) - @m.xrtopa.msky130_fd_pr__pfet_01v8[vdsat]
+let mtopb = v(vddota) - v(xota.topb) - @m.xrtopb.msky130_fd_pr__pfet_01v8[vdsat]
+let msinka = v(xota.draina) - @m.xrsinka.msky130_fd_pr__nfet_01v8[vdsat]
+let msinkb = v(xota.drainb) - @m.xrsinkb.msky130_fd_pr__nfet_01v8[vdsat]
 
 let cm8 = -1e3
 let cmend = -1e3

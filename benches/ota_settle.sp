@@ -65,29 +65,116 @@ XCMP6 OUTP OUTN T9 T3 VCMI P1 P2 LAT LATB 0 PRESET D6 DB6 VBP VDD 0 comparator
 CWY1 OUTP 0 30f $ wire-load estimate, y runs past seven comparators
 CWY2 OUTN 0 30f $ wire-load estimate
 
-* Starting guesses for the bias operating point, so that Newton converges and the bias never
-* starts from a transient operating point.
-.nodeset v(vbp)={vdd-1.24} v(vcp)={vdd-1.05} v(vcn)=1.08 v(vbn)=0.77 v(xbias.ngd)=0.6 v(xbias.kick)=0
-.nodeset v(xbias.pl)={vdd-0.4} v(xbias.pr)={vdd-0.4} v(xbias.pb)={vdd-0.4} v(xbias.pc)={vdd-0.4}
-.nodeset v(xbias.nl)=0.35 v(xbias.nb)=0.35 v(xbias.nc)=0.35 v(xbias.nr)=0.15 v(xbias.sr)=0.05
-.nodeset v(xota.draina)=0.35 v(xota.drainb)=0.35 v(xota.folda)=0.35 v(xota.foldb)=0.35
-.nodeset v(xota.topa)={vdd-0.4} v(xota.topb)={vdd-0.4} v(xota.sourcea)={vdd-0.4} v(xota.sourceb)={vdd-0.4}
-.nodeset v(xota.tail)={vcmi+0.55}
+* STARTING POINT
+* The operating point is solved twice. The first solve pulls every node that .ic sets below to
+* its starting level through 1 S. Unlike .ic, the pulls stay in the transient operating point
+* that ngspice falls back on when gmin and source stepping fail, so the first solve always ends
+* at the bench's starting state. The transient then starts from a second solve with the pulls
+* at zero and the guesses below set to the first one's levels.
+.param hold=1 cmc_start=0.78
+VSTARTSUM STARTSUM 0 {vcmi}
+VSTARTOUT STARTOUT 0 {vcmo}
+VSTARTCMC STARTCMC 0 {cmc_start}
+GFIRSTSP 0 SUMP STARTSUM SUMP {hold}
+GFIRSTSN 0 SUMN STARTSUM SUMN {hold}
+GFIRSTOP 0 OUTP STARTOUT OUTP {hold}
+GFIRSTON 0 OUTN STARTOUT OUTN {hold}
+GFIRSTCMC 0 xota.cmc STARTCMC xota.cmc {hold}
+GFIRSTCP0 0 xcmp0.inp STARTSUM xcmp0.inp {hold}
+GFIRSTCN0 0 xcmp0.inn STARTSUM xcmp0.inn {hold}
+GFIRSTCP1 0 xcmp1.inp STARTSUM xcmp1.inp {hold}
+GFIRSTCN1 0 xcmp1.inn STARTSUM xcmp1.inn {hold}
+GFIRSTCP2 0 xcmp2.inp STARTSUM xcmp2.inp {hold}
+GFIRSTCN2 0 xcmp2.inn STARTSUM xcmp2.inn {hold}
+GFIRSTCP3 0 xcmp3.inp STARTSUM xcmp3.inp {hold}
+GFIRSTCN3 0 xcmp3.inn STARTSUM xcmp3.inn {hold}
+GFIRSTCP4 0 xcmp4.inp STARTSUM xcmp4.inp {hold}
+GFIRSTCN4 0 xcmp4.inn STARTSUM xcmp4.inn {hold}
+GFIRSTCP5 0 xcmp5.inp STARTSUM xcmp5.inp {hold}
+GFIRSTCN5 0 xcmp5.inn STARTSUM xcmp5.inn {hold}
+GFIRSTCP6 0 xcmp6.inp STARTSUM xcmp6.inp {hold}
+GFIRSTCN6 0 xcmp6.inn STARTSUM xcmp6.inn {hold}
+
+* Before the first solve the latches and phases are guessed at the levels that PRESET and a low
+* CLK give them. The comparators' inner nodes are named here, so a change to the comparator's
+* node names must be carried over.
+.param guess_vbp={vdd-1.24} guess_vcp={vdd-1.05} guess_vcn=1.08 guess_vbn=0.77
+.param guess_d0={vdd} guess_d1={vdd} guess_d2={vdd} guess_d3={vdd} guess_d4=0 guess_d5=0 guess_d6=0
+.param guess_db0=0 guess_db1=0 guess_db2=0 guess_db3=0 guess_db4={vdd} guess_db5={vdd} guess_db6={vdd}
+.param guess_p1=0 guess_p1b={vdd} guess_p1e=0 guess_p1eb={vdd} guess_p2={vdd} guess_p2b=0 guess_p2i=0
+.param guess_p2ib={vdd} guess_lat={vdd} guess_latb=0
+.param guess_bias_ngd=0.6 guess_bias_kick=0 guess_bias_nr=0.15 guess_bias_sr=0.05
+.param guess_bias_pl={vdd-0.4} guess_bias_pr={vdd-0.4} guess_bias_pb={vdd-0.4} guess_bias_pc={vdd-0.4}
+.param guess_bias_nl=0.35 guess_bias_nb=0.35 guess_bias_nc=0.35
+.param guess_ota_tail={vcmi+0.55} guess_ota_gatep={vcmi} guess_ota_gaten={vcmi} guess_ota_draina=0.35
+.param guess_ota_drainb=0.35 guess_ota_folda=0.35 guess_ota_foldb=0.35 guess_ota_topa={vdd-0.4}
+.param guess_ota_topb={vdd-0.4} guess_ota_sourcea={vdd-0.4} guess_ota_sourceb={vdd-0.4} guess_ota_sensep={vcmo}
+.param guess_ota_sensen={vcmo} guess_ota_basep=0.77 guess_ota_basen=0.77
+.param guess_cmp_tail0={vcmi+0.58} guess_cmp_ampn0=0.35 guess_cmp_ampp0=0.35 guess_cmp_bottomp0={vcmo} guess_cmp_bottomn0={vcmo} guess_cmp_source0={vdd} guess_cmp_xset0={vdd} guess_cmp_xreset0={vdd} guess_cmp_set0={vdd} guess_cmp_reset0=0
+.param guess_cmp_tail1={vcmi+0.58} guess_cmp_ampn1=0.35 guess_cmp_ampp1=0.35 guess_cmp_bottomp1={vcmo} guess_cmp_bottomn1={vcmo} guess_cmp_source1={vdd} guess_cmp_xset1={vdd} guess_cmp_xreset1={vdd} guess_cmp_set1={vdd} guess_cmp_reset1=0
+.param guess_cmp_tail2={vcmi+0.58} guess_cmp_ampn2=0.35 guess_cmp_ampp2=0.35 guess_cmp_bottomp2={vcmo} guess_cmp_bottomn2={vcmo} guess_cmp_source2={vdd} guess_cmp_xset2={vdd} guess_cmp_xreset2={vdd} guess_cmp_set2={vdd} guess_cmp_reset2=0
+.param guess_cmp_tail3={vcmi+0.58} guess_cmp_ampn3=0.35 guess_cmp_ampp3=0.35 guess_cmp_bottomp3={vcmo} guess_cmp_bottomn3={vcmo} guess_cmp_source3={vdd} guess_cmp_xset3={vdd} guess_cmp_xreset3={vdd} guess_cmp_set3={vdd} guess_cmp_reset3=0
+.param guess_cmp_tail4={vcmi+0.58} guess_cmp_ampn4=0.35 guess_cmp_ampp4=0.35 guess_cmp_bottomp4={vcmo} guess_cmp_bottomn4={vcmo} guess_cmp_source4={vdd} guess_cmp_xset4={vdd} guess_cmp_xreset4={vdd} guess_cmp_set4=0 guess_cmp_reset4={vdd}
+.param guess_cmp_tail5={vcmi+0.58} guess_cmp_ampn5=0.35 guess_cmp_ampp5=0.35 guess_cmp_bottomp5={vcmo} guess_cmp_bottomn5={vcmo} guess_cmp_source5={vdd} guess_cmp_xset5={vdd} guess_cmp_xreset5={vdd} guess_cmp_set5=0 guess_cmp_reset5={vdd}
+.param guess_cmp_tail6={vcmi+0.58} guess_cmp_ampn6=0.35 guess_cmp_ampp6=0.35 guess_cmp_bottomp6={vcmo} guess_cmp_bottomn6={vcmo} guess_cmp_source6={vdd} guess_cmp_xset6={vdd} guess_cmp_xreset6={vdd} guess_cmp_set6=0 guess_cmp_reset6={vdd}
+
+.nodeset v(vbp)={guess_vbp} v(vcp)={guess_vcp} v(vcn)={guess_vcn} v(vbn)={guess_vbn}
+.nodeset v(d0)={guess_d0} v(d1)={guess_d1} v(d2)={guess_d2} v(d3)={guess_d3} v(d4)={guess_d4} v(d5)={guess_d5} v(d6)={guess_d6}
+.nodeset v(db0)={guess_db0} v(db1)={guess_db1} v(db2)={guess_db2} v(db3)={guess_db3} v(db4)={guess_db4} v(db5)={guess_db5} v(db6)={guess_db6}
+.nodeset v(p1)={guess_p1} v(p1b)={guess_p1b} v(p1e)={guess_p1e} v(p1eb)={guess_p1eb} v(p2)={guess_p2} v(p2b)={guess_p2b} v(p2i)={guess_p2i}
+.nodeset v(p2ib)={guess_p2ib} v(lat)={guess_lat} v(latb)={guess_latb}
+.nodeset v(xbias.ngd)={guess_bias_ngd} v(xbias.kick)={guess_bias_kick} v(xbias.nr)={guess_bias_nr} v(xbias.sr)={guess_bias_sr}
+.nodeset v(xbias.pl)={guess_bias_pl} v(xbias.pr)={guess_bias_pr} v(xbias.pb)={guess_bias_pb} v(xbias.pc)={guess_bias_pc}
+.nodeset v(xbias.nl)={guess_bias_nl} v(xbias.nb)={guess_bias_nb} v(xbias.nc)={guess_bias_nc}
+.nodeset v(xota.tail)={guess_ota_tail} v(xota.gatep)={guess_ota_gatep} v(xota.gaten)={guess_ota_gaten} v(xota.draina)={guess_ota_draina}
+.nodeset v(xota.drainb)={guess_ota_drainb} v(xota.folda)={guess_ota_folda} v(xota.foldb)={guess_ota_foldb} v(xota.topa)={guess_ota_topa}
+.nodeset v(xota.topb)={guess_ota_topb} v(xota.sourcea)={guess_ota_sourcea} v(xota.sourceb)={guess_ota_sourceb} v(xota.sensep)={guess_ota_sensep}
+.nodeset v(xota.sensen)={guess_ota_sensen} v(xota.basep)={guess_ota_basep} v(xota.basen)={guess_ota_basen}
+.nodeset v(xcmp0.tail)={guess_cmp_tail0} v(xcmp0.ampn)={guess_cmp_ampn0} v(xcmp0.ampp)={guess_cmp_ampp0} v(xcmp0.bottomp)={guess_cmp_bottomp0} v(xcmp0.bottomn)={guess_cmp_bottomn0} v(xcmp0.source)={guess_cmp_source0} v(xcmp0.xset)={guess_cmp_xset0} v(xcmp0.xreset)={guess_cmp_xreset0} v(xcmp0.set)={guess_cmp_set0} v(xcmp0.reset)={guess_cmp_reset0}
+.nodeset v(xcmp1.tail)={guess_cmp_tail1} v(xcmp1.ampn)={guess_cmp_ampn1} v(xcmp1.ampp)={guess_cmp_ampp1} v(xcmp1.bottomp)={guess_cmp_bottomp1} v(xcmp1.bottomn)={guess_cmp_bottomn1} v(xcmp1.source)={guess_cmp_source1} v(xcmp1.xset)={guess_cmp_xset1} v(xcmp1.xreset)={guess_cmp_xreset1} v(xcmp1.set)={guess_cmp_set1} v(xcmp1.reset)={guess_cmp_reset1}
+.nodeset v(xcmp2.tail)={guess_cmp_tail2} v(xcmp2.ampn)={guess_cmp_ampn2} v(xcmp2.ampp)={guess_cmp_ampp2} v(xcmp2.bottomp)={guess_cmp_bottomp2} v(xcmp2.bottomn)={guess_cmp_bottomn2} v(xcmp2.source)={guess_cmp_source2} v(xcmp2.xset)={guess_cmp_xset2} v(xcmp2.xreset)={guess_cmp_xreset2} v(xcmp2.set)={guess_cmp_set2} v(xcmp2.reset)={guess_cmp_reset2}
+.nodeset v(xcmp3.tail)={guess_cmp_tail3} v(xcmp3.ampn)={guess_cmp_ampn3} v(xcmp3.ampp)={guess_cmp_ampp3} v(xcmp3.bottomp)={guess_cmp_bottomp3} v(xcmp3.bottomn)={guess_cmp_bottomn3} v(xcmp3.source)={guess_cmp_source3} v(xcmp3.xset)={guess_cmp_xset3} v(xcmp3.xreset)={guess_cmp_xreset3} v(xcmp3.set)={guess_cmp_set3} v(xcmp3.reset)={guess_cmp_reset3}
+.nodeset v(xcmp4.tail)={guess_cmp_tail4} v(xcmp4.ampn)={guess_cmp_ampn4} v(xcmp4.ampp)={guess_cmp_ampp4} v(xcmp4.bottomp)={guess_cmp_bottomp4} v(xcmp4.bottomn)={guess_cmp_bottomn4} v(xcmp4.source)={guess_cmp_source4} v(xcmp4.xset)={guess_cmp_xset4} v(xcmp4.xreset)={guess_cmp_xreset4} v(xcmp4.set)={guess_cmp_set4} v(xcmp4.reset)={guess_cmp_reset4}
+.nodeset v(xcmp5.tail)={guess_cmp_tail5} v(xcmp5.ampn)={guess_cmp_ampn5} v(xcmp5.ampp)={guess_cmp_ampp5} v(xcmp5.bottomp)={guess_cmp_bottomp5} v(xcmp5.bottomn)={guess_cmp_bottomn5} v(xcmp5.source)={guess_cmp_source5} v(xcmp5.xset)={guess_cmp_xset5} v(xcmp5.xreset)={guess_cmp_xreset5} v(xcmp5.set)={guess_cmp_set5} v(xcmp5.reset)={guess_cmp_reset5}
+.nodeset v(xcmp6.tail)={guess_cmp_tail6} v(xcmp6.ampn)={guess_cmp_ampn6} v(xcmp6.ampp)={guess_cmp_ampp6} v(xcmp6.bottomp)={guess_cmp_bottomp6} v(xcmp6.bottomn)={guess_cmp_bottomn6} v(xcmp6.source)={guess_cmp_source6} v(xcmp6.xset)={guess_cmp_xset6} v(xcmp6.xreset)={guess_cmp_xreset6} v(xcmp6.set)={guess_cmp_set6} v(xcmp6.reset)={guess_cmp_reset6}
 
 * FLOATING NODES
-.ic v(xota.cmc)=0.78 v(sump)={vcmi} v(sumn)={vcmi} v(outp)={vcmo} v(outn)={vcmo}
+.ic v(xota.cmc)={cmc_start} v(sump)={vcmi} v(sumn)={vcmi} v(outp)={vcmo} v(outn)={vcmo}
 .ic v(xcmp0.inp)=0.471 v(xcmp0.inn)=0.471 v(xcmp1.inp)=0.471 v(xcmp1.inn)=0.471
 .ic v(xcmp2.inp)=0.471 v(xcmp2.inn)=0.471 v(xcmp3.inp)=0.471 v(xcmp3.inn)=0.471
 .ic v(xcmp4.inp)=0.471 v(xcmp4.inn)=0.471 v(xcmp5.inp)=0.471 v(xcmp5.inn)=0.471
 .ic v(xcmp6.inp)=0.471 v(xcmp6.inn)=0.471
 
-* At ff_cold the default gmin and source stepping fail, and the transient operating point that
-* ngspice then falls back on drops every .ic. More DC iterations and 200 fixed source steps with
-* KLU find the operating point at every corner, and the first measure below checks it.
+* More DC iterations and 200 fixed source steps with KLU help the first solve at ff_cold. The
+* first measure below checks that the floating nodes start at their .ic values.
 .option klu itl1=500 itl6=200
 
 * MEASURE
 .control
+* First solve
+op
+foreach node vbp vcp vcn vbn d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 p1 p1b p1e p1eb p2 p2b p2i p2ib lat latb
+  let level = v($node)
+  alterparam guess_$node = $&level
+end
+foreach node ngd kick nr sr pl pr pb pc nl nb nc
+  let level = v(xbias.$node)
+  alterparam guess_bias_$node = $&level
+end
+foreach node tail gatep gaten draina drainb folda foldb topa topb sourcea sourceb sensep sensen basep basen
+  let level = v(xota.$node)
+  alterparam guess_ota_$node = $&level
+end
+foreach unit 0 1 2 3 4 5 6
+  foreach node tail ampn ampp bottomp bottomn source xset xreset set reset
+    let level = v(xcmp{$unit}.$node)
+    alterparam guess_cmp_$node$unit = $&level
+  end
+end
+alterparam hold = 0
+reset
+
+* Real network
 save v(outp) v(outn) v(sump) v(sumn) v(vdd) v(vbp) v(p1) v(p1e) v(p2i)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
 * A 0.2 ns step halves the CPU time of a 0.1 ns step. Both, and reltol 1e-4, agree on the error
