@@ -68,10 +68,6 @@ ECM CMDRV 0 vol='(v(outp)+v(outn))/2 - v(vcmo) + v(vbn)'
 LCM CMDRV xota.cmc 1e9
 LHSP HNETP VCMI 1e9
 LHSN HNETN VCMI 1e9
-* The sampler holds the top plates at VCMI in phase 1. Left floating, their DC level rests on
-* leakage alone, and at the cold corners Newton fails on it.
-LHTP HTOPP VCMI 1e9
-LHTN HTOPN VCMI 1e9
 EHCM HCMDRV 0 vol='(v(houtp)+v(houtn))/2 - v(vcmo) + v(vbn)'
 LHCM HCMDRV xhld.cmc 1e9
 
@@ -118,8 +114,6 @@ GFIRSTSP 0 NETP VCMI NETP {hold}
 GFIRSTSN 0 NETN VCMI NETN {hold}
 GFIRSTHSP 0 HNETP VCMI HNETP {hold}
 GFIRSTHSN 0 HNETN VCMI HNETN {hold}
-GFIRSTHTP 0 HTOPP VCMI HTOPP {hold}
-GFIRSTHTN 0 HTOPN VCMI HTOPN {hold}
 GFIRSTCMC 0 xota.cmc VBN xota.cmc {hold}
 GFIRSTHCMC 0 xhld.cmc VBN xhld.cmc {hold}
 

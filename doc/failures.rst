@@ -107,21 +107,37 @@ Crossed corners
   second row that holds the gap at both supply ends of every corner, which covers the crossed
   supply but not the fs process.
 - **No operating point in the AC bench at ss, 1.62 V, -40 C with low passives and at sf,
-  1.62 V, -40 C with high passives (open).** Gmin and source stepping fail, and the transient
-  operating point that ngspice falls back on leaves SUM at 1.1 to 1.3 V with the 1e9 H bias
-  inductors open. The bench's guard refuses it and prints no figure. Starting guesses for the
+  1.62 V, -40 C with high passives.** Gmin and source stepping failed, and the transient
+  operating point that ngspice falls back on left SUM at 1.1 to 1.3 V with the 1e9 H bias
+  inductors open. The bench's guard refused it and printed no figure. Starting guesses for the
   CMFB control node and the tail, a smaller gmin, and KLU with 1,000 iterations all failed the
-  same way. The fixed starting guesses are the cause. At ss, 1.62 V, -40 C with low passives the
-  tail sits at 1.22 V against a guess of 1.02 V, the folds at 0.30 V against 0.35 V and the
-  CMFB control at 0.82 V against 0.77 V. With every guess taken from the operating-point bench's
-  final state at the same crossing, the AC bench finds its operating point without stepping and
-  gives 72.6 and 73.7 dB of gain, 73.7 and 77.5 degrees differential and 82.0 and 83.0 degrees
-  common-mode margin (schematic, hand runner, the two crossings in the order above). The AC bench
-  still carries the fixed guesses, so the crossed table lists these two runs as failed.
-- **No operating point in the settling bench at fs, 1.62 V, -40 C with high passives (open).**
-  The DC solution fails as above, the transient operating point drops the ``.ic`` values, and
-  the bench's guard prints no error figure.
-
+  same way. The fixed starting guesses were the cause: at the first crossing the tail sits at
+  1.22 V against a guess of 1.02 V, the folds at 0.30 V against 0.35 V and the CMFB control at
+  0.82 V against 0.77 V. The bench now solves its operating point twice. The first solve pulls
+  the outputs to VCMO, SUM to VCMI and the control node to VBN through 1 S each, which opens the
+  high-gain loops and gives every node a DC path, so even the transient fallback reaches the
+  right state. The second solve is the real network, started from the first one's levels. At
+  both crossings the first solve still needs the fallbacks and the second converges by plain
+  Newton, with 72.6 and 73.7 dB of gain, 73.7 and 77.5 degrees differential and 81.9 and
+  82.9 degrees common-mode margin (schematic, hand runner, in the order above).
+- **No operating point in the settling bench at fs, 1.62 V, -40 C with high passives.** The DC
+  solution failed as above, the transient operating point dropped the ``.ic`` values, and the
+  bench's guard printed no error figure. Nodesets on every node from a converged solution at
+  the same crossing fixed it. At ss_cold, guesses for the comparators' preamplifier tails and
+  outputs were enough, while this crossing also needed the latch outputs and phases. The settling
+  bench now uses the same two-step start as the AC bench. Its first solve holds every ``.ic``
+  node with a 1 S pull, which, unlike ``.ic``, stays in the transient fallback. The latches and
+  phases start from the levels that PRESET and a low CLK give them. The error is then 0.0051 mV
+  at this crossing (schematic, hand runner). The operating-point bench got the same start.
+- **A bench with ``.if`` failed to load in the hand runner.** ngspice evaluated every
+  parameter of the kit's capacitor models, many of them undefined (``crdlm1`` and others), and
+  stopped. The pulls of the first solve are therefore voltage-controlled current sources whose
+  gain is set to zero for the second solve, rather than elements left out by ``.if``.
+- **A plot name changed by the two-step start.** After ``reset`` the AC bench's plots are
+  numbered on, so the fixed name ``op1`` pointed at the first solve, and in one draft the
+  guard read a vector that did not exist and passed silently. The bench now keeps the plot name
+  and the guard's verdict in variables, and a run with the guard forced to reject prints
+  "operating point rejected" and no figure.
 
 Layout
 ------
@@ -149,4 +165,15 @@ The layout figures are from ``signoff run signoff/ota.toml`` on the GDS of ``mak
   at ss_cold and can be lost by a change as small as the order of the extracted netlist. Note
   that on CMC, BASEP and BASEN, Magic's junction areas add up to about 1.7 times the drawn
   diffusion, because each S=D dummy carries its whole net's area on one terminal and a strip of
-  it on the other. The bench is not changed.
+  it on the other. A later run of the same bench found no operating point at ss_cold on the
+  present drawing and on the schematic alike. The two-step start described under crossed
+  corners fixed it, and the extracted OTA now gives 0.0035 mV at ss_cold with both solves
+  converging by plain Newton.
+- **The headroom row could not read the extracted OTA.** The operating-point bench read vds and
+  vdsat of the tail, top sources and sinks by device name, and Magic's netlist renumbers the
+  devices, so the run stopped on "no such vector as mtail". The bench now places one unit of
+  each current source outside the IP, driven by controlled sources that copy the labelled
+  drain (``tail``, ``topa``, ``topb``, ``draina``, ``drainb``), gate and supply levels, and
+  reads vdsat from these replicas. On the schematic the replicas read 0.3 to 1.2 mV above the
+  device readings (least margin 159.1 against 158.0 mV at tt and 121.6 against 120.7 mV at
+  ss_cold, hand runner).
