@@ -105,6 +105,7 @@ CHWON HOUTN 0 20f $ wire-load estimate
 * opens both high-gain loops. That network has one solution, and ngspice's fallbacks (gmin and
 * source stepping, then the transient operating point) all reach it. The second solve is the
 * real network, with the pulls at zero and the guesses below set to the first one's levels.
+* The guard in MEASURE still rejects a point with SUM away from VCMI or the bias off.
 .param hold=1
 GFIRSTOP 0 OUTP VCMO OUTP {hold}
 GFIRSTON 0 OUTN VCMO OUTN {hold}
@@ -173,6 +174,7 @@ let op_ok = (sum_error lt 1e-3) * ((v(vdd) - v(vbp)) gt 0.8)
 set op_accepted = $&op_ok
 set op_cm_error_mv = $&cm_error_mv
 
+* Plots are numbered on after reset, so the voltage run is named by variable
 ac dec 20 1 3e9
 set voltage_run = $curplot
 alter @vzp[acmag] = 0
@@ -193,7 +195,7 @@ alter @icm[acmag] = 1
 alter @ihcm[acmag] = 1
 ac dec 20 1 3e9
 
-* Middlebrook: T = (Tv Ti - 1)/(Tv + Ti + 2), Tv from the voltage run (ac1), Ti from the current run
+* Middlebrook: T = (Tv Ti - 1)/(Tv + Ti + 2), Tv from the voltage run, Ti from the current run
 let gain = ({$voltage_run}.v(outp) - {$voltage_run}.v(outn)) / ({$voltage_run}.v(sump) - {$voltage_run}.v(sumn))
 let tv = -({$voltage_run}.v(netp) - {$voltage_run}.v(netn)) / ({$voltage_run}.v(sump) - {$voltage_run}.v(sumn))
 let inet = i(vzp) - i(vzn)
