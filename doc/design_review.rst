@@ -134,3 +134,17 @@ its margin for any bias that meets the start-up row.
      - Bench ``powerup``: one conversion at tt from a 10 us ramp with no initial conditions and
        RST_N released at 21.65 us (row ``powerup_conversion``, within 9 codes of the ideal).
      - covered
+   * - S2
+     - A clean-clone CI run ended in SIGNOFF FAIL because ``dc_transfer`` at ff_cold passed its
+       40-minute time-out. Its five conversions ran side by side in one slot of the sign-off
+       run, which then held up to 28 ngspice processes on 8 cores, and a conversion at ff_cold
+       needs about 2.5 times the Newton iterations of one at tt.
+     - serious
+     - Every whole-converter bench holds one ngspice process, so the run never holds more
+       processes than cores. Conversions use KLU and start from a direct operating point at
+       every corner (starting guesses generated from the five corners' operating points). The
+       cold cost itself stays (see the failure notes); its time is measured and the time-outs
+       are set from it.
+     - CPU time of one conversion at each corner and the CI wall time in the README; every
+       bench ends within half of its time-out in the sign-off run.
+     - covered
