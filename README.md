@@ -80,10 +80,11 @@ wall time and 166 CPU minutes on 8 cores. CI (`bash .ci/run` in a clean clone wi
 ## Set-up
 
 The project needs ngspice 45 with Icarus co-simulation (d_cosim), Icarus Verilog, GNU make,
-Python 3.11 with numpy and matplotlib, the SKY130 kit under `PDK_ROOT`, and the sign-off command
-`signoff`, which judges every row of the specification. Only a run whose last line is
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending`.
+Python 3.11, Magic, netgen and KLayout, the SKY130 kit under `PDK_ROOT`, and the sign-off
+command `signoff`, which judges every row of the specification. Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+`signoff/pending`. The Makefile makes its own Python environment in `build/venv` from
+`requirements.txt` (numpy, matplotlib, pytest, gdstk) the first time a target needs it.
 
 One conversion at the typical corner, printing its code (input in volts, differential):
 
@@ -94,12 +95,25 @@ Tests and sign-off, as CI runs them (pytest, then `signoff run` on each configur
 
     make check
 
-`make gmid` sweeps the gm/ID tables into `build/gmid` and redraws `doc/gmid.png`.
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make layout` | draws the OTA into `build/gds/ota.gds` (`make layout-plot` redraws `doc/ota_layout.png`) |
+| `make gmid` | sweeps the gm/ID tables into `build/gmid` and redraws `doc/gmid.png` |
+| `make crossed` | runs the short benches at the ten crossed corners and rewrites `doc/crossed.rst` |
+| `make ota-offset` | the OTA's input-referred offset over 10 mismatch seeds at ss_hot |
+| `make guesses` | regenerates the conversion's starting guesses (`benches/guesses.inc`) after a change of a cell |
+| `make schematic` | every converter bench with the OTA's schematic, for the comparison below |
+| `make tables` | `doc/figures.rst` from the last sign-off run and the schematic run |
+
 A single bench at one corner runs with `signoff sim signoff/binnacle.toml BENCH --corner tt`,
 or without the sign-off command with `python3 -m binnacle.sim benches/BENCH.sp --corner tt`.
 
 ## Documents
 
 - `doc/datasheet.rst`: pins, operation and figures.
+- `doc/figures.rst`: every row at every corner, extracted and schematic.
+- `doc/crossed.rst`: the short benches at the crossed corners.
 - `doc/design_review.rst`: the review of the plan and what covers each finding.
 - `doc/failures.rst`: design failures met, with cause and fix.
