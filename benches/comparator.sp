@@ -37,7 +37,7 @@ RPS PSSOURCE PS 100
 RPR PRSOURCE PR 100
 
 * The integrator output steps during phase 2 around tap 6 (0.829 V), through the OTA's output resistance into its phase-1 load.
-VYP YPSTEPS 0 PWL(
+VYP YPSOURCE 0 PWL(
 + 0n 0.542857 130n 0.542857 140n 0.615286 330n 0.615286
 + 340n 0.613286 530n 0.613286 540n 0.686714 730n 0.686714
 + 740n 0.684714 930n 0.684714 940n 0.758143 1130n 0.758143
@@ -47,7 +47,7 @@ VYP YPSTEPS 0 PWL(
 + 2340n 0.970429 2530n 0.970429 2540n 1.043857 2730n 1.043857
 + 2740n 1.041857 2930n 1.041857 2940n 0.542857 3130n 0.542857
 + 3140n 1.114286)
-VYN YNSTEPS 0 PWL(
+VYN YNSOURCE 0 PWL(
 + 0n 1.114286 130n 1.114286 140n 1.041857 330n 1.041857
 + 340n 1.043857 530n 1.043857 540n 0.970429 730n 0.970429
 + 740n 0.972429 930n 0.972429 940n 0.899000 1130n 0.899000
@@ -57,9 +57,13 @@ VYN YNSTEPS 0 PWL(
 + 2340n 0.686714 2530n 0.686714 2540n 0.613286 2730n 0.613286
 + 2740n 0.615286 2930n 0.615286 2940n 1.114286 3130n 1.114286
 + 3140n 0.542857)
-* Threshold search: with SEARCH high, y sits at threshold j plus its estimate VEj from phase 2 of
-* cycle j to phase 2 of cycle j + 1, so comparator j decides on it at the latch of cycle j + 1.
-VSEARCH SEARCH 0 0
+RYP YPSOURCE OUTP 5k
+RYN YNSOURCE OUTN 5k
+
+* The threshold search gives every comparator its own y pair at its threshold (j - 3)/7 V plus
+* its estimate VEj. Each pair has seven times the source resistance and a seventh of the load,
+* so a comparator's own plate charge moves its y as the seven together move the shared one.
+* The ramp joins the seven pairs to OUTP and OUTN and opens the search sources.
 VE0 E0 0 0
 VE1 E1 0 0
 VE2 E2 0 0
@@ -67,32 +71,71 @@ VE3 E3 0 0
 VE4 E4 0 0
 VE5 E5 0 0
 VE6 E6 0 0
-VW0 W0 0 PWL(0 0 130n 0 140n 1 330n 1 340n 0)
-VW1 W1 0 PWL(0 0 330n 0 340n 1 530n 1 540n 0)
-VW2 W2 0 PWL(0 0 530n 0 540n 1 730n 1 740n 0)
-VW3 W3 0 PWL(0 0 730n 0 740n 1 930n 1 940n 0)
-VW4 W4 0 PWL(0 0 930n 0 940n 1 1130n 1 1140n 0)
-VW5 W5 0 PWL(0 0 1130n 0 1140n 1 1330n 1 1340n 0)
-VW6 W6 0 PWL(0 0 1330n 0 1340n 1 1530n 1 1540n 0)
-BYP YPSOURCE 0 V = (1 - v(search))*v(ypsteps) + v(search)*(0.828571 + 0.5*(
-+ v(w0)*(v(e0) - 3/7) + v(w1)*(v(e1) - 2/7) + v(w2)*(v(e2) - 1/7) + v(w3)*v(e3)
-+ + v(w4)*(v(e4) + 1/7) + v(w5)*(v(e5) + 2/7) + v(w6)*(v(e6) + 3/7)))
-BYN YNSOURCE 0 V = (1 - v(search))*v(ynsteps) + v(search)*(0.828571 - 0.5*(
-+ v(w0)*(v(e0) - 3/7) + v(w1)*(v(e1) - 2/7) + v(w2)*(v(e2) - 1/7) + v(w3)*v(e3)
-+ + v(w4)*(v(e4) + 1/7) + v(w5)*(v(e5) + 2/7) + v(w6)*(v(e6) + 3/7)))
-RYP YPSOURCE OUTP 5k
-RYN YNSOURCE OUTN 5k
-CYP OUTP 0 0.8p
-CYN OUTN 0 0.8p
+BSP0 SP0 0 V = 0.828571 + 0.5*(v(e0) - 3/7)
+BSN0 SN0 0 V = 0.828571 - 0.5*(v(e0) - 3/7)
+BSP1 SP1 0 V = 0.828571 + 0.5*(v(e1) - 2/7)
+BSN1 SN1 0 V = 0.828571 - 0.5*(v(e1) - 2/7)
+BSP2 SP2 0 V = 0.828571 + 0.5*(v(e2) - 1/7)
+BSN2 SN2 0 V = 0.828571 - 0.5*(v(e2) - 1/7)
+BSP3 SP3 0 V = 0.828571 + 0.5*v(e3)
+BSN3 SN3 0 V = 0.828571 - 0.5*v(e3)
+BSP4 SP4 0 V = 0.828571 + 0.5*(v(e4) + 1/7)
+BSN4 SN4 0 V = 0.828571 - 0.5*(v(e4) + 1/7)
+BSP5 SP5 0 V = 0.828571 + 0.5*(v(e5) + 2/7)
+BSN5 SN5 0 V = 0.828571 - 0.5*(v(e5) + 2/7)
+BSP6 SP6 0 V = 0.828571 + 0.5*(v(e6) + 3/7)
+BSN6 SN6 0 V = 0.828571 - 0.5*(v(e6) + 3/7)
+RSP0 SP0 YP0 1e12
+RSN0 SN0 YN0 1e12
+RJP0 OUTP YP0 1m
+RJN0 OUTN YN0 1m
+CYP0 YP0 0 114.3f
+CYN0 YN0 0 114.3f
+RSP1 SP1 YP1 1e12
+RSN1 SN1 YN1 1e12
+RJP1 OUTP YP1 1m
+RJN1 OUTN YN1 1m
+CYP1 YP1 0 114.3f
+CYN1 YN1 0 114.3f
+RSP2 SP2 YP2 1e12
+RSN2 SN2 YN2 1e12
+RJP2 OUTP YP2 1m
+RJN2 OUTN YN2 1m
+CYP2 YP2 0 114.3f
+CYN2 YN2 0 114.3f
+RSP3 SP3 YP3 1e12
+RSN3 SN3 YN3 1e12
+RJP3 OUTP YP3 1m
+RJN3 OUTN YN3 1m
+CYP3 YP3 0 114.3f
+CYN3 YN3 0 114.3f
+RSP4 SP4 YP4 1e12
+RSN4 SN4 YN4 1e12
+RJP4 OUTP YP4 1m
+RJN4 OUTN YN4 1m
+CYP4 YP4 0 114.3f
+CYN4 YN4 0 114.3f
+RSP5 SP5 YP5 1e12
+RSN5 SN5 YN5 1e12
+RJP5 OUTP YP5 1m
+RJN5 OUTN YN5 1m
+CYP5 YP5 0 114.3f
+CYN5 YN5 0 114.3f
+RSP6 SP6 YP6 1e12
+RSN6 SN6 YN6 1e12
+RJP6 OUTP YP6 1m
+RJN6 OUTN YN6 1m
+CYP6 YP6 0 114.3f
+CYN6 YN6 0 114.3f
 
 * COMPARATORS
-XC0 OUTP OUTN T3 T9 T1 P1 P2 LAT LATB PS PR D0 DB0 VBP VDDCOMP 0 comparator
-XC1 OUTP OUTN T4 T8 T1 P1 P2 LAT LATB PS PR D1 DB1 VBP VDDCOMP 0 comparator
-XC2 OUTP OUTN T5 T7 T1 P1 P2 LAT LATB PS PR D2 DB2 VBP VDDCOMP 0 comparator
-XC3 OUTP OUTN T6 T6 T1 P1 P2 LAT LATB PS PR D3 DB3 VBP VDDCOMP 0 comparator
-XC4 OUTP OUTN T7 T5 T1 P1 P2 LAT LATB PS PR D4 DB4 VBP VDDCOMP 0 comparator
-XC5 OUTP OUTN T8 T4 T1 P1 P2 LAT LATB PS PR D5 DB5 VBP VDDCOMP 0 comparator
-XC6 OUTP OUTN T9 T3 T1 P1 P2 LAT LATB PS PR D6 DB6 VBP VDDCOMP 0 comparator
+XC0 YP0 YN0 T3 T9 T1 P1 P2 LAT LATB PS PR D0 DB0 VBP VDDCOMP 0 comparator
+XC1 YP1 YN1 T4 T8 T1 P1 P2 LAT LATB PS PR D1 DB1 VBP VDDCOMP 0 comparator
+XC2 YP2 YN2 T5 T7 T1 P1 P2 LAT LATB PS PR D2 DB2 VBP VDDCOMP 0 comparator
+XC3 YP3 YN3 T6 T6 T1 P1 P2 LAT LATB PS PR D3 DB3 VBP VDDCOMP 0 comparator
+XC4 YP4 YN4 T7 T5 T1 P1 P2 LAT LATB PS PR D4 DB4 VBP VDDCOMP 0 comparator
+XC5 YP5 YN5 T8 T4 T1 P1 P2 LAT LATB PS PR D5 DB5 VBP VDDCOMP 0 comparator
+XC6 YP6 YN6 T9 T3 T1 P1 P2 LAT LATB PS PR D6 DB6 VBP VDDCOMP 0 comparator
 
 * LOADS
 * Each output drives a gate of the DAC switch drivers and its wire.
@@ -143,7 +186,7 @@ CWDB6 DB6 0 10f
 * The default tolerance lets the time step skip across a latch that regenerates in 0.3 ns, which flips 2 mV decisions.
 .option reltol=1e-4
 .control
-save v(vdd) v(lat) v(ypsource) v(ynsource) v(outp) v(outn) i(vddcomp) v(t1) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(xc0.inp) v(xc0.inn) v(xc0.tail) v(xc1.inp) v(xc1.inn) v(xc1.tail) v(xc2.inp) v(xc2.inn) v(xc2.tail) v(xc3.inp) v(xc3.inn) v(xc3.tail) v(xc4.inp) v(xc4.inn) v(xc4.tail) v(xc5.inp) v(xc5.inn) v(xc5.tail) v(xc6.inp) v(xc6.inn) v(xc6.tail)
+save v(vdd) v(lat) v(ypsource) v(ynsource) v(outp) v(outn) i(vddcomp) v(t1) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(xc0.inp) v(xc0.inn) v(xc0.tail) v(xc0.tail2) v(xc1.inp) v(xc1.inn) v(xc1.tail) v(xc1.tail2) v(xc2.inp) v(xc2.inn) v(xc2.tail) v(xc2.tail2) v(xc3.inp) v(xc3.inn) v(xc3.tail) v(xc3.tail2) v(xc4.inp) v(xc4.inn) v(xc4.tail) v(xc4.tail2) v(xc5.inp) v(xc5.inn) v(xc5.tail) v(xc5.tail2) v(xc6.inp) v(xc6.inn) v(xc6.tail) v(xc6.tail2)
 tran 0.05n 3.5u 0 0.5n
 linearize
 let dt = time[1] - time[0]
@@ -152,6 +195,7 @@ let cycle = 200e-9
 set inp = ".inp"
 set inn = ".inn"
 set tail = ".tail"
+set tail2 = ".tail2"
 compose ydiff values (-0.571429) (-0.426571) (-0.430571) (-0.283714) (-0.287714) (-0.140857) (-0.144857) 0.002000 (-0.002000) 0.144857 0.140857 0.287714 0.283714 0.430571 0.426571 (-0.571429) 0.571429
 
 * Expected decisions come from the nominal differential input, never from the waveforms.
@@ -184,6 +228,10 @@ foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
       let cm_worst = cm
     end
     let vsd = v(vdd)[before] - v(xc$i$tail)[before]
+    if vsd lt tail_worst
+      let tail_worst = vsd
+    end
+    let vsd = v(vdd)[before] - v(xc$i$tail2)[before]
     if vsd lt tail_worst
       let tail_worst = vsd
     end
@@ -259,20 +307,28 @@ echo "tap_settle_mv = $&tap_settle_mv"
 
 * THRESHOLD SEARCH
 * Eight bisection steps, 32 mV down to 0.25 mV, around each ideal threshold (j - 3)/7 V, so
-* the offset holds the ladder's error too. The plots of each pass are dropped to save memory,
-* and the estimates live in the VEj sources because vectors do not outlive their plot.
+* the offset holds the ladder's error too. All seven comparators decide together, at the latch
+* of cycle 2. The decision of cycle 1 is not used because the ladder still carries the charge
+* that the top plates draw from VCMI at their first reset from the operating point (1.5 mV at
+* the outer thresholds). The plots of each pass are dropped to save memory, and the estimates
+* live in the VEj sources because vectors do not outlive their plot.
 destroy all
-alter vsearch = 1
+foreach i 0 1 2 3 4 5 6
+  alter rjp$i = 1e12
+  alter rjn$i = 1e12
+  alter rsp$i = 35k
+  alter rsn$i = 35k
+end
 set search_failed = 0
 foreach step 0.032 0.016 0.008 0.004 0.002 0.001 0.0005 0.00025
-  tran 0.05n 1.56u 0 0.5n
+  tran 0.05n 0.56u 0 0.5n
   linearize v(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
   let dt = time[1] - time[0]
-  if time[length(time) - 1] lt 1.559e-6
+  if time[length(time) - 1] lt 0.559e-6
     set search_failed = 1
   end
+  let at = floor(550e-9 / dt)
   foreach i 0 1 2 3 4 5 6
-    let at = floor((($i + 1)*200e-9 + 150e-9) / dt)
     let estimate = @ve{$i}[dc] + $step
     if v(d$i)[at] gt v(vdd)[at] / 2
       let estimate = @ve{$i}[dc] - $step

@@ -60,17 +60,46 @@ Comparator
   then match a 50 ps maximum step.
 - **557 nA of apparent off-leakage.** The far terminal of the switch bench sat below the node
   instead of above it.
-- **Threshold offsets far above the 20 mV budget under mismatch (open).** The comparator bench's
-  threshold search gives the worst of the seven offsets as 84.8 mV at tt and 78.4 mV at ss_cold
-  (absolute mean plus 3 sigma over 10 seeds, schematic), with 10 to 18 mV sigma for each
-  comparator. Nominal offsets stay within 2.25 mV at all five corners. A run of the comparator's
-  device pairs alone over the same 10 seeds at tt gave 11.6 mV rms of Vgs mismatch for the
-  pfet_01v8_lvt input pair (w=4 l=0.35), 10 mV for the latch pair (divided by the preamplifier
-  gain of about 3.5) and 1.1% for the load resistors, so the input pair sets the offset. The
-  same run with w=8 l=1 and w=16 l=2 gave 5.1 and 2.5 mV, about 14 mV um over the square root
-  of the gate area. Four times less offset needs about 16 times the pair's area, and its gate
-  capacitance would then attenuate the 50 fF sampling capacitors' signal, so a fix needs larger
-  capacitors or an offset-cancelling preamplifier. The row stays in as a miss.
+- **Threshold offsets far above the 20 mV budget under mismatch.** The first comparator, one
+  resistor-loaded preamplifier ahead of the latch, gave the worst of the seven offsets as
+  84.8 mV at tt and 78.4 mV at ss_cold (absolute mean plus 3 sigma over 10 seeds, schematic),
+  with 10 to 18 mV sigma for each comparator. Nominal offsets stayed within 2.25 mV at all five
+  corners. A run of the comparator's device pairs alone over the same 10 seeds at tt gave
+  11.6 mV rms of Vgs mismatch for the pfet_01v8_lvt input pair (w=4 l=0.35), 10 mV for the
+  latch pair (divided by the preamplifier gain of about 3.5) and 1.1% for the load resistors,
+  so the input pair set the offset. Its mismatch follows about 14 mV um over the square root of
+  the gate area, and a pair large enough would attenuate the 50 fF sampling capacitors' signal.
+  The preamplifier's offset is therefore stored on coupling capacitors in phase 2. The attempts
+  below led to the present design.
+- **One stored stage with 70 k loads (attempt 1).** Coupling capacitors of 50 fF from the
+  preamplifier to the latch gates, reset to VCMI in phase 2, and loads doubled to 70 k gave
+  32.6 mV at tt (signoff sim, seeds 1 to 10), 4.0 to 8.7 mV sigma per comparator. The short lvt
+  pair's output resistance caps the resistor-loaded gain at 3.8 at tt (2.7 with 35 k), so the
+  latch's offset still came through. The higher gain also raised the plates' kick on y from
+  21.6 to 34.6 fC at tt through Miller charge at the input pair.
+- **One stored stage with a larger latch pair (attempt 2).** Loads of 48 k, a latch pair of
+  w=4 l=0.6 and 150 fF coupling capacitors gave 22.8 mV at tt (hand runner, seeds 1 to 10).
+  Cross-coupled devices twice as large gave 20.8 mV, so they were not the cause. Each seed's
+  ladder error, read from the tap voltages of its operating point, accounts for up to 2.4 mV
+  sigma at the outer thresholds. Without it 1.8 to 4.1 mV sigma per comparator remained, which
+  is the latch pair's offset over a gain of only about 2.3 from y.
+- **Two stored stages with the latch gates at VCMI (attempt 3).** A second resistor-loaded
+  stage with its own offset storage gave 10.8 mV at tt (hand runner, seeds 1 to 10), 0.7 to
+  1.2 mV sigma per comparator without the ladder. With its gates at 0.47 V the w=4 l=0.6 latch
+  pair then needed 6.85 ns to decide 2 mV at ss_cold, against 3 ns. The latch gates are now
+  reset to VSS with a w=4 l=0.3 pair, which decides in 1.15 ns there. The first stage returned
+  to 35 k loads, which brings the kick on y back to its old value (21.7 fC at tt), and the
+  second stage has a w=8 l=0.5 pair for gain.
+- **The parallel threshold search read 1.5 mV off at cycle 1.** The search gives each comparator
+  its own y pair, so all seven decide in one cycle. Read at the latch of cycle 1, the outer
+  thresholds of the old comparator moved by up to 1.5 mV against a read at cycle 2 (tt, hand
+  runner), and a cycle 0 spent at 1/7 V below each threshold changed nothing. The start from the
+  operating point is therefore the likely cause, for example the charge that the top plates'
+  first reset draws from VCMI through the ladder, but no run isolated it. The search now reads
+  cycle 2. Its nominal offsets for the old comparator at tt are then within 0.25 mV, against
+  -1.25 to 0.75 mV from the old one-at-a-time search. That search ran every comparator on the
+  shared y, whose plate charge on the taps differs, and the ramp's decisions at each threshold
+  +-2 mV still run that way.
 
 Whole converter
 ---------------
