@@ -61,16 +61,43 @@ RYP YPSOURCE OUTP 5k
 RYN YNSOURCE OUTN 5k
 
 * The threshold search gives every comparator its own y pair at its threshold (j - 3)/7 V plus
-* its estimate VEj. Each pair has seven times the source resistance and a seventh of the load,
+* its estimate Ej. Each pair has seven times the source resistance and a seventh of the load,
 * so a comparator's own plate charge moves its y as the seven together move the shared one.
 * The ramp joins the seven pairs to OUTP and OUTN and opens the search sources.
-VE0 E0 0 0
-VE1 E1 0 0
-VE2 E2 0 0
-VE3 E3 0 0
-VE4 E4 0 0
-VE5 E5 0 0
-VE6 E6 0 0
+* Ej is a bisection held on a capacitor. In phase 2 of cycles 2 to 9, while the plates sit on the
+* taps, the window moves it by the cycle's step (32 mV down to 0.25 mV) against the decision
+* that comparator j latched in that cycle. The window's area is exactly 39 ns.
+VSEARCH SEARCH 0 0
+VWINDOW WINDOW 0 PWL(
++ 0 0 520n 0 521n 1 559n 1 560n 0 720n 0 721n 1 759n 1 760n 0 920n 0 921n 1 959n 1 960n 0
++ 1120n 0 1121n 1 1159n 1 1160n 0 1320n 0 1321n 1 1359n 1 1360n 0
++ 1520n 0 1521n 1 1559n 1 1560n 0 1720n 0 1721n 1 1759n 1 1760n 0
++ 1920n 0 1921n 1 1959n 1 1960n 0)
+VSTEP STEP 0 PWL(
++ 0 0.032 610n 0.032 611n 0.016 810n 0.016 811n 0.008 1010n 0.008 1011n 0.004
++ 1210n 0.004 1211n 0.002 1410n 0.002 1411n 0.001 1610n 0.001 1611n 0.0005
++ 1810n 0.0005 1811n 0.00025)
+BE0 0 E0 I = 1p*v(search)*v(step)*(1 - 2*u(v(d0) - 0.5*v(vdd)))*v(window)/39n
+CE0 E0 0 1p
+RE0 E0 0 1e12
+BE1 0 E1 I = 1p*v(search)*v(step)*(1 - 2*u(v(d1) - 0.5*v(vdd)))*v(window)/39n
+CE1 E1 0 1p
+RE1 E1 0 1e12
+BE2 0 E2 I = 1p*v(search)*v(step)*(1 - 2*u(v(d2) - 0.5*v(vdd)))*v(window)/39n
+CE2 E2 0 1p
+RE2 E2 0 1e12
+BE3 0 E3 I = 1p*v(search)*v(step)*(1 - 2*u(v(d3) - 0.5*v(vdd)))*v(window)/39n
+CE3 E3 0 1p
+RE3 E3 0 1e12
+BE4 0 E4 I = 1p*v(search)*v(step)*(1 - 2*u(v(d4) - 0.5*v(vdd)))*v(window)/39n
+CE4 E4 0 1p
+RE4 E4 0 1e12
+BE5 0 E5 I = 1p*v(search)*v(step)*(1 - 2*u(v(d5) - 0.5*v(vdd)))*v(window)/39n
+CE5 E5 0 1p
+RE5 E5 0 1e12
+BE6 0 E6 I = 1p*v(search)*v(step)*(1 - 2*u(v(d6) - 0.5*v(vdd)))*v(window)/39n
+CE6 E6 0 1p
+RE6 E6 0 1e12
 BSP0 SP0 0 V = 0.828571 + 0.5*(v(e0) - 3/7)
 BSN0 SN0 0 V = 0.828571 - 0.5*(v(e0) - 3/7)
 BSP1 SP1 0 V = 0.828571 + 0.5*(v(e1) - 2/7)
@@ -306,47 +333,42 @@ echo "kick_fc = $&kick_fc"
 echo "tap_settle_mv = $&tap_settle_mv"
 
 * THRESHOLD SEARCH
-* Eight bisection steps, 32 mV down to 0.25 mV, around each ideal threshold (j - 3)/7 V, so
-* the offset holds the ladder's error too. All seven comparators decide together, at the latch
-* of cycle 2. The decision of cycle 1 is not used because the ladder still carries the charge
-* that the top plates draw from VCMI at their first reset from the operating point (1.5 mV at
-* the outer thresholds). The plots of each pass are dropped to save memory, and the estimates
-* live in the VEj sources because vectors do not outlive their plot.
+* The seven bisections run in one transient from a fresh operating point. Their first decision
+* is that of cycle 2, because the decision of cycle 1 still moved by up to 1.5 mV with the
+* start from the operating point.
 destroy all
+alter vsearch = 1
 foreach i 0 1 2 3 4 5 6
   alter rjp$i = 1e12
   alter rjn$i = 1e12
   alter rsp$i = 35k
   alter rsn$i = 35k
 end
+save v(e0) v(e1) v(e2) v(e3) v(e4) v(e5) v(e6)
+tran 0.05n 1.97u 0 0.5n
 set search_failed = 0
-foreach step 0.032 0.016 0.008 0.004 0.002 0.001 0.0005 0.00025
-  tran 0.05n 0.56u 0 0.5n
-  linearize v(vdd) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
-  let dt = time[1] - time[0]
-  if time[length(time) - 1] lt 0.559e-6
+let last = length(time) - 1
+if time[last] lt 1.969e-6
+  set search_failed = 1
+end
+
+* Every estimate must lie on the 0.25 mV grid, or the window's charge was wrong.
+foreach i 0 1 2 3 4 5 6
+  let grid = 4000 * v(e$i)[last]
+  if abs(grid - floor(grid + 0.5)) gt 0.04
     set search_failed = 1
   end
-  let at = floor(550e-9 / dt)
-  foreach i 0 1 2 3 4 5 6
-    let estimate = @ve{$i}[dc] + $step
-    if v(d$i)[at] gt v(vdd)[at] / 2
-      let estimate = @ve{$i}[dc] - $step
-    end
-    alter ve$i = $&estimate
-  end
-  destroy all
 end
 
 * An estimate at the end of its range (63.75 mV) only bounds the offset.
 if $search_failed eq 0
-  let threshold_offset_0_mv = 1e3 * @ve0[dc]
-  let threshold_offset_1_mv = 1e3 * @ve1[dc]
-  let threshold_offset_2_mv = 1e3 * @ve2[dc]
-  let threshold_offset_3_mv = 1e3 * @ve3[dc]
-  let threshold_offset_4_mv = 1e3 * @ve4[dc]
-  let threshold_offset_5_mv = 1e3 * @ve5[dc]
-  let threshold_offset_6_mv = 1e3 * @ve6[dc]
+  let threshold_offset_0_mv = 1e3 * v(e0)[last]
+  let threshold_offset_1_mv = 1e3 * v(e1)[last]
+  let threshold_offset_2_mv = 1e3 * v(e2)[last]
+  let threshold_offset_3_mv = 1e3 * v(e3)[last]
+  let threshold_offset_4_mv = 1e3 * v(e4)[last]
+  let threshold_offset_5_mv = 1e3 * v(e5)[last]
+  let threshold_offset_6_mv = 1e3 * v(e6)[last]
   echo "threshold_offset_0_mv = $&threshold_offset_0_mv"
   echo "threshold_offset_1_mv = $&threshold_offset_1_mv"
   echo "threshold_offset_2_mv = $&threshold_offset_2_mv"

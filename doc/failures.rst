@@ -89,17 +89,25 @@ Comparator
   pair then needed 6.85 ns to decide 2 mV at ss_cold, against 3 ns. The latch gates are now
   reset to VSS with a w=4 l=0.3 pair, which decides in 1.15 ns there. The first stage returned
   to 35 k loads, which brings the kick on y back to its old value (21.7 fC at tt), and the
-  second stage has a w=8 l=0.5 pair for gain.
+  second stage has a w=8 l=0.5 pair for gain. This design gives 13.1 mV at tt and 10.6 mV at
+  ss_cold (signoff sim, seeds 1 to 10, schematic), which meets the 20 mV budget. The ladder's
+  res_high_po units (w=0.69 l=4) now set most of what remains at the outer thresholds.
 - **The parallel threshold search read 1.5 mV off at cycle 1.** The search gives each comparator
   its own y pair, so all seven decide in one cycle. Read at the latch of cycle 1, the outer
   thresholds of the old comparator moved by up to 1.5 mV against a read at cycle 2 (tt, hand
   runner), and a cycle 0 spent at 1/7 V below each threshold changed nothing. The start from the
   operating point is therefore the likely cause, for example the charge that the top plates'
-  first reset draws from VCMI through the ladder, but no run isolated it. The search now reads
-  cycle 2. Its nominal offsets for the old comparator at tt are then within 0.25 mV, against
+  first reset draws from VCMI through the ladder, but no run isolated it. The search reads from
+  cycle 2 on. Its nominal offsets for the old comparator at tt are then within 0.25 mV, against
   -1.25 to 0.75 mV from the old one-at-a-time search. That search ran every comparator on the
   shared y, whose plate charge on the taps differs, and the ramp's decisions at each threshold
   +-2 mV still run that way.
+- **Eight transients for eight steps cost 33 of the bench's 57 s.** Each step restarted from an
+  operating point and spent two cycles before its decision. The eight steps now run in one
+  transient, with the estimate held on a capacitor and moved in phase 2 of cycles 2 to 9. On
+  the present comparator at tt (hand runner, nominal and seeds 1 and 2) the two forms agree
+  within 0.5 mV except one threshold of seed 2 (1.0 mV), which is the size of a decision that
+  depends on the previous cycle's input or on the 1e-4 tolerance near the last steps.
 
 Whole converter
 ---------------
