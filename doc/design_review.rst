@@ -148,3 +148,28 @@ its margin for any bias that meets the start-up row.
      - CPU time of one conversion at each corner and the CI wall time in the README; every
        bench ends within half of its time-out in the sign-off run.
      - covered
+   * - S3
+     - The locked corners pair slow devices with a low supply and fast devices with a high one,
+       so a block that works only because its corner is consistent would pass. At fs, 1.98 V,
+       105 C with low resistors and capacitors the phase generator's non-overlap fell to
+       2.98 ns, and at three crossings the OTA benches found no operating point from their
+       fixed starting guesses.
+     - serious
+     - The non-overlap delay resistors are 60 um long instead of 56 um. The OTA benches solve
+       their operating point twice, first with the floating nodes pulled to their levels.
+     - ``make crossed``: each block's short bench at ten crossings (``doc/crossed.rst``, 70 of
+       70 runs met); row ``phase_nonoverlap_supply`` holds the gap at both supply ends of every
+       corner in the sign-off run.
+     - covered
+   * - S4
+     - With one preamplifier ahead of the latch the seven thresholds drifted by 10 to 18 mV sigma
+       each under mismatch, 84.8 mV as absolute mean plus 3 sigma of the worst threshold at tt
+       against the 20 mV budget. An offset that large widens the final residue and costs SNDR.
+     - serious
+     - Two preamplifier stages, each with its offset stored on coupling capacitors in phase 2,
+       and a larger latch pair. The sampling capacitors stay at 50 fF, so the load on the OTA
+       does not grow. Each comparator draws about 40 uA instead of 30 uA.
+     - Row ``comparator_offset``: the worst of the seven threshold offsets within 20 mV as
+       absolute mean plus 3 sigma over 10 seeds at tt and ss_cold; the comparator bench prints
+       the nominal offsets at every corner.
+     - covered
