@@ -62,8 +62,8 @@ its margin for any bias that meets the start-up row.
      - A converter of 1,000 or more transistors takes 4 to 10 CPU minutes a conversion, and five
        conversions in one deck pass the 30-minute run limit.
      - serious
-     - At most 600 transistors; one conversion per ngspice process, five side by side; the
-       conversion is timed at tt before the rest is costed.
+     - At most 600 transistor instances; one conversion per ngspice process, and never more
+       processes than cores (see S2); the conversion is timed at every corner.
      - Timed conversion at tt in the README; CI wall time recorded there.
      - covered
    * - 6
