@@ -95,14 +95,19 @@ GFIRSTCN5 0 xcmp5.inn STARTSUM xcmp5.inn {hold}
 GFIRSTCP6 0 xcmp6.inp STARTSUM xcmp6.inp {hold}
 GFIRSTCN6 0 xcmp6.inn STARTSUM xcmp6.inn {hold}
 
-* Before the first solve the latches and phases are guessed at the levels that PRESET and a low
-* CLK give them. The comparators' inner nodes are named here, so a change to the comparator's
-* node names must be carried over.
+* Before the first solve the latches, the phase generator and the bootstrap switches are guessed at
+* the levels that PRESET and a low CLK give them. Inner nodes of the comparators, the phase generator
+* and the sampler are named here, so a change to their node names must be carried over.
 .param guess_vbp={vdd-1.24} guess_vcp={vdd-1.05} guess_vcn=1.08 guess_vbn=0.77
 .param guess_d0={vdd} guess_d1={vdd} guess_d2={vdd} guess_d3={vdd} guess_d4=0 guess_d5=0 guess_d6=0
 .param guess_db0=0 guess_db1=0 guess_db2=0 guess_db3=0 guess_db4={vdd} guess_db5={vdd} guess_db6={vdd}
 .param guess_p1=0 guess_p1b={vdd} guess_p1e=0 guess_p1eb={vdd} guess_p2={vdd} guess_p2b=0 guess_p2i=0
 .param guess_p2ib={vdd} guess_lat={vdd} guess_latb=0
+.param guess_phases_clkb={vdd} guess_phases_x1=0 guess_phases_x2={vdd} guess_phases_d1=0 guess_phases_d2={vdd}
+.param guess_phases_xa={vdd} guess_phases_xb={vdd} guess_phases_na={vdd} guess_phases_nc=0 guess_phases_w2=0
+.param guess_phases_z2={vdd} guess_phases_ni={vdd-0.4}
+.param guess_sampler_btp={vdd} guess_sampler_bbp=0 guess_sampler_gp=0 guess_sampler_kp={vdd} guess_sampler_gxp=0
+.param guess_sampler_btn={vdd} guess_sampler_bbn=0 guess_sampler_gn=0 guess_sampler_kn={vdd} guess_sampler_gxn=0
 .param guess_bias_ngd=0.6 guess_bias_kick=0 guess_bias_nr=0.15 guess_bias_sr=0.05
 .param guess_bias_pl={vdd-0.4} guess_bias_pr={vdd-0.4} guess_bias_pb={vdd-0.4} guess_bias_pc={vdd-0.4}
 .param guess_bias_nl=0.35 guess_bias_nb=0.35 guess_bias_nc=0.35
@@ -110,19 +115,27 @@ GFIRSTCN6 0 xcmp6.inn STARTSUM xcmp6.inn {hold}
 .param guess_ota_drainb=0.35 guess_ota_folda=0.35 guess_ota_foldb=0.35 guess_ota_topa={vdd-0.4}
 .param guess_ota_topb={vdd-0.4} guess_ota_sourcea={vdd-0.4} guess_ota_sourceb={vdd-0.4} guess_ota_sensep={vcmo}
 .param guess_ota_sensen={vcmo} guess_ota_basep=0.77 guess_ota_basen=0.77
-.param guess_cmp_tail0={vcmi+0.58} guess_cmp_ampn0=0.35 guess_cmp_ampp0=0.35 guess_cmp_bottomp0={vcmo} guess_cmp_bottomn0={vcmo} guess_cmp_source0={vdd} guess_cmp_xset0={vdd} guess_cmp_xreset0={vdd} guess_cmp_set0={vdd} guess_cmp_reset0=0
-.param guess_cmp_tail1={vcmi+0.58} guess_cmp_ampn1=0.35 guess_cmp_ampp1=0.35 guess_cmp_bottomp1={vcmo} guess_cmp_bottomn1={vcmo} guess_cmp_source1={vdd} guess_cmp_xset1={vdd} guess_cmp_xreset1={vdd} guess_cmp_set1={vdd} guess_cmp_reset1=0
-.param guess_cmp_tail2={vcmi+0.58} guess_cmp_ampn2=0.35 guess_cmp_ampp2=0.35 guess_cmp_bottomp2={vcmo} guess_cmp_bottomn2={vcmo} guess_cmp_source2={vdd} guess_cmp_xset2={vdd} guess_cmp_xreset2={vdd} guess_cmp_set2={vdd} guess_cmp_reset2=0
-.param guess_cmp_tail3={vcmi+0.58} guess_cmp_ampn3=0.35 guess_cmp_ampp3=0.35 guess_cmp_bottomp3={vcmo} guess_cmp_bottomn3={vcmo} guess_cmp_source3={vdd} guess_cmp_xset3={vdd} guess_cmp_xreset3={vdd} guess_cmp_set3={vdd} guess_cmp_reset3=0
-.param guess_cmp_tail4={vcmi+0.58} guess_cmp_ampn4=0.35 guess_cmp_ampp4=0.35 guess_cmp_bottomp4={vcmo} guess_cmp_bottomn4={vcmo} guess_cmp_source4={vdd} guess_cmp_xset4={vdd} guess_cmp_xreset4={vdd} guess_cmp_set4=0 guess_cmp_reset4={vdd}
-.param guess_cmp_tail5={vcmi+0.58} guess_cmp_ampn5=0.35 guess_cmp_ampp5=0.35 guess_cmp_bottomp5={vcmo} guess_cmp_bottomn5={vcmo} guess_cmp_source5={vdd} guess_cmp_xset5={vdd} guess_cmp_xreset5={vdd} guess_cmp_set5=0 guess_cmp_reset5={vdd}
-.param guess_cmp_tail6={vcmi+0.58} guess_cmp_ampn6=0.35 guess_cmp_ampp6=0.35 guess_cmp_bottomp6={vcmo} guess_cmp_bottomn6={vcmo} guess_cmp_source6={vdd} guess_cmp_xset6={vdd} guess_cmp_xreset6={vdd} guess_cmp_set6=0 guess_cmp_reset6={vdd}
+.param guess_cmp_tail0={vcmi+0.58} guess_cmp_ampn0=0.35 guess_cmp_ampp0=0.35 guess_cmp_bottomp0={vcmo} guess_cmp_bottomn0={vcmo} guess_cmp_source0={vdd} guess_cmp_xset0={vdd} guess_cmp_xreset0={vdd} guess_cmp_set0={vdd} guess_cmp_reset0=0 guess_cmp_tail20={vcmi+0.66} guess_cmp_amp2n0=0.45 guess_cmp_amp2p0=0.45 guess_cmp_midn0={vcmi} guess_cmp_midp0={vcmi} guess_cmp_gaten0=0 guess_cmp_gatep0=0
+.param guess_cmp_tail1={vcmi+0.58} guess_cmp_ampn1=0.35 guess_cmp_ampp1=0.35 guess_cmp_bottomp1={vcmo} guess_cmp_bottomn1={vcmo} guess_cmp_source1={vdd} guess_cmp_xset1={vdd} guess_cmp_xreset1={vdd} guess_cmp_set1={vdd} guess_cmp_reset1=0 guess_cmp_tail21={vcmi+0.66} guess_cmp_amp2n1=0.45 guess_cmp_amp2p1=0.45 guess_cmp_midn1={vcmi} guess_cmp_midp1={vcmi} guess_cmp_gaten1=0 guess_cmp_gatep1=0
+.param guess_cmp_tail2={vcmi+0.58} guess_cmp_ampn2=0.35 guess_cmp_ampp2=0.35 guess_cmp_bottomp2={vcmo} guess_cmp_bottomn2={vcmo} guess_cmp_source2={vdd} guess_cmp_xset2={vdd} guess_cmp_xreset2={vdd} guess_cmp_set2={vdd} guess_cmp_reset2=0 guess_cmp_tail22={vcmi+0.66} guess_cmp_amp2n2=0.45 guess_cmp_amp2p2=0.45 guess_cmp_midn2={vcmi} guess_cmp_midp2={vcmi} guess_cmp_gaten2=0 guess_cmp_gatep2=0
+.param guess_cmp_tail3={vcmi+0.58} guess_cmp_ampn3=0.35 guess_cmp_ampp3=0.35 guess_cmp_bottomp3={vcmo} guess_cmp_bottomn3={vcmo} guess_cmp_source3={vdd} guess_cmp_xset3={vdd} guess_cmp_xreset3={vdd} guess_cmp_set3={vdd} guess_cmp_reset3=0 guess_cmp_tail23={vcmi+0.66} guess_cmp_amp2n3=0.45 guess_cmp_amp2p3=0.45 guess_cmp_midn3={vcmi} guess_cmp_midp3={vcmi} guess_cmp_gaten3=0 guess_cmp_gatep3=0
+.param guess_cmp_tail4={vcmi+0.58} guess_cmp_ampn4=0.35 guess_cmp_ampp4=0.35 guess_cmp_bottomp4={vcmo} guess_cmp_bottomn4={vcmo} guess_cmp_source4={vdd} guess_cmp_xset4={vdd} guess_cmp_xreset4={vdd} guess_cmp_set4=0 guess_cmp_reset4={vdd} guess_cmp_tail24={vcmi+0.66} guess_cmp_amp2n4=0.45 guess_cmp_amp2p4=0.45 guess_cmp_midn4={vcmi} guess_cmp_midp4={vcmi} guess_cmp_gaten4=0 guess_cmp_gatep4=0
+.param guess_cmp_tail5={vcmi+0.58} guess_cmp_ampn5=0.35 guess_cmp_ampp5=0.35 guess_cmp_bottomp5={vcmo} guess_cmp_bottomn5={vcmo} guess_cmp_source5={vdd} guess_cmp_xset5={vdd} guess_cmp_xreset5={vdd} guess_cmp_set5=0 guess_cmp_reset5={vdd} guess_cmp_tail25={vcmi+0.66} guess_cmp_amp2n5=0.45 guess_cmp_amp2p5=0.45 guess_cmp_midn5={vcmi} guess_cmp_midp5={vcmi} guess_cmp_gaten5=0 guess_cmp_gatep5=0
+.param guess_cmp_tail6={vcmi+0.58} guess_cmp_ampn6=0.35 guess_cmp_ampp6=0.35 guess_cmp_bottomp6={vcmo} guess_cmp_bottomn6={vcmo} guess_cmp_source6={vdd} guess_cmp_xset6={vdd} guess_cmp_xreset6={vdd} guess_cmp_set6=0 guess_cmp_reset6={vdd} guess_cmp_tail26={vcmi+0.66} guess_cmp_amp2n6=0.45 guess_cmp_amp2p6=0.45 guess_cmp_midn6={vcmi} guess_cmp_midp6={vcmi} guess_cmp_gaten6=0 guess_cmp_gatep6=0
 
 .nodeset v(vbp)={guess_vbp} v(vcp)={guess_vcp} v(vcn)={guess_vcn} v(vbn)={guess_vbn}
 .nodeset v(d0)={guess_d0} v(d1)={guess_d1} v(d2)={guess_d2} v(d3)={guess_d3} v(d4)={guess_d4} v(d5)={guess_d5} v(d6)={guess_d6}
 .nodeset v(db0)={guess_db0} v(db1)={guess_db1} v(db2)={guess_db2} v(db3)={guess_db3} v(db4)={guess_db4} v(db5)={guess_db5} v(db6)={guess_db6}
 .nodeset v(p1)={guess_p1} v(p1b)={guess_p1b} v(p1e)={guess_p1e} v(p1eb)={guess_p1eb} v(p2)={guess_p2} v(p2b)={guess_p2b} v(p2i)={guess_p2i}
 .nodeset v(p2ib)={guess_p2ib} v(lat)={guess_lat} v(latb)={guess_latb}
+.nodeset v(xphases.clkb)={guess_phases_clkb} v(xphases.x1)={guess_phases_x1} v(xphases.x2)={guess_phases_x2}
+.nodeset v(xphases.d1)={guess_phases_d1} v(xphases.d2)={guess_phases_d2} v(xphases.xa)={guess_phases_xa}
+.nodeset v(xphases.xb)={guess_phases_xb} v(xphases.na)={guess_phases_na} v(xphases.nc)={guess_phases_nc}
+.nodeset v(xphases.w2)={guess_phases_w2} v(xphases.z2)={guess_phases_z2} v(xphases.ni)={guess_phases_ni}
+.nodeset v(xsampler.btp)={guess_sampler_btp} v(xsampler.bbp)={guess_sampler_bbp} v(xsampler.gp)={guess_sampler_gp}
+.nodeset v(xsampler.kp)={guess_sampler_kp} v(xsampler.gxp)={guess_sampler_gxp}
+.nodeset v(xsampler.btn)={guess_sampler_btn} v(xsampler.bbn)={guess_sampler_bbn} v(xsampler.gn)={guess_sampler_gn}
+.nodeset v(xsampler.kn)={guess_sampler_kn} v(xsampler.gxn)={guess_sampler_gxn}
 .nodeset v(xbias.ngd)={guess_bias_ngd} v(xbias.kick)={guess_bias_kick} v(xbias.nr)={guess_bias_nr} v(xbias.sr)={guess_bias_sr}
 .nodeset v(xbias.pl)={guess_bias_pl} v(xbias.pr)={guess_bias_pr} v(xbias.pb)={guess_bias_pb} v(xbias.pc)={guess_bias_pc}
 .nodeset v(xbias.nl)={guess_bias_nl} v(xbias.nb)={guess_bias_nb} v(xbias.nc)={guess_bias_nc}
@@ -130,13 +143,13 @@ GFIRSTCN6 0 xcmp6.inn STARTSUM xcmp6.inn {hold}
 .nodeset v(xota.drainb)={guess_ota_drainb} v(xota.folda)={guess_ota_folda} v(xota.foldb)={guess_ota_foldb} v(xota.topa)={guess_ota_topa}
 .nodeset v(xota.topb)={guess_ota_topb} v(xota.sourcea)={guess_ota_sourcea} v(xota.sourceb)={guess_ota_sourceb} v(xota.sensep)={guess_ota_sensep}
 .nodeset v(xota.sensen)={guess_ota_sensen} v(xota.basep)={guess_ota_basep} v(xota.basen)={guess_ota_basen}
-.nodeset v(xcmp0.tail)={guess_cmp_tail0} v(xcmp0.ampn)={guess_cmp_ampn0} v(xcmp0.ampp)={guess_cmp_ampp0} v(xcmp0.bottomp)={guess_cmp_bottomp0} v(xcmp0.bottomn)={guess_cmp_bottomn0} v(xcmp0.source)={guess_cmp_source0} v(xcmp0.xset)={guess_cmp_xset0} v(xcmp0.xreset)={guess_cmp_xreset0} v(xcmp0.set)={guess_cmp_set0} v(xcmp0.reset)={guess_cmp_reset0}
-.nodeset v(xcmp1.tail)={guess_cmp_tail1} v(xcmp1.ampn)={guess_cmp_ampn1} v(xcmp1.ampp)={guess_cmp_ampp1} v(xcmp1.bottomp)={guess_cmp_bottomp1} v(xcmp1.bottomn)={guess_cmp_bottomn1} v(xcmp1.source)={guess_cmp_source1} v(xcmp1.xset)={guess_cmp_xset1} v(xcmp1.xreset)={guess_cmp_xreset1} v(xcmp1.set)={guess_cmp_set1} v(xcmp1.reset)={guess_cmp_reset1}
-.nodeset v(xcmp2.tail)={guess_cmp_tail2} v(xcmp2.ampn)={guess_cmp_ampn2} v(xcmp2.ampp)={guess_cmp_ampp2} v(xcmp2.bottomp)={guess_cmp_bottomp2} v(xcmp2.bottomn)={guess_cmp_bottomn2} v(xcmp2.source)={guess_cmp_source2} v(xcmp2.xset)={guess_cmp_xset2} v(xcmp2.xreset)={guess_cmp_xreset2} v(xcmp2.set)={guess_cmp_set2} v(xcmp2.reset)={guess_cmp_reset2}
-.nodeset v(xcmp3.tail)={guess_cmp_tail3} v(xcmp3.ampn)={guess_cmp_ampn3} v(xcmp3.ampp)={guess_cmp_ampp3} v(xcmp3.bottomp)={guess_cmp_bottomp3} v(xcmp3.bottomn)={guess_cmp_bottomn3} v(xcmp3.source)={guess_cmp_source3} v(xcmp3.xset)={guess_cmp_xset3} v(xcmp3.xreset)={guess_cmp_xreset3} v(xcmp3.set)={guess_cmp_set3} v(xcmp3.reset)={guess_cmp_reset3}
-.nodeset v(xcmp4.tail)={guess_cmp_tail4} v(xcmp4.ampn)={guess_cmp_ampn4} v(xcmp4.ampp)={guess_cmp_ampp4} v(xcmp4.bottomp)={guess_cmp_bottomp4} v(xcmp4.bottomn)={guess_cmp_bottomn4} v(xcmp4.source)={guess_cmp_source4} v(xcmp4.xset)={guess_cmp_xset4} v(xcmp4.xreset)={guess_cmp_xreset4} v(xcmp4.set)={guess_cmp_set4} v(xcmp4.reset)={guess_cmp_reset4}
-.nodeset v(xcmp5.tail)={guess_cmp_tail5} v(xcmp5.ampn)={guess_cmp_ampn5} v(xcmp5.ampp)={guess_cmp_ampp5} v(xcmp5.bottomp)={guess_cmp_bottomp5} v(xcmp5.bottomn)={guess_cmp_bottomn5} v(xcmp5.source)={guess_cmp_source5} v(xcmp5.xset)={guess_cmp_xset5} v(xcmp5.xreset)={guess_cmp_xreset5} v(xcmp5.set)={guess_cmp_set5} v(xcmp5.reset)={guess_cmp_reset5}
-.nodeset v(xcmp6.tail)={guess_cmp_tail6} v(xcmp6.ampn)={guess_cmp_ampn6} v(xcmp6.ampp)={guess_cmp_ampp6} v(xcmp6.bottomp)={guess_cmp_bottomp6} v(xcmp6.bottomn)={guess_cmp_bottomn6} v(xcmp6.source)={guess_cmp_source6} v(xcmp6.xset)={guess_cmp_xset6} v(xcmp6.xreset)={guess_cmp_xreset6} v(xcmp6.set)={guess_cmp_set6} v(xcmp6.reset)={guess_cmp_reset6}
+.nodeset v(xcmp0.tail)={guess_cmp_tail0} v(xcmp0.ampn)={guess_cmp_ampn0} v(xcmp0.ampp)={guess_cmp_ampp0} v(xcmp0.bottomp)={guess_cmp_bottomp0} v(xcmp0.bottomn)={guess_cmp_bottomn0} v(xcmp0.source)={guess_cmp_source0} v(xcmp0.xset)={guess_cmp_xset0} v(xcmp0.xreset)={guess_cmp_xreset0} v(xcmp0.set)={guess_cmp_set0} v(xcmp0.reset)={guess_cmp_reset0} v(xcmp0.tail2)={guess_cmp_tail20} v(xcmp0.amp2n)={guess_cmp_amp2n0} v(xcmp0.amp2p)={guess_cmp_amp2p0} v(xcmp0.midn)={guess_cmp_midn0} v(xcmp0.midp)={guess_cmp_midp0} v(xcmp0.gaten)={guess_cmp_gaten0} v(xcmp0.gatep)={guess_cmp_gatep0}
+.nodeset v(xcmp1.tail)={guess_cmp_tail1} v(xcmp1.ampn)={guess_cmp_ampn1} v(xcmp1.ampp)={guess_cmp_ampp1} v(xcmp1.bottomp)={guess_cmp_bottomp1} v(xcmp1.bottomn)={guess_cmp_bottomn1} v(xcmp1.source)={guess_cmp_source1} v(xcmp1.xset)={guess_cmp_xset1} v(xcmp1.xreset)={guess_cmp_xreset1} v(xcmp1.set)={guess_cmp_set1} v(xcmp1.reset)={guess_cmp_reset1} v(xcmp1.tail2)={guess_cmp_tail21} v(xcmp1.amp2n)={guess_cmp_amp2n1} v(xcmp1.amp2p)={guess_cmp_amp2p1} v(xcmp1.midn)={guess_cmp_midn1} v(xcmp1.midp)={guess_cmp_midp1} v(xcmp1.gaten)={guess_cmp_gaten1} v(xcmp1.gatep)={guess_cmp_gatep1}
+.nodeset v(xcmp2.tail)={guess_cmp_tail2} v(xcmp2.ampn)={guess_cmp_ampn2} v(xcmp2.ampp)={guess_cmp_ampp2} v(xcmp2.bottomp)={guess_cmp_bottomp2} v(xcmp2.bottomn)={guess_cmp_bottomn2} v(xcmp2.source)={guess_cmp_source2} v(xcmp2.xset)={guess_cmp_xset2} v(xcmp2.xreset)={guess_cmp_xreset2} v(xcmp2.set)={guess_cmp_set2} v(xcmp2.reset)={guess_cmp_reset2} v(xcmp2.tail2)={guess_cmp_tail22} v(xcmp2.amp2n)={guess_cmp_amp2n2} v(xcmp2.amp2p)={guess_cmp_amp2p2} v(xcmp2.midn)={guess_cmp_midn2} v(xcmp2.midp)={guess_cmp_midp2} v(xcmp2.gaten)={guess_cmp_gaten2} v(xcmp2.gatep)={guess_cmp_gatep2}
+.nodeset v(xcmp3.tail)={guess_cmp_tail3} v(xcmp3.ampn)={guess_cmp_ampn3} v(xcmp3.ampp)={guess_cmp_ampp3} v(xcmp3.bottomp)={guess_cmp_bottomp3} v(xcmp3.bottomn)={guess_cmp_bottomn3} v(xcmp3.source)={guess_cmp_source3} v(xcmp3.xset)={guess_cmp_xset3} v(xcmp3.xreset)={guess_cmp_xreset3} v(xcmp3.set)={guess_cmp_set3} v(xcmp3.reset)={guess_cmp_reset3} v(xcmp3.tail2)={guess_cmp_tail23} v(xcmp3.amp2n)={guess_cmp_amp2n3} v(xcmp3.amp2p)={guess_cmp_amp2p3} v(xcmp3.midn)={guess_cmp_midn3} v(xcmp3.midp)={guess_cmp_midp3} v(xcmp3.gaten)={guess_cmp_gaten3} v(xcmp3.gatep)={guess_cmp_gatep3}
+.nodeset v(xcmp4.tail)={guess_cmp_tail4} v(xcmp4.ampn)={guess_cmp_ampn4} v(xcmp4.ampp)={guess_cmp_ampp4} v(xcmp4.bottomp)={guess_cmp_bottomp4} v(xcmp4.bottomn)={guess_cmp_bottomn4} v(xcmp4.source)={guess_cmp_source4} v(xcmp4.xset)={guess_cmp_xset4} v(xcmp4.xreset)={guess_cmp_xreset4} v(xcmp4.set)={guess_cmp_set4} v(xcmp4.reset)={guess_cmp_reset4} v(xcmp4.tail2)={guess_cmp_tail24} v(xcmp4.amp2n)={guess_cmp_amp2n4} v(xcmp4.amp2p)={guess_cmp_amp2p4} v(xcmp4.midn)={guess_cmp_midn4} v(xcmp4.midp)={guess_cmp_midp4} v(xcmp4.gaten)={guess_cmp_gaten4} v(xcmp4.gatep)={guess_cmp_gatep4}
+.nodeset v(xcmp5.tail)={guess_cmp_tail5} v(xcmp5.ampn)={guess_cmp_ampn5} v(xcmp5.ampp)={guess_cmp_ampp5} v(xcmp5.bottomp)={guess_cmp_bottomp5} v(xcmp5.bottomn)={guess_cmp_bottomn5} v(xcmp5.source)={guess_cmp_source5} v(xcmp5.xset)={guess_cmp_xset5} v(xcmp5.xreset)={guess_cmp_xreset5} v(xcmp5.set)={guess_cmp_set5} v(xcmp5.reset)={guess_cmp_reset5} v(xcmp5.tail2)={guess_cmp_tail25} v(xcmp5.amp2n)={guess_cmp_amp2n5} v(xcmp5.amp2p)={guess_cmp_amp2p5} v(xcmp5.midn)={guess_cmp_midn5} v(xcmp5.midp)={guess_cmp_midp5} v(xcmp5.gaten)={guess_cmp_gaten5} v(xcmp5.gatep)={guess_cmp_gatep5}
+.nodeset v(xcmp6.tail)={guess_cmp_tail6} v(xcmp6.ampn)={guess_cmp_ampn6} v(xcmp6.ampp)={guess_cmp_ampp6} v(xcmp6.bottomp)={guess_cmp_bottomp6} v(xcmp6.bottomn)={guess_cmp_bottomn6} v(xcmp6.source)={guess_cmp_source6} v(xcmp6.xset)={guess_cmp_xset6} v(xcmp6.xreset)={guess_cmp_xreset6} v(xcmp6.set)={guess_cmp_set6} v(xcmp6.reset)={guess_cmp_reset6} v(xcmp6.tail2)={guess_cmp_tail26} v(xcmp6.amp2n)={guess_cmp_amp2n6} v(xcmp6.amp2p)={guess_cmp_amp2p6} v(xcmp6.midn)={guess_cmp_midn6} v(xcmp6.midp)={guess_cmp_midp6} v(xcmp6.gaten)={guess_cmp_gaten6} v(xcmp6.gatep)={guess_cmp_gatep6}
 
 * FLOATING NODES
 .ic v(xota.cmc)={cmc_start} v(sump)={vcmi} v(sumn)={vcmi} v(outp)={vcmo} v(outn)={vcmo}
@@ -157,6 +170,14 @@ foreach node vbp vcp vcn vbn d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 p1
   let level = v($node)
   alterparam guess_$node = $&level
 end
+foreach node clkb x1 x2 d1 d2 xa xb na nc w2 z2 ni
+  let level = v(xphases.$node)
+  alterparam guess_phases_$node = $&level
+end
+foreach node btp bbp gp kp gxp btn bbn gn kn gxn
+  let level = v(xsampler.$node)
+  alterparam guess_sampler_$node = $&level
+end
 foreach node ngd kick nr sr pl pr pb pc nl nb nc
   let level = v(xbias.$node)
   alterparam guess_bias_$node = $&level
@@ -166,7 +187,7 @@ foreach node tail gatep gaten draina drainb folda foldb topa topb sourcea source
   alterparam guess_ota_$node = $&level
 end
 foreach unit 0 1 2 3 4 5 6
-  foreach node tail ampn ampp bottomp bottomn source xset xreset set reset
+  foreach node tail ampn ampp bottomp bottomn source xset xreset set reset tail2 amp2n amp2p midn midp gaten gatep
     let level = v(xcmp{$unit}.$node)
     alterparam guess_cmp_$node$unit = $&level
   end

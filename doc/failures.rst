@@ -135,6 +135,34 @@ Whole converter
   that we tried was enough. The bench now gives every node a starting guess from the operating
   points of the five corners, chosen by VDD, and every latch a decided state. Newton then
   converges in 16 to 30 iterations at all five corners.
+- **Operating point by stepping again after the two-stage comparator.** The second stage and
+  its stores (TAIL2, AMP2N, AMP2P, MIDN, MIDP, GATEN, GATEP) had no starting guess and started at
+  0 V. Every one of them has a DC path in phase 2 (MIDN and MIDP through XMSTN and XMSTP to VCMI,
+  the latch gates through XMST2N and XMST2P to VSS, the stage outputs through their loads), and no
+  guess contradicted them. Still, Newton and gmin stepping failed at tt, ss_cold and ff_cold
+  (hand runner), and source stepping or the transient fallback left the latches metastable (D0
+  to D6 at 0.59 V and SET and RESET at 0.86 V at tt). A guess on any one of TAIL2, MIDN or the AMP2 pair was
+  enough at tt. The generator now sets MIDN and MIDP to VCMI and the latch gates to 0 V by rule,
+  and its own operating point starts from its rules, so a file older than a change of the
+  comparator still converges.
+- **The guess generator wrote a file that no corner could solve from.** Three faults showed once
+  it ran on the new comparator. Its plain ``op`` ignores ``.ic``, so SUM floated and the OTA's
+  nodes were written at the rails. Its rail rule took anything below 10% of VDD as 0 V, which put
+  the bias resistor's node (49 mV) at the bias's zero-current state. And it accepted the levels of
+  a transient fallback, which drops every ``.ic``. The generator now reads the operating point of
+  a 1 ps transient, treats a node as a rail only within 2% of VDD, and stops on a fallback. From
+  the regenerated file the operating point converges directly in 16, 19, 30, 20 and 20 iterations
+  at tt, ss_hot, ss_cold, ff_cold and ff_hot (extracted OTA, +0.3 V), and a second run writes the
+  same file. A conversion at +0.3 V gives CODE 295 at tt and ff_cold (hand runner), and dc_transfer
+  at ss_cold gives 26, 127, 228, 328 and 429 (signoff sim).
+- **No operating point in ota_settle at ss_cold with the two-stage comparator.** Both solves
+  failed and fell back to the transient operating point, and the guard printed no error. With the
+  second stage's nodes in the bench's guesses, ss_cold solved directly, but at ff_cold both
+  solves still needed source stepping. A hand run of the first solve there (extracted OTA) fell
+  back after 6,424 iterations, and took 29 once the phase generator's inner nodes and the
+  bootstrap nodes (BT, BB, G, K, GX) were guessed as well. Neither group alone was enough. The
+  bench now guesses both groups and carries them into the second solve. Both solves then converge
+  directly at all five corners, and the error is 0.0024 to 0.082 mV.
 - **dc_transfer held five ngspice processes in one slot of the sign-off run.** The sign-off run
   starts as many benches as it has cores, and a clean-clone run on 8 cores held 28 processes,
   so dc_transfer at ff_cold passed its 40-minute time-out. The five conversions now run one after
