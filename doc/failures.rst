@@ -123,65 +123,6 @@ Whole converter
   off. The reset now ties SUMP and SUMN to VCMI.
 - **Timestep too small at the first clock edge (200 ns).** The seeded input noise stepped exactly
   on the clock edges. Its steps are now offset by 37 ns, and the conversion runs through.
-- **10.7 CPU minutes for one conversion at tt**, against a budget of 4. The print step of 0.5 ns
-  also capped the time step at 0.5 ns, and the XSPICE bridges cut trtol from 7 to 1 for the
-  whole circuit. A print step of 5 ns and ``set xtrtol=7`` bring it to 3.2 to 4 minutes, with
-  the same CODE (295 at +0.3 V) and y[64] within 0.1 mV of the 0.5 ns run.
-- **Operating point by source stepping at every corner but tt.** The bench's starting guesses
-  were the bias levels at tt. From them Newton failed at the other four corners, and after gmin
-  stepping failed, source stepping took 3,800 to 4,800 iterations (about 20 CPU seconds) and
-  left every comparator latch metastable, with SET and RESET at 0.76 to 0.92 V and D0 at 0.63 V
-  at ss_cold. Guesses on the bias and the latches alone did not help, and no subset of the nodes
-  that we tried was enough. The bench now gives every node a starting guess from the operating
-  points of the five corners, chosen by VDD, and every latch a decided state. Newton then
-  converges in 16 to 30 iterations at all five corners.
-- **Operating point by stepping again after the two-stage comparator.** The second stage and
-  its stores (TAIL2, AMP2N, AMP2P, MIDN, MIDP, GATEN, GATEP) had no starting guess and started at
-  0 V. Every one of them has a DC path in phase 2 (MIDN and MIDP through XMSTN and XMSTP to VCMI,
-  the latch gates through XMST2N and XMST2P to VSS, the stage outputs through their loads), and no
-  guess contradicted them. Still, Newton and gmin stepping failed at tt, ss_cold and ff_cold
-  (hand runner), and source stepping or the transient fallback left the latches metastable (D0
-  to D6 at 0.59 V and SET and RESET at 0.86 V at tt). A guess on any one of TAIL2, MIDN or the AMP2 pair was
-  enough at tt. The generator now sets MIDN and MIDP to VCMI and the latch gates to 0 V by rule,
-  and its own operating point starts from its rules, so a file older than a change of the
-  comparator still converges.
-- **The guess generator wrote a file that no corner could solve from.** Three faults showed once
-  it ran on the new comparator. Its plain ``op`` ignores ``.ic``, so SUM floated and the OTA's
-  nodes were written at the rails. Its rail rule took anything below 10% of VDD as 0 V, which put
-  the bias resistor's node (49 mV) at the bias's zero-current state. And it accepted the levels of
-  a transient fallback, which drops every ``.ic``. The generator now reads the operating point of
-  a 1 ps transient, treats a node as a rail only within 2% of VDD, and stops on a fallback. From
-  the regenerated file the operating point converges directly in 16, 19, 30, 20 and 20 iterations
-  at tt, ss_hot, ss_cold, ff_cold and ff_hot (extracted OTA, +0.3 V), and a second run writes the
-  same file. A conversion at +0.3 V gives CODE 295 at tt and ff_cold (hand runner), and dc_transfer
-  at ss_cold gives 26, 127, 228, 328 and 429 (signoff sim).
-- **No operating point in ota_settle at ss_cold with the two-stage comparator.** Both solves
-  failed and fell back to the transient operating point, and the guard printed no error. With the
-  second stage's nodes in the bench's guesses, ss_cold solved directly, but at ff_cold both
-  solves still needed source stepping. A hand run of the first solve there (extracted OTA) fell
-  back after 6,424 iterations, and took 29 once the phase generator's inner nodes and the
-  bootstrap nodes (BT, BB, G, K, GX) were guessed as well. Neither group alone was enough. The
-  bench now guesses both groups and carries them into the second solve. Both solves then converge
-  directly at all five corners, and the error is 0.0024 to 0.082 mV.
-- **dc_transfer held five ngspice processes in one slot of the sign-off run.** The sign-off run
-  starts as many benches as it has cores, and a clean-clone run on 8 cores held 28 processes,
-  so dc_transfer at ff_cold passed its 40-minute time-out. The five conversions now run one after
-  another, and the bench never holds more than one process.
-- **Twice the Newton iterations per time point at -40 C with a tt or ff process** (not mended).
-  Over the first 2.5 us at +0.3 V (schematic, seed 1, the conversion deck stopped early) a
-  conversion at tt and -40 C took 11.4 iterations per accepted point, against 6.0 at 27 C. For
-  diagnosis we replaced one block at a time by ideal sources (bias, bootstrap, controller
-  buffers, DAC drivers, OTA, comparators), and none of them lowered the count.
-  Ideal phase signals brought it to 4.4 (3.7 at 27 C), and ideal copies of the phase generator's
-  outputs to 7.0 (6.4 at 27 C), but buffering the phase inputs of any one block, or any one group
-  of phase signals, changed little. The slowdown appears without this design as well. A plain
-  chain of four minimum-length inverters takes 7.4 iterations per point at ff, 1.98 V and -40 C,
-  against 3.2 at 27 C, 3.7 at tt and 3.4 at ss at -40 C. It falls with VDD (5.8 at 1.8 V and 4.5
-  at 1.62 V) and with temperature (4.6 at 0 C), and 20 fF on the chain's inner nodes removes it.
-  We found no node in the converter that oscillates or fights, and the output curves of both
-  devices are smooth at -40 C, so we read it as a property of the models in fast switching
-  logic and left the circuit as it is. The direct operating point and KLU bring a whole
-  conversion at ff_cold to 201 CPU seconds.
 - **Mismatch of a fingered device drawn as that of one finger.** Copies made with ``m`` share one
   mismatch draw, and the kit scales the draw by the area of one finger. Every fingered device
   now repeats its ``m`` as ``mult``, which the kit's mismatch terms divide by. The standard
@@ -270,8 +211,68 @@ The layout figures are from ``signoff run signoff/ota.toml`` on the GDS of ``mak
   device readings (least margin 159.1 against 158.0 mV at tt and 121.6 against 120.7 mV at
   ss_cold, hand runner).
 
-Run cost
---------
+Run cost and operating points
+-----------------------------
+
+- **10.7 CPU minutes for one conversion at tt**, against a budget of 4. The print step of 0.5 ns
+  also capped the time step at 0.5 ns, and the XSPICE bridges cut trtol from 7 to 1 for the
+  whole circuit. A print step of 5 ns and ``set xtrtol=7`` bring it to 3.2 to 4 minutes, with
+  the same CODE (295 at +0.3 V) and y[64] within 0.1 mV of the 0.5 ns run.
+- **Operating point by source stepping at every corner but tt.** The bench's starting guesses
+  were the bias levels at tt. From them Newton failed at the other four corners, and after gmin
+  stepping failed, source stepping took 3,800 to 4,800 iterations (about 20 CPU seconds) and
+  left every comparator latch metastable, with SET and RESET at 0.76 to 0.92 V and D0 at 0.63 V
+  at ss_cold. Guesses on the bias and the latches alone did not help, and no subset of the nodes
+  that we tried was enough. The bench now gives every node a starting guess from the operating
+  points of the five corners, chosen by VDD, and every latch a decided state. Newton then
+  converges in 16 to 30 iterations at all five corners.
+- **Operating point by stepping again after the two-stage comparator.** The second stage and
+  its stores (TAIL2, AMP2N, AMP2P, MIDN, MIDP, GATEN, GATEP) had no starting guess and started at
+  0 V. Every one of them has a DC path in phase 2 (MIDN and MIDP through XMSTN and XMSTP to VCMI,
+  the latch gates through XMST2N and XMST2P to VSS, the stage outputs through their loads), and no
+  guess contradicted them. Still, Newton and gmin stepping failed at tt, ss_cold and ff_cold
+  (hand runner), and source stepping or the transient fallback left the latches metastable (D0
+  to D6 at 0.59 V and SET and RESET at 0.86 V at tt). A guess on any one of TAIL2, MIDN or the AMP2 pair was
+  enough at tt. The generator now sets MIDN and MIDP to VCMI and the latch gates to 0 V by rule,
+  and its own operating point starts from its rules, so a file older than a change of the
+  comparator still converges.
+- **The guess generator wrote a file that no corner could solve from.** Three faults showed once
+  it ran on the new comparator. Its plain ``op`` ignores ``.ic``, so SUM floated and the OTA's
+  nodes were written at the rails. Its rail rule took anything below 10% of VDD as 0 V, which put
+  the bias resistor's node (49 mV) at the bias's zero-current state. And it accepted the levels of
+  a transient fallback, which drops every ``.ic``. The generator now reads the operating point of
+  a 1 ps transient, treats a node as a rail only within 2% of VDD, and stops on a fallback. From
+  the regenerated file the operating point converges directly in 16, 19, 30, 20 and 20 iterations
+  at tt, ss_hot, ss_cold, ff_cold and ff_hot (extracted OTA, +0.3 V), and a second run writes the
+  same file. A conversion at +0.3 V gives CODE 295 at tt and ff_cold (hand runner), and dc_transfer
+  at ss_cold gives 26, 127, 228, 328 and 429 (signoff sim).
+- **No operating point in ota_settle at ss_cold with the two-stage comparator.** Both solves
+  failed and fell back to the transient operating point, and the guard printed no error. With the
+  second stage's nodes in the bench's guesses, ss_cold solved directly, but at ff_cold both
+  solves still needed source stepping. A hand run of the first solve there (extracted OTA) fell
+  back after 6,424 iterations, and took 29 once the phase generator's inner nodes and the
+  bootstrap nodes (BT, BB, G, K, GX) were guessed as well. Neither group alone was enough. The
+  bench now guesses both groups and carries them into the second solve. Both solves then converge
+  directly at all five corners, and the error is 0.0024 to 0.082 mV.
+- **dc_transfer held five ngspice processes in one slot of the sign-off run.** The sign-off run
+  starts as many benches as it has cores, and a clean-clone run on 8 cores held 28 processes,
+  so dc_transfer at ff_cold passed its 40-minute time-out. The five conversions now run one after
+  another, and the bench never holds more than one process.
+- **Twice the Newton iterations per time point at -40 C with a tt or ff process** (not mended).
+  Over the first 2.5 us at +0.3 V (schematic, seed 1, the conversion deck stopped early) a
+  conversion at tt and -40 C took 11.4 iterations per accepted point, against 6.0 at 27 C. For
+  diagnosis we replaced one block at a time by ideal sources (bias, bootstrap, controller
+  buffers, DAC drivers, OTA, comparators), and none of them lowered the count.
+  Ideal phase signals brought it to 4.4 (3.7 at 27 C), and ideal copies of the phase generator's
+  outputs to 7.0 (6.4 at 27 C), but buffering the phase inputs of any one block, or any one group
+  of phase signals, changed little. The slowdown appears without this design as well. A plain
+  chain of four minimum-length inverters takes 7.4 iterations per point at ff, 1.98 V and -40 C,
+  against 3.2 at 27 C, 3.7 at tt and 3.4 at ss at -40 C. It falls with VDD (5.8 at 1.8 V and 4.5
+  at 1.62 V) and with temperature (4.6 at 0 C), and 20 fF on the chain's inner nodes removes it.
+  We found no node in the converter that oscillates or fights, and the output curves of both
+  devices are smooth at -40 C, so we read it as a property of the models in fast switching
+  logic and left the circuit as it is. The direct operating point and KLU bring a whole
+  conversion at ff_cold to 201 CPU seconds.
 
 - **Cold Newton cost with wire loads on the logic nodes** (not mended). The inner nodes of the
   phase generator, the first stages of the controller buffers and INTEN, the DAC drivers, the
