@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -35,7 +36,9 @@ def convert(vin, folder, header, netlist):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "conversion.sp"
     deck.write_text(conversion_deck(vin, header, netlist))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    cpu_s = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     log = done.stdout + done.stderr
     (folder / "conversion.log").write_text(log)
     found = values(log)
@@ -45,7 +48,7 @@ def convert(vin, folder, header, netlist):
               if re.match(r"\s*(Error|error:)|.*Timestep too small|.*simulation\(s\) aborted|.*non-existent node", line)]
     if done.returncode != 0 or errors or "code" not in found:
         raise RuntimeError(f"conversion at {vin:+.2f} V failed in {folder}: {(errors or ['no code printed'])[0]}")
-    return found
+    return found | {"cpu_s": cpu_s}
 
 
 def dc_transfer():
@@ -58,6 +61,7 @@ def dc_transfer():
         tag = f"{vin:+.2f}".replace("+", "p").replace("-", "m").replace(".", "")
         print(f"code_{tag} = {run['code']:.0f}")
         print(f"cm_error_{tag}_mv = {run['cm_error_mv']:.3f}")
+        print(f"cpu_{tag}_s = {run['cpu_s']:.1f}")
     print(f"idd_max_ma = {max(run['idd_ma'] for run in runs):.4f}")
     print(f"line_error_codes = {measure.line_error_codes(DC_INPUTS, codes):.3f}")
     print(f"abs_error_codes = {measure.abs_error_codes(DC_INPUTS, codes):.3f}")
