@@ -28,16 +28,17 @@ cancel in the accumulated code.
 | block | file | contents |
 |---|---|---|
 | sampler | `cells/sampler.spice` | two bootstrapped input switches, 7 + 7 units of 100 fF cap_mim_m3_1, DAC switches and drivers, Cf = 14 units per side, integrator reset |
-| ota | `cells/ota.spice` | folded cascode with a pfet_01v8_lvt pair, SC-CMFB, input chopper at the gates, output chopper at the fold and PMOS-source nodes |
+| ota | `cells/ota.spice`, drawn by `layout/ota.py` | folded cascode with a pfet_01v8_lvt pair, SC-CMFB, input chopper at the gates, output chopper at the fold and PMOS-source nodes |
 | bias | `cells/bias.spice` | weak-inversion beta multiplier with res_high_po, cascode levels and start-up |
-| comparator | `cells/comparator.spice` | switched-capacitor input, preamplifier, latch, set-reset latch with preset |
+| comparator | `cells/comparator.spice` | switched-capacitor input, two preamplifier stages with offset storage, latch, set-reset latch with preset |
 | ladder | `cells/ladder.spice` | 14 res_high_po units from VREFN to VREFP, decoupled taps |
 | phases | `cells/phases.spice` | non-overlapping phases and drivers |
 | ctlbuf | `cells/ctlbuf.spice` | transistor buffers on the controller's outputs |
 | core | `cells/binnacle_core.spice` | joins the analog blocks |
 | controller | `rtl/controller.sv` | 66-cycle sequence, accumulator of k[1] to k[65], CODE and EOC |
 
-The whole converter holds 455 transistor instances (564 counting parallel fingers).
+The whole converter holds 505 transistor instances (635 counting parallel fingers). The OTA is
+drawn and extracted, and every other block is simulated from its schematic.
 
 ## Results
 
