@@ -1,4 +1,5 @@
 import csv
+import re
 import sys
 from pathlib import Path
 
@@ -10,7 +11,7 @@ def figures(path):
     rows = {}
     with open(path, newline="") as handle:
         for line in csv.DictReader(handle):
-            corner = line["where"].split(",")[0].strip()
+            corner = re.split(r"[ ,]", line["where"].strip())[0]
             if corner not in CORNERS:
                 raise RuntimeError(f"{path}: unknown corner in {line['where']!r}")
             if line["netlist"] not in SOURCES:
@@ -31,10 +32,9 @@ def cell(values):
 
 def table(title, command, rows):
     lines = [title, "-" * len(title), "", f"From ``{command}``.", "", ".. list-table::", "   :header-rows: 1", "",
-             "   * - Row", "     - Unit", "     - Netlist", *[f"     - {corner}" for corner in CORNERS]]
+             "   * - Row", "     - Unit", *[f"     - {corner}" for corner in CORNERS]]
     for name, found in rows.items():
-        source = ", ".join(sorted(SOURCES[kind] for kind in found["netlist"]))
-        lines += [f"   * - {name}", f"     - {found['unit']}", f"     - {source}"]
+        lines += [f"   * - {name}", f"     - {found['unit']}"]
         lines += [f"     - {cell(found.get(corner, []))}" for corner in CORNERS]
     return lines + [""]
 
@@ -49,7 +49,8 @@ def write_rst(runs, out):
         "=================",
         "",
         "The offset and the comparator offset are given as mean minus and plus 3 sigma over 10",
-        "mismatch seeds. A bench of kit devices alone is listed as run on kit devices.",
+        "mismatch seeds. Only the OTA differs between the two runs. Every other block is simulated",
+        "from its schematic with junction areas and estimated wire loads in both.",
         "",
     ]
     for title, command, path in runs:

@@ -1,7 +1,7 @@
 .subckt sampler VINP VINN VREFP VREFN VCMI SUMP SUMN OUTP OUTN D0 D1 D2 D3 D4 D5 D6 DB0 DB1 DB2 DB3 DB4 DB5 DB6 P1 P1B P1E P2I RSTI VDD VSS
-* The bootstrap and DAC driver NMOS wider than 0.65 um are drawn at L = 0.18 um, as in the phase
-* generator, because the kit's ff model at -40 C converges slowly at L = 0.15 um. The switches keep
-* their minimum length.
+* Every NMOS wider than 0.65 um is drawn at L = 0.18 um, as in the phase generator, because the
+* kit's ff model at -40 C converges slowly at L = 0.15 um. The switches lose about 20% of their
+* conductance, which their time constants (0.1 to 0.3 ns against a 92 ns phase) can spare.
 * BOOTSTRAP P
 XCBp BTp BBp sky130_fd_pr__cap_mim_m3_1 w=12 l=12   $ 290 fF against about 40 fF on the gate line keeps Vgs near 0.85 VDD
 XMB1p BBp P1B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ discharges the bottom in phase 2
@@ -145,43 +145,43 @@ CWbb6 BB6 VSS 5f
 CWa6 A6 VSS 5f
 CWb6 B6 VSS 5f
 * UNITS P
-XMSp0 VINP Gp BPp0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ bootstrapped, Ron near 1 k at ss_cold and 1.4 V, 0.1 ns with Cu
+XMSp0 VINP Gp BPp0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ bootstrapped, Ron near 1 k at ss_cold and 1.4 V, 0.1 ns with Cu
 XCUp0 TOPP BPp0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9   $ unit Cu, 100 fF
 XMRp0 BPp0 AB0 VREFP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ Vsg 1.4 V at every corner, 0.3 ns with Cu
-XMFp0 BPp0 B0 VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ Vgs above 1.2 V at every corner
+XMFp0 BPp0 B0 VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ Vgs above 1.2 V at every corner
 CWp0 BPp0 VSS 3f   $ wire-load estimate, bottom plate
-XMSp1 VINP Gp BPp1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSp1 VINP Gp BPp1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCUp1 TOPP BPp1 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 XMRp1 BPp1 AB1 VREFP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFp1 BPp1 B1 VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFp1 BPp1 B1 VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CWp1 BPp1 VSS 3f
-XMSp2 VINP Gp BPp2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSp2 VINP Gp BPp2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCUp2 TOPP BPp2 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 XMRp2 BPp2 AB2 VREFP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFp2 BPp2 B2 VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFp2 BPp2 B2 VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CWp2 BPp2 VSS 3f
-XMSp3 VINP Gp BPp3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSp3 VINP Gp BPp3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCUp3 TOPP BPp3 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 XMRp3 BPp3 AB3 VREFP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFp3 BPp3 B3 VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFp3 BPp3 B3 VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CWp3 BPp3 VSS 3f
-XMSp4 VINP Gp BPp4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSp4 VINP Gp BPp4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCUp4 TOPP BPp4 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 XMRp4 BPp4 AB4 VREFP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFp4 BPp4 B4 VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFp4 BPp4 B4 VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CWp4 BPp4 VSS 3f
-XMSp5 VINP Gp BPp5 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSp5 VINP Gp BPp5 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCUp5 TOPP BPp5 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 XMRp5 BPp5 AB5 VREFP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFp5 BPp5 B5 VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFp5 BPp5 B5 VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CWp5 BPp5 VSS 3f
-XMSp6 VINP Gp BPp6 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSp6 VINP Gp BPp6 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCUp6 TOPP BPp6 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 XMRp6 BPp6 AB6 VREFP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFp6 BPp6 B6 VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFp6 BPp6 B6 VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CWp6 BPp6 VSS 3f
 * TOP PLATE P
-XMTp TOPP P1E VCMI VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ opens first for bottom-plate sampling, Vgs 1.15 V at ss_cold
+XMTp TOPP P1E VCMI VSS sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ opens first for bottom-plate sampling, Vgs 1.15 V at ss_cold
 XMIp TOPP P2I SUMN VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ native, because charge sharing lifts SUM by up to 0.35 V
 CWpt TOPP VSS 10f   $ wire-load estimate, shared top plate
 * FEEDBACK P
@@ -200,43 +200,43 @@ XCFp11 SUMN OUTP sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 XCFp12 SUMN OUTP sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 XCFp13 SUMN OUTP sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 * UNITS N
-XMSn0 VINN Gn BPn0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSn0 VINN Gn BPn0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCUn0 TOPN BPn0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 XMRn0 BPn0 BB0 VREFP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFn0 BPn0 A0 VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFn0 BPn0 A0 VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CWn0 BPn0 VSS 3f
-XMSn1 VINN Gn BPn1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSn1 VINN Gn BPn1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCUn1 TOPN BPn1 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 XMRn1 BPn1 BB1 VREFP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFn1 BPn1 A1 VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFn1 BPn1 A1 VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CWn1 BPn1 VSS 3f
-XMSn2 VINN Gn BPn2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSn2 VINN Gn BPn2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCUn2 TOPN BPn2 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 XMRn2 BPn2 BB2 VREFP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFn2 BPn2 A2 VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFn2 BPn2 A2 VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CWn2 BPn2 VSS 3f
-XMSn3 VINN Gn BPn3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSn3 VINN Gn BPn3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCUn3 TOPN BPn3 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 XMRn3 BPn3 BB3 VREFP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFn3 BPn3 A3 VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFn3 BPn3 A3 VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CWn3 BPn3 VSS 3f
-XMSn4 VINN Gn BPn4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSn4 VINN Gn BPn4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCUn4 TOPN BPn4 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 XMRn4 BPn4 BB4 VREFP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFn4 BPn4 A4 VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFn4 BPn4 A4 VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CWn4 BPn4 VSS 3f
-XMSn5 VINN Gn BPn5 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSn5 VINN Gn BPn5 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCUn5 TOPN BPn5 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 XMRn5 BPn5 BB5 VREFP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFn5 BPn5 A5 VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFn5 BPn5 A5 VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CWn5 BPn5 VSS 3f
-XMSn6 VINN Gn BPn6 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSn6 VINN Gn BPn6 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCUn6 TOPN BPn6 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 XMRn6 BPn6 BB6 VREFP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFn6 BPn6 A6 VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFn6 BPn6 A6 VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CWn6 BPn6 VSS 3f
 * TOP PLATE N
-XMTn TOPN P1E VCMI VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ opens first for bottom-plate sampling, Vgs 1.15 V at ss_cold
+XMTn TOPN P1E VCMI VSS sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ opens first for bottom-plate sampling, Vgs 1.15 V at ss_cold
 XMIn TOPN P2I SUMP VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ native, because charge sharing lifts SUM by up to 0.35 V
 CWnt TOPN VSS 10f   $ wire-load estimate, shared top plate
 * FEEDBACK N
@@ -257,8 +257,8 @@ XCFn13 SUMP OUTN sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
 * RESET
 * SUM has no other DC path, so reset ties it to VCMI as well as clearing the differential charge.
 XMZO OUTP RSTI OUTN VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ native, the outputs sit near 0.83 V
-XMZSP SUMP RSTI VCMI VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ SUM sits at VCMI, Vgs 1.15 V at ss_cold
-XMZSN SUMN RSTI VCMI VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMZSP SUMP RSTI VCMI VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ SUM sits at VCMI, Vgs 1.15 V at ss_cold
+XMZSN SUMN RSTI VCMI VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CWsp SUMP VSS 10f   $ wire-load estimate
 CWsn SUMN VSS 10f
 .ends
