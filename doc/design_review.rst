@@ -143,8 +143,8 @@ its margin for any bias that meets the start-up row.
      - Every whole-converter bench holds one ngspice process, so the run never holds more
        processes than cores. Conversions use KLU and start from a direct operating point at
        every corner (starting guesses generated from the five corners' operating points). The
-       cold cost itself stays (see the failure notes); its time is measured and the time-outs
-       are set from it.
+       cold cost came from the kit's ff model of wide NMOS at minimum length, so every NMOS wider
+       than 0.65 um outside the OTA is drawn at L = 0.18 um. Time-outs are set from measured runs.
      - CPU time of one conversion at each corner and the CI wall time in the README; every
        bench ends within half of its time-out in the sign-off run.
      - covered

@@ -258,7 +258,7 @@ Run cost and operating points
   starts as many benches as it has cores, and a clean-clone run on 8 cores held 28 processes,
   so dc_transfer at ff_cold passed its 40-minute time-out. The five conversions now run one after
   another, and the bench never holds more than one process.
-- **Twice the Newton iterations per time point at -40 C with a tt or ff process** (not mended).
+- **Twice the Newton iterations per time point at -40 C with a tt or ff process** (mended later, see below).
   Over the first 2.5 us at +0.3 V (schematic, seed 1, the conversion deck stopped early) a
   conversion at tt and -40 C took 11.4 iterations per accepted point, against 6.0 at 27 C. For
   diagnosis we replaced one block at a time by ideal sources (bias, bootstrap, controller
@@ -274,7 +274,7 @@ Run cost and operating points
   logic and left the circuit as it is. The direct operating point and KLU bring a whole
   conversion at ff_cold to 201 CPU seconds.
 
-- **Cold Newton cost with wire loads on the logic nodes** (not mended). The inner nodes of the
+- **Cold Newton cost with wire loads on the logic nodes** (mended later, see below). The inner nodes of the
   phase generator, the first stages of the controller buffers and INTEN, the DAC drivers, the
   bootstrap nodes and KICK had no wire-load estimate. They now carry 2 to 5 fF, and the ladder
   taps 10 to 25 fF, by the rule stated in the phase generator's netlist. The loads do not
@@ -298,3 +298,15 @@ Run cost and operating points
   In the phases bench the non-overlap grew by 0.15 to 0.5 ns at the five locked corners (least
   3.63 ns at ff_hot and 1.62 V, 3.47 ns before), because the delay nodes and the latch outputs
   carry 3 fF more. The lead of P1E, the LAT delay and the edges moved by less than 0.03 ns.
+- **Cause of the cold Newton cost: wide nfet_01v8 at minimum length.** A chain of four inverters
+  at ff, 1.98 V and -40 C (ngspice, 4 us, Newton iterations per accepted point) takes 3.5 with
+  NMOS of 0.42 to 0.65 um at L = 0.15 um, but 5.0 to 9.2 with NMOS of 0.74 to 5 um, against 3.4 to
+  3.7 at 27 C. The width of the PMOS changes nothing, and at L = 0.18 um a 2 um NMOS takes 3.6.
+  So the kit's ff model of a wide nfet_01v8 at minimum length is what Newton struggles with at
+  -40 C. Every NMOS wider than 0.65 um in the phase generator, the controller buffers, the
+  comparator's preset and set-reset latch and the sampler is now drawn at L = 0.18 um. One
+  conversion at ff_cold and +0.3 V (hand runner, two-stage comparator) took 283 CPU seconds
+  before, 216 s with the logic changed and 178 s with the sampler's switches as well, with
+  CODE 295 in each. The phase non-overlap stays at least 3.65 ns and the settling error at
+  0.082 mV at ff_hot. The OTA's chopper switches (4 and 10 um at L = 0.15 um) keep their size,
+  because they switch once per conversion and the OTA is drawn.
