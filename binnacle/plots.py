@@ -34,7 +34,7 @@ def plot_dc_transfer(folder, png):
     axis.axhline(0, color="gray", linewidth=0.5)
     axis.set_xlabel("differential input (V)")
     axis.set_ylabel("CODE - ideal (codes)")
-    axis.set_title("dc_transfer, schematic, signoff run (made by make plots)", fontsize=8)
+    axis.set_title("dc_transfer, extracted OTA, last signoff run (made by make plots)", fontsize=8)
     axis.legend(fontsize=7, ncol=5)
     axis.grid(True, alpha=0.3)
     figure.tight_layout()

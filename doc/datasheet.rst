@@ -68,9 +68,11 @@ its first CODE is not valid.
 Figures
 -------
 
-Every figure comes from the schematic with junction areas and estimated wire loads. The table
-of every row at every corner is in ``figures.rst``, made from the same sign-off run as the
-worst figures in the README.
+The OTA figures come from the drawn OTA, extracted by Magic with its wiring capacitance. The
+other blocks are simulated from their schematics with junction areas and estimated wire loads.
+Unless stated, each figure comes from the CI run of commit 44b4cae (``signoff run`` of both
+configurations), and is the worst over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot).
+``figures.rst`` gives every corner, also for the OTA's schematic.
 
 .. list-table::
    :header-rows: 1
@@ -78,22 +80,63 @@ worst figures in the README.
    * - Parameter
      - Condition
      - Value
+     - Source
    * - Codes at -0.9, -0.45, 0, +0.45, +0.9 V
      - every corner
      - 26, 127, 228, 328, 429
+     - extracted OTA
    * - Distance from the ideal transfer
-     - five DC inputs, every corner
+     - five DC inputs, every corner, untrimmed
      - 0.5 codes
-   * - Offset, absolute mean plus 3 sigma
-     - ss_hot, 1.62 V, 105 C, 10 mismatch seeds
-     - 0.31 mV
+     - extracted OTA
+   * - Distance from the best-fit line
+     - five DC inputs, every corner
+     - 0.4 codes
+     - extracted OTA
+   * - Offset after one-step chopping, absolute mean plus 3 sigma
+     - ss_hot, 1.62 V, 105 C, 10 mismatch seeds, untrimmed
+     - 0.30 mV
+     - extracted OTA
+   * - OTA input-referred offset, no chopping
+     - ss_hot, 10 mismatch seeds (``make ota-offset``)
+     - -0.20 mV mean, 1.80 mV sigma
+     - schematic
+   * - Worst comparator threshold offset, absolute mean plus 3 sigma
+     - tt and ss_cold, 10 mismatch seeds
+     - 13.1 mV (tt), 10.6 mV (ss_cold)
+     - schematic
+   * - OTA DC gain
+     - integration-phase network, every corner
+     - 70.4 dB (ff_hot)
+     - extracted OTA
+   * - OTA phase margin, differential and common-mode loops
+     - integration-phase network, every corner
+     - 74.5 and 87.5 degrees
+     - extracted OTA
+   * - Error of the largest integrator step at 90 ns
+     - every corner
+     - 0.082 mV (ff_hot)
+     - extracted OTA
+   * - Bias start-up time and reference current
+     - 10 us supply ramp, every corner
+     - 10.0 us, 3.69 uA (ss_cold)
+     - schematic
    * - Supply current
      - tt, 1.8 V, 27 C, one conversion at +0.45 V
-     - 0.281 mA
-   * - Supply current
-     - ff_hot, 1.98 V, 105 C, worst of the five DC conversions
-     - 0.40 mA
+     - 0.427 mA
+     - extracted OTA
+   * - First conversion after power-up, distance from ideal
+     - tt, 10 us ramp, reset rule above
+     - 0.3 codes
+     - extracted OTA
+   * - OTA area
+     - drawn core with guard rings
+     - 7,874 um2 (71.3 by 110.4 um)
+     - layout
 
 The supply current is taken from VDD alone. The controller runs as RTL in these simulations and
-draws no current, so its routed power is not included; the ladder's current comes from the
-reference and is not included either.
+draws no current, so its routed power is not included, and the ladder's current comes from the
+reference and is not included either. Each comparator draws about 40 uA of the total.
+
+.. image:: ota_layout.png
+   :alt: OTA layout, drawn by layout/ota.py

@@ -42,41 +42,78 @@ drawn and extracted, and every other block is simulated from its schematic.
 
 ## Results
 
-Every figure comes from the schematic with junction areas and estimated wire loads, simulated
-in ngspice 45 with the SKY130 models. The OTA is not drawn yet. The model rows are not built yet
-and stand in `signoff/pending`.
+The OTA is drawn (`layout/ota.py`), passes DRC and LVS, and is simulated from Magic's
+extraction with its wiring capacitance. Every other block is simulated from its schematic with
+junction areas and estimated wire loads, in ngspice 45 with the SKY130 models. The model and
+controller rows are not built yet and stand in `signoff/pending`.
 
-The worst figure of each row over its corners, from one `signoff run signoff/binnacle.toml` of
-this tree (schematic of every block). `doc/figures.rst` gives every corner, and `doc/dc_transfer.png`
-the code errors.
+The table gives the worst figure of each row over its corners. The extracted column comes from
+the CI run of commit 44b4cae (`bash .ci/run` in a clean clone, `signoff run signoff/binnacle.toml`).
+The schematic column comes from `make schematic` of commit 945597b, which simulates the OTA's
+schematic with its estimated wire loads. That tree still had the wide NMOS outside the OTA at
+minimum length (see `doc/failures.rst`). Hand runs before and after that change gave the same
+code at tt and ff_cold and the same settling error at ff_hot, and moved the phase non-overlap by
+under 0.1 ns. `doc/figures.rst`
+gives every corner of both runs, and `doc/dc_transfer.png` the code errors of the CI run.
 
-| row | limit | worst | where | bench |
+| row | limit | extracted OTA | schematic OTA | bench |
 |---|---|---|---|---|
-| OTA DC gain | at least 66 dB | 70.4 dB | ff_hot | ota_ac |
-| OTA phase margin, differential loop | at least 55 deg | 74.7 deg | ff_hot | ota_ac |
-| OTA phase margin, common-mode loop | at least 55 deg | 81.2 deg | ff_cold | ota_ac |
-| largest step, error at 90 ns | at most 2 mV | 0.048 mV | ff_hot | ota_settle |
-| bias start-up time | at most 20 us | 10.0 us | ss_cold | startup |
-| bias reference current | at least 2 uA | 3.69 uA | ss_cold | startup |
-| conversion at typical, distance from ideal | at most 9 codes | 0.5 codes | tt | dc_transfer |
-| conversion, distance from ideal | at most 9 codes | 0.5 codes | every corner | dc_transfer |
-| DC linearity, distance from best-fit line | at most 3 codes | 0.4 codes | every corner | dc_transfer |
-| offset, absolute mean plus 3 sigma | within 4 mV | 0.31 mV | ss_hot, 10 seeds | offset |
-| supply current | at most 1.0 mA | 0.281 mA | tt | supply |
-| first conversion after power-up | at most 9 codes | 0.3 codes | tt | powerup |
+| OTA DC gain | at least 66 dB | 70.4 dB, ff_hot | 70.4 dB, ff_hot | ota_ac |
+| OTA phase margin, differential loop | at least 55 deg | 74.5 deg, ff_hot | 74.6 deg, ff_hot | ota_ac |
+| OTA phase margin, common-mode loop | at least 55 deg | 87.5 deg, ss_cold | 81.1 deg, ff_cold | ota_ac |
+| largest step, error at 90 ns | at most 2 mV | 0.082 mV, ff_hot | 0.038 mV, ff_hot | ota_settle |
+| bias start-up time | at most 20 us | 10.0 us, ss_cold | 10.0 us, ss_cold | startup |
+| bias reference current | at least 2 uA | 3.69 uA, ss_cold | 3.69 uA, ss_cold | startup |
+| conversion at typical, distance from ideal | at most 9 codes | 0.5 codes, tt | 0.5 codes, tt | dc_transfer |
+| conversion, distance from ideal | at most 9 codes | 0.5 codes, every corner | 0.5 codes, every corner | dc_transfer |
+| DC linearity, distance from best-fit line | at most 3 codes | 0.4 codes, every corner | 0.4 codes, every corner | dc_transfer |
+| offset, absolute mean plus 3 sigma | within 4 mV | 0.30 mV, ss_hot, 10 seeds | 0.29 mV, ss_hot, 10 seeds | offset |
+| supply current | at most 1.0 mA | 0.427 mA, tt | 0.427 mA, tt | supply |
+| first conversion after power-up | at most 9 codes | 0.3 codes, tt | 0.3 codes, tt | powerup |
+| OTA headroom, least Vsd - Vdsat | at least 50 mV | 121.6 mV, ss_cold | 121.6 mV, ss_cold | ota_op |
+| output common mode of the AC operating point | within 10 mV | 2.2 mV, ff_hot | 2.2 mV, ff_hot | ota_ac |
+| output common mode at the end of reset | within 10 mV | -6.5 mV, ff_cold | -1.7 mV, ss_cold | dc_transfer |
+| comparator decisions at each threshold +-2 mV | no wrong decision | 0 | 0 | comparator |
+| worst comparator threshold offset, absolute mean plus 3 sigma | within 20 mV | 13.1 mV, tt, 10 seeds | 13.1 mV, tt, 10 seeds | comparator |
+| native switch on-resistance | at most 50 kohm | 10.6 kohm, ss_cold | 10.6 kohm, ss_cold | switches |
+| phase non-overlap | at least 3 ns | 3.67 ns, ff_hot | 3.74 ns, ff_hot | phases |
+| phase non-overlap, both supply ends | at least 3 ns | 3.65 ns, ff_hot at 1.62 V | 3.63 ns, ff_hot at 1.62 V | phases |
 | model SNDR | at least 48 dB | not built | | model |
 | model against transistors | at most 2 codes | not built | | dc_transfer |
 | controller bench, reset test, slack, routing | 0 failures, 0 unknowns, no negative slack, 0 violations | not built | | controller_bench, controller_flow |
 
 The five DC inputs (-0.9, -0.45, 0, +0.45, +0.9 V) give codes 26, 127, 228, 328 and 429 at every
-corner, against 25.9, 126.7, 227.5, 328.3 and 429.1 ideal. The supply current excludes the
-ladder's current from the reference and the controller, which runs as RTL and draws nothing in
-these runs.
+corner in the CI run, against 25.9, 126.7, 227.5, 328.3 and 429.1 ideal. The supply current
+excludes the ladder's current from the reference and the controller, which runs as RTL and draws
+nothing in these runs.
 
-One conversion at tt takes 2.2 CPU minutes in one ngspice thread (`make convert VIN=0.3`, user
-time, 15.25 us of transient), against a budget of 4. The whole sign-off run took 22 minutes of
-wall time and 166 CPU minutes on 8 cores. CI (`bash .ci/run` in a clean clone with an empty HOME,
-8 cores) took 21 minutes of wall time and 156 CPU minutes, and ended with SIGNOFF OPEN.
+The drawn OTA alone (`signoff run signoff/ota.toml` in the same CI run) ends with SIGNOFF PASS:
+no DRC error in the kit's KLayout deck or Magic's rules, an LVS match, 7,874 um2 (71.3 by
+110.4 um, `doc/ota_layout.png`), 807 fF of extracted wiring, and a DC gain of 73.7, 71.3, 73.7,
+74.1 and 70.4 dB at tt, ss_hot, ss_cold, ff_cold and ff_hot. Its planted layout fault (one source
+chopper switch gated from the wrong line) fails LVS as it must.
+
+Over 10 mismatch seeds at ss_hot the OTA's own input-referred offset is -0.20 mV mean and
+1.80 mV sigma (`make ota-offset`, schematic), against 0.30 mV for the whole converter after
+one-step chopping. The comparators' nominal worst threshold offset is 0.25 mV at tt, ss_hot and
+ss_cold and 1.25 mV at ff_cold and ff_hot (comparator bench, schematic). Every short bench meets
+its rows at the ten crossed corners (`doc/crossed.rst`).
+
+## Run time
+
+A conversion's CPU time in one ngspice thread, at +0.3 V, is 142 s at tt and 178 s at ff_cold
+when run alone (`make convert`, one to three other runs on the 8-core machine). In the CI run,
+with eight simulations on eight cores, the 25 conversions of dc_transfer took these CPU seconds:
+
+| corner | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| one conversion, CPU seconds | 131 to 173 | 153 to 185 | 151 to 204 | 210 to 270 | 134 to 168 |
+
+Every whole-converter bench holds one ngspice process, and the sign-off run starts as many
+benches as there are cores, so no run holds more simulations than cores (at most 8 were seen on
+8 cores). CI (`bash .ci/run` in a clean clone with an empty HOME, 8 cores, nothing else running)
+took 1,377 s (23 minutes) of wall time and about 150 CPU minutes, summed over its process tree.
+On a machine of this kind with 2 cores that is about 75 minutes of simulation.
 
 ## Set-up
 
@@ -105,8 +142,9 @@ Other targets:
 | `make crossed` | runs the short benches at the ten crossed corners and rewrites `doc/crossed.rst` |
 | `make ota-offset` | the OTA's input-referred offset over 10 mismatch seeds at ss_hot |
 | `make guesses` | regenerates the conversion's starting guesses (`benches/guesses.inc`) after a change of a cell |
-| `make schematic` | every converter bench with the OTA's schematic, for the comparison below |
+| `make schematic` | every converter bench with the OTA's schematic, for the comparison above (it exits 1 while the model's rows have no value) |
 | `make tables` | `doc/figures.rst` from the last sign-off run and the schematic run |
+| `make plots` | `doc/dc_transfer.png` from the last sign-off run |
 
 A single bench at one corner runs with `signoff sim signoff/binnacle.toml BENCH --corner tt`,
 or without the sign-off command with `python3 -m binnacle.sim benches/BENCH.sp --corner tt`.
