@@ -297,7 +297,7 @@ Run cost and operating points
 
   In the phases bench the non-overlap grew by 0.15 to 0.5 ns at the five locked corners (least
   3.63 ns at ff_hot and 1.62 V, 3.47 ns before), because the delay nodes and the latch outputs
-  carry 3 fF more. The lead of P1E, the LAT delay and the edges moved by less than 0.03 ns.
+  carry 3 fF more. The head start of P1E, the LAT delay and the edges moved by less than 0.03 ns.
 - **Cause of the cold Newton cost: wide nfet_01v8 at minimum length.** A chain of four inverters
   at ff, 1.98 V and -40 C (ngspice, 4 us, Newton iterations per accepted point) takes 3.5 with
   NMOS of 0.42 to 0.65 um at L = 0.15 um, but 5.0 to 9.2 with NMOS of 0.74 to 5 um, against 3.4 to
