@@ -49,11 +49,8 @@ controller rows are not built yet and stand in `signoff/pending`.
 
 The table gives the worst figure of each row over its corners. The extracted column comes from
 the CI run of commit 44b4cae (`bash .ci/run` in a clean clone, `signoff run signoff/binnacle.toml`).
-The schematic column comes from `make schematic` of commit 945597b, which simulates the OTA's
-schematic with its estimated wire loads. That tree still had the wide NMOS outside the OTA at
-minimum length (see `doc/failures.rst`). Hand runs before and after that change gave the same
-code at tt and ff_cold and the same settling error at ff_hot, and moved the phase non-overlap by
-under 0.1 ns. `doc/figures.rst`
+The schematic column comes from `make schematic` of commit aa6eacc (the same circuits and
+benches), which simulates the OTA's schematic with its estimated wire loads. `doc/figures.rst`
 gives every corner of both runs, and `doc/dc_transfer.png` the code errors of the CI run.
 
 | row | limit | extracted OTA | schematic OTA | bench |
@@ -61,23 +58,23 @@ gives every corner of both runs, and `doc/dc_transfer.png` the code errors of th
 | OTA DC gain | at least 66 dB | 70.4 dB, ff_hot | 70.4 dB, ff_hot | ota_ac |
 | OTA phase margin, differential loop | at least 55 deg | 74.5 deg, ff_hot | 74.6 deg, ff_hot | ota_ac |
 | OTA phase margin, common-mode loop | at least 55 deg | 87.5 deg, ss_cold | 81.1 deg, ff_cold | ota_ac |
-| largest step, error at 90 ns | at most 2 mV | 0.082 mV, ff_hot | 0.038 mV, ff_hot | ota_settle |
+| largest step, error at 90 ns | at most 2 mV | 0.082 mV, ff_hot | 0.045 mV, ff_hot | ota_settle |
 | bias start-up time | at most 20 us | 10.0 us, ss_cold | 10.0 us, ss_cold | startup |
 | bias reference current | at least 2 uA | 3.69 uA, ss_cold | 3.69 uA, ss_cold | startup |
 | conversion at typical, distance from ideal | at most 9 codes | 0.5 codes, tt | 0.5 codes, tt | dc_transfer |
 | conversion, distance from ideal | at most 9 codes | 0.5 codes, every corner | 0.5 codes, every corner | dc_transfer |
 | DC linearity, distance from best-fit line | at most 3 codes | 0.4 codes, every corner | 0.4 codes, every corner | dc_transfer |
-| offset, absolute mean plus 3 sigma | within 4 mV | 0.30 mV, ss_hot, 10 seeds | 0.29 mV, ss_hot, 10 seeds | offset |
+| offset, absolute mean plus 3 sigma | within 4 mV | 0.30 mV, ss_hot, 10 seeds | 0.30 mV, ss_hot, 10 seeds | offset |
 | supply current | at most 1.0 mA | 0.427 mA, tt | 0.427 mA, tt | supply |
 | first conversion after power-up | at most 9 codes | 0.3 codes, tt | 0.3 codes, tt | powerup |
 | OTA headroom, least Vsd - Vdsat | at least 50 mV | 121.6 mV, ss_cold | 121.6 mV, ss_cold | ota_op |
 | output common mode of the AC operating point | within 10 mV | 2.2 mV, ff_hot | 2.2 mV, ff_hot | ota_ac |
-| output common mode at the end of reset | within 10 mV | -6.5 mV, ff_cold | -1.7 mV, ss_cold | dc_transfer |
+| output common mode at the end of reset | within 10 mV | -6.5 mV, ff_cold | -1.6 mV, ss_hot | dc_transfer |
 | comparator decisions at each threshold +-2 mV | no wrong decision | 0 | 0 | comparator |
 | worst comparator threshold offset, absolute mean plus 3 sigma | within 20 mV | 13.1 mV, tt, 10 seeds | 13.1 mV, tt, 10 seeds | comparator |
 | native switch on-resistance | at most 50 kohm | 10.6 kohm, ss_cold | 10.6 kohm, ss_cold | switches |
-| phase non-overlap | at least 3 ns | 3.67 ns, ff_hot | 3.74 ns, ff_hot | phases |
-| phase non-overlap, both supply ends | at least 3 ns | 3.65 ns, ff_hot at 1.62 V | 3.63 ns, ff_hot at 1.62 V | phases |
+| phase non-overlap | at least 3 ns | 3.67 ns, ff_hot | 3.67 ns, ff_hot | phases |
+| phase non-overlap, both supply ends | at least 3 ns | 3.65 ns, ff_hot at 1.62 V | 3.65 ns, ff_hot at 1.62 V | phases |
 | model SNDR | at least 48 dB | not built | | model |
 | model against transistors | at most 2 codes | not built | | dc_transfer |
 | controller bench, reset test, slack, routing | 0 failures, 0 unknowns, no negative slack, 0 violations | not built | | controller_bench, controller_flow |
