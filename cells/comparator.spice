@@ -52,7 +52,7 @@ XCAMP2P AMP2P VSS sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 * after any decision, so the clearing kicks both gates alike.
 XCC2N AMP2N GATEN sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ 100 fF against about 13 fF of latch gate
 XCC2P AMP2P GATEP sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XMST2N GATEN P2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMST2N GATEN P2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ passes VSS with its full gate drive at every corner, long L for leakage at ff_hot
 XMST2P GATEP P2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 CWGN GATEN VSS 1f   $ wire load estimate
 CWGP GATEP VSS 1f   $ wire load estimate
