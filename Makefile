@@ -53,7 +53,7 @@ check: all test signoff
 
 # Plots for the documents, from the last signoff run
 plots: venv
-	$(PYTHON) -m binnacle.plots build/signoff/binnacle/spec/dc_transfer doc/dc_transfer.png
+	$(PYTHON) -m binnacle.plots build/signoff/binnacle/spec doc
 
 # Every bench of the converter with the OTA's schematic, for the documents' comparison with the extracted OTA
 BENCHES = ota_ac ota_settle startup dc_transfer offset supply powerup ota_op comparator switches phases

@@ -224,6 +224,11 @@ let tcm_ph = 180/pi * cph(tcm)
 let thdm_ph = 180/pi * cph(thdm)
 let thcm_ph = 180/pi * cph(thcm)
 
+* Loop curves for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata ota_loop.txt tdm_db tdm_ph tcm_db tcm_ph
+
 let ugf = -1
 let fdm = -1
 let fcm = -1

@@ -41,5 +41,50 @@ def plot_dc_transfer(folder, png):
     figure.savefig(png, dpi=80)
 
 
+def loop_curves(path):
+    """Frequency with the differential and common-mode loop gains (dB) and phases (degrees)."""
+    import numpy
+    path = Path(path)
+    if not path.exists():
+        raise RuntimeError(f"no loop data at {path}")
+    lines = path.read_text().split("\n")
+    if lines[0].split() != ["frequency", "tdm_db", "tdm_ph", "tcm_db", "tcm_ph"]:
+        raise RuntimeError(f"{path} does not start with the loop-gain columns")
+    table = numpy.loadtxt(lines[1:], ndmin=2)
+    if table.shape[0] < 2 or table.shape[1] != 5 or not numpy.isfinite(table).all():
+        raise RuntimeError(f"{path} holds no complete loop-gain table")
+    return table.T
+
+
+def plot_ota_loop(folder, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, (magnitude, phase) = plt.subplots(2, 1, sharex=True, figsize=(5.5, 4.6))
+    for index, corner in enumerate(CORNERS):
+        frequency, dm_db, dm_phase, cm_db, cm_phase = loop_curves(Path(folder, corner, "ota_loop.txt"))
+        color = f"C{index}"
+        magnitude.semilogx(frequency, dm_db, color=color, label=corner)
+        magnitude.semilogx(frequency, cm_db, color=color, linestyle="--")
+        phase.semilogx(frequency, dm_phase, color=color)
+        phase.semilogx(frequency, cm_phase, color=color, linestyle="--")
+    magnitude.axhline(0, color="gray", linewidth=0.5)
+    magnitude.set_ylabel("loop gain (dB)")
+    magnitude.set_ylim(-40, 100)
+    magnitude.legend(fontsize=7, ncol=5)
+    magnitude.set_title("ota_ac, extracted OTA, integration-phase loops (solid differential, dashed CM),\n"
+                        "last signoff run (made by make plots)", fontsize=8)
+    # Below about 100 Hz the bench's DC-only closure of the CM loop shapes both curves
+    phase.set_xlim(1e3, 3e9)
+    phase.set_xlabel("frequency (Hz)")
+    phase.set_ylabel("phase (degrees)")
+    for axis in (magnitude, phase):
+        axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(png, dpi=80)
+
+
 if __name__ == "__main__":
-    plot_dc_transfer(sys.argv[1], sys.argv[2])
+    runs, doc = Path(sys.argv[1]), Path(sys.argv[2])
+    plot_dc_transfer(runs / "dc_transfer", doc / "dc_transfer.png")
+    plot_ota_loop(runs / "ota_ac", doc / "ota_loop.png")
