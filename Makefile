@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # The sign-off command starts the project's own scripts as python3, so the environment comes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl layout layout-plot gmid convert test signoff check plots tables schematic guesses crossed ota-offset clean
+.PHONY: all venv rtl layout layout-plot gmid convert test signoff check plots tables schematic guesses crossed ota-offset controller-bench clean
 
 all: venv rtl gmid
 
@@ -70,6 +70,10 @@ guesses: venv rtl
 # Short benches at the crossed corners, three ngspice runs at a time, outside CI
 crossed: venv
 	$(PYTHON) -m binnacle.crossed --jobs 3
+
+# The controller's testbenches around the model in Icarus, as the controller_bench row runs them
+controller-bench: venv
+	$(PYTHON) -m binnacle.controller build/controller_bench
 
 # Input-referred OTA offset over ten mismatch seeds at ss_hot, three ngspice runs at a time
 ota-offset: venv

@@ -310,3 +310,17 @@ Run cost and operating points
   CODE 295 in each. The phase non-overlap stays at least 3.65 ns and the settling error at
   0.082 mV at ff_hot. The OTA's chopper switches (4 and 10 um at L = 0.15 um) keep their size,
   because they switch once per conversion and the OTA is drawn.
+
+Controller testbench
+--------------------
+
+The controller passed its testbench and its reset test on the first run (``make controller-bench``,
+Icarus 13.0, front-end model with the ideal and the non-ideal case files, 23 conversions each). It
+gave no failed check and no unknown output. Two failures of the testbench itself were met.
+
+- **vvp could not open its image.** ``binnacle.icarus.run`` writes ``FOLDER/TOP.vvp`` and then
+  starts vvp inside FOLDER, so a relative run folder names a file that does not exist from there.
+  The controller bench now resolves its folder before it calls the runner.
+- **A mutant of the controller that changed CODE by ``count[0]`` in cycle 1 went unseen.** The
+  count in cycle 1 is the preset 4, whose low bit is 0, so the mutant changed nothing. With
+  ``count[2]`` the watcher on CODE reported the change between EOCs. The testbench was not changed.
