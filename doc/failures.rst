@@ -316,11 +316,13 @@ Controller testbench
 
 The controller passed its testbench and its reset test on the first run (``make controller-bench``,
 Icarus 13.0, front-end model with the ideal and the non-ideal case files, 23 conversions each). It
-gave no failed check and no unknown output. Two failures of the testbench itself were met.
+gave no failed check and no unknown output. We also ran both testbenches on thirteen hand-made
+changes of ``rtl/controller.sv`` in a scratch folder: CHOP a cycle early or never back low, k[1] or
+k[65] left out of CODE, a LAST of 64, PRESET in cycle 2, RSTI for two cycles, INTEN into cycle 65,
+EOC never asserted, CODE changed in cycle 1, and no reset of the sum, CHOP or EOC. Every change gave
+failures. The three without a reset also gave unknown outputs in the reset test, and the one
+without EOC stopped the reset test, because it registers no CODE.
 
 - **vvp could not open its image.** ``binnacle.icarus.run`` writes ``FOLDER/TOP.vvp`` and then
   starts vvp inside FOLDER, so a relative run folder names a file that does not exist from there.
   The controller bench now resolves its folder before it calls the runner.
-- **A mutant of the controller that changed CODE by ``count[0]`` in cycle 1 went unseen.** The
-  count in cycle 1 is the preset 4, whose low bit is 0, so the mutant changed nothing. With
-  ``count[2]`` the watcher on CODE reported the change between EOCs. The testbench was not changed.
