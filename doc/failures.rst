@@ -316,7 +316,7 @@ Controller testbench
 
 The controller passed its testbench and its reset test on the first run (``make controller-bench``,
 Icarus 13.0, front-end model with the ideal and the non-ideal case files, 23 conversions each). It
-gave no failed check and no unknown output. We also ran both testbenches on thirteen hand-made
+gave no failed check and no unknown output. We also ran both testbenches, with the ideal case file, on thirteen hand-made
 changes of ``rtl/controller.sv`` in a scratch folder: CHOP a cycle early or never back low, k[1] or
 k[65] left out of CODE, a LAST of 64, PRESET in cycle 2, RSTI for two cycles, INTEN into cycle 65,
 EOC never asserted, CODE changed in cycle 1, and no reset of the sum, CHOP or EOC. Every change gave
