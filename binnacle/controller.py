@@ -29,8 +29,7 @@ def failure_lines(log):
 
 
 def controller_figures(folder):
-    # vvp starts in the run folder, so a relative image path would not be found
-    folder = Path(folder).resolve()
+    folder = Path(folder)
     sources = [TESTS / "controller_tb.sv", icarus.CONTROLLER, icarus.MODEL]
     failures = conversions = 0
     for case, plusargs in RUNS.items():

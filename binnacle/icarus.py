@@ -8,7 +8,7 @@ CONTROLLER = ROOT / "rtl" / "controller.sv"
 
 def run(sources, top, folder, plusargs=()):
     """Compile the SystemVerilog sources with Icarus and run them; any error or $fatal raises."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / f"{top}.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image), *map(str, sources)],

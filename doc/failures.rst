@@ -325,4 +325,4 @@ without EOC stopped the reset test, because it registers no CODE.
 
 - **vvp could not open its image.** ``binnacle.icarus.run`` writes ``FOLDER/TOP.vvp`` and then
   starts vvp inside FOLDER, so a relative run folder names a file that does not exist from there.
-  The controller bench now resolves its folder before it calls the runner.
+  The runner now resolves the folder itself.
