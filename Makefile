@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # The sign-off command starts the project's own scripts as python3, so the environment comes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl layout layout-plot gmid convert test signoff check plots tables schematic guesses crossed ota-offset clean
+.PHONY: all venv rtl layout layout-plot gmid convert test signoff check plots tables schematic guesses crossed ota-offset flow clean
 
 all: venv rtl gmid
 
@@ -74,6 +74,10 @@ crossed: venv
 # Input-referred OTA offset over ten mismatch seeds at ss_hot, three ngspice runs at a time
 ota-offset: venv
 	$(PYTHON) -m binnacle.seeds benches/ota_op.sp ota_offset_mv --corner ss_hot --seeds 10 --jobs 3 --out build/ota_offset
+
+# The controller through the stock OpenROAD flow, with its slack, routing and power
+flow: venv
+	$(PYTHON) -m binnacle.flow build/flow --cores 2
 
 clean:
 	rm -rf build

@@ -310,3 +310,19 @@ Run cost and operating points
   CODE 295 in each. The phase non-overlap stays at least 3.65 ns and the settling error at
   0.082 mV at ff_hot. The OTA's chopper switches (4 and 10 um at L = 0.15 um) keep their size,
   because they switch once per conversion and the OTA is drawn.
+
+Controller flow
+---------------
+
+The controller went through the stock OpenROAD flow on sky130hd at the first attempt, with no
+routing violation and no negative slack (``make flow``). Two points needed care.
+
+- **Removal checks on RST_N before repair.** After the clock tree was built, the registers'
+  reset pins missed their removal check, the worst by 0.99 ns (30 endpoints, both corners in
+  one session). RST_N has a minimum input delay of 0 ns, while the clock reaches the registers
+  about 0.26 ns late and the removal time is about 0.26 ns at the fast corner. The hold repair
+  in our hook after the tree placed two delay cells on RST_N, and the routed layout meets
+  removal with 0.48 ns to spare at the fast corner.
+- **Choice of the slow Liberty.** At 1.60 V the ss view at -40 C is slower than the one at
+  100 C (8.04 against 8.16 ns of setup slack on the same routed layout), so the flow and its
+  timing use the cold view.

@@ -1,0 +1,7 @@
+# The tree is built, so the SDC is read again with the clock propagated before timing repair.
+set ::clock_tree_built 1
+source $::env(CONTROLLER_SDC)
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose

@@ -140,6 +140,7 @@ Other targets:
 | `make ota-offset` | the OTA's input-referred offset over 10 mismatch seeds at ss_hot |
 | `make guesses` | regenerates the conversion's starting guesses (`benches/guesses.inc`) after a change of a cell |
 | `make schematic` | every converter bench with the OTA's schematic, for the comparison above (it exits 1 while the model's rows have no value) |
+| `make flow` | runs the controller through the stock OpenROAD flow (sky130hd) into `build/flow` and prints its slack, routing violations, power and cells |
 | `make tables` | `doc/figures.rst` from the last sign-off run and the schematic run |
 | `make plots` | `doc/dc_transfer.png` from the last sign-off run |
 
