@@ -326,3 +326,19 @@ without EOC stopped the reset test, because it registers no CODE.
 - **vvp could not open its image.** ``binnacle.icarus.run`` writes ``FOLDER/TOP.vvp`` and then
   starts vvp inside FOLDER, so a relative run folder names a file that does not exist from there.
   The runner now resolves the folder itself.
+
+Controller flow
+---------------
+
+The controller went through the stock OpenROAD flow on sky130hd at the first attempt, with no
+routing violation and no negative slack (``make flow``). Two points needed care.
+
+- **Removal checks on RST_N before repair.** After the clock tree was built, the registers'
+  reset pins missed their removal check, the worst by 0.99 ns (30 endpoints, both corners in
+  one session). RST_N has a minimum input delay of 0 ns, while the clock reaches the registers
+  about 0.26 ns late and the removal time is about 0.26 ns at the fast corner. The hold repair
+  in our hook after the tree placed two delay cells on RST_N, and the routed layout meets
+  removal with 0.48 ns to spare at the fast corner.
+- **Choice of the slow Liberty.** At 1.60 V the ss view at -40 C is slower than the one at
+  100 C (8.04 against 8.16 ns of setup slack on the same routed layout), so the flow and its
+  timing use the cold view.
