@@ -286,6 +286,26 @@ if t1 > 1790n & t1e > t1
   meas tran tk when ek=2m cross=last from=$&t1 to=$&t1e
 end
 
+* Settling figures for the model
+* The slew rate is the mean slope from 70 % to 30 % of the way from the peak to the final value.
+* The time constant comes from the last times the error leaves 10 mV and 1 mV. Phase 2 of the
+* converter lasts from P2I rising after the CLK fall to P2I falling after the CLK rise.
+let t70 = -1
+let t30 = -1
+let t10m = -1
+let t1m = -1
+let t2e = -1
+meas tran t2e when v(p2i)=$&half fall=1 td=1790n
+if t2 > 790n & ypk > yfin
+  let y70 = yfin + 0.7 * (ypk - yfin)
+  let y30 = yfin + 0.3 * (ypk - yfin)
+  meas tran t70 when y=$&y70 fall=1 td=$&t2
+  meas tran t30 when y=$&y30 fall=1 td=$&t2
+  let ey = abs(y - yfin)
+  meas tran t10m when ey=10m cross=last from=$&t2 to=1799n
+  meas tran t1m when ey=1m cross=last from=$&t2 to=1799n
+end
+
 if icheld > 0 & k4 > 0 & vsg > 0.8 & t2 > 790n & yfin > -1e3 & ypk > -1e3 & y90 > -1e3 & splo > -1e3 & snlo > -1e3 & sphi > -1e3 & snhi > -1e3
   let error_mv = 1000 * abs(y90 - yfin)
   let y_peak_v = ypk
@@ -306,6 +326,20 @@ if icheld > 0 & k4 > 0 & vsg > 0.8 & t2 > 790n & yfin > -1e3 & ypk > -1e3 & y90 
   if tend > t2
     let slew_ns = (tend - t2) * 1e9
     echo "slew_ns = $&slew_ns"
+  end
+  if t30 > t70 & t70 > t2
+    let slew_v_per_ns = 0.4 * (ypk - yfin) / ((t30 - t70) * 1e9)
+    echo "slew_v_per_ns = $&slew_v_per_ns"
+  end
+  if t1m > t10m & t10m > t2
+    let tau_ns = (t1m - t10m) * 1e9 / ln(10)
+    echo "tau_ns = $&tau_ns"
+  end
+  if t2e > 1800n
+    let p2_start_ns = (t2 - 800n) * 1e9
+    let p2_end_ns = (t2e - 1800n) * 1e9
+    echo "p2_start_ns = $&p2_start_ns"
+    echo "p2_end_ns = $&p2_end_ns"
   end
   if yend > -1e3 & ekmax >= 0
     if ekmax < 2m

@@ -66,6 +66,10 @@ def dc_transfer():
     print(f"line_error_codes = {measure.line_error_codes(DC_INPUTS, codes):.3f}")
     print(f"abs_error_codes = {measure.abs_error_codes(DC_INPUTS, codes):.3f}")
 
+    # The model's module reads its block runs with this one's parsers, so it is imported here.
+    from . import model
+    model.agreement(folder / "model", DC_INPUTS, codes)
+
 
 def offset():
     """Post step of the offset bench: reads its run log and prints the offset as code plus residue."""

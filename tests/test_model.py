@@ -1,0 +1,200 @@
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from binnacle import model
+
+IDEAL = Path(__file__).parent / "cases" / "ideal.params"
+
+pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="the model needs Icarus Verilog")
+
+
+def parameters_with(tmp_path, **changes):
+    lines = []
+    for line in IDEAL.read_text().split("\n"):
+        words = line.split()
+        if words and words[0] in changes:
+            value = changes.pop(words[0])
+            if value is None:
+                continue
+            line = f"{words[0]} {value}"
+        lines.append(line)
+    assert not changes, f"no such parameter: {changes}"
+    path = tmp_path / "frontend.params"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def lsb_span(centre, points=32):
+    """Inputs spread evenly over one LSB, so the mean code has no quantization bias."""
+    return [centre + (index + 0.5) / points / 224 for index in range(points)]
+
+
+def mean_shift(tmp_path, path, inputs, chop=None):
+    codes = model.model_codes(path, tmp_path / "run", inputs=inputs, chop=chop)
+    return float(np.mean(codes) - np.mean(227.5 + 224 * np.asarray(inputs)))
+
+
+# IDEAL TRANSFER
+
+def test_ideal_model_follows_the_ideal_transfer_within_one_code(tmp_path):
+    inputs = np.linspace(-0.99, 0.99, 45)
+    codes = model.model_codes(IDEAL, tmp_path, inputs=inputs)
+    assert np.max(np.abs(codes - (227.5 + 224 * inputs))) <= 1.0
+
+
+def test_ideal_model_gives_the_transistors_codes_at_the_five_inputs(tmp_path):
+    codes = model.model_codes(IDEAL, tmp_path, inputs=[-0.9, -0.45, 0.0, 0.45, 0.9])
+    assert list(codes) == [26, 127, 228, 328, 429]
+
+
+# GAIN AND OFFSET
+
+@pytest.mark.parametrize("u", [-0.8, 0.8])
+def test_reference_sets_the_gain_in_both_directions(tmp_path, u):
+    codes = model.model_codes(parameters_with(tmp_path, vref_v=1.25), tmp_path / "run", inputs=[u])
+    assert abs(codes[0] - (227.5 + 224 * u / 1.25)) <= 1.0
+    assert abs(codes[0] - (227.5 + 224 * u)) > 35
+
+
+@pytest.mark.parametrize("offset_mv, held, shift", [(10.0, 0, -2.24), (10.0, 1, 2.24), (-10.0, 0, 2.24)])
+def test_held_chopper_leaves_the_ota_offset_in_the_code(tmp_path, offset_mv, held, shift):
+    path = parameters_with(tmp_path, ota_offset_mv=offset_mv)
+    assert mean_shift(tmp_path, path, lsb_span(0.1), chop=held) == pytest.approx(shift, abs=0.1)
+
+
+def test_chopping_cancels_the_ota_offset(tmp_path):
+    path = parameters_with(tmp_path, ota_offset_mv=10.0)
+    assert abs(mean_shift(tmp_path, path, lsb_span(0.1))) < 0.15
+
+
+@pytest.mark.parametrize("offset_mv, shift", [(71.43, -0.5), (-71.43, 0.5)])
+def test_common_threshold_offset_moves_the_code_by_its_share_of_a_step(tmp_path, offset_mv, shift):
+    # One threshold step at y is g 2/7 Vref = 142.9 mV and moves CODE by one.
+    path = parameters_with(tmp_path, **{f"threshold_offset_{index}_mv": offset_mv for index in range(7)})
+    assert mean_shift(tmp_path, path, lsb_span(-0.3)) == pytest.approx(shift, abs=0.1)
+
+
+# PARAMETER FILE
+
+@pytest.mark.parametrize("changes", [{"tau_ns": None}, {"ota_gain_db": "high"}, {"cp_ff": "0 1"}])
+def test_missing_or_garbled_parameter_fails(tmp_path, changes):
+    with pytest.raises(RuntimeError):
+        model.model_codes(parameters_with(tmp_path, **changes), tmp_path / "run", inputs=[0.0])
+
+
+def test_repeated_or_unknown_parameter_fails(tmp_path):
+    text = IDEAL.read_text()
+    for extra in ("noise_uv 0\n", "gain_error 0\n"):
+        path = tmp_path / "frontend.params"
+        path.write_text(text + "\n" + extra)
+        with pytest.raises(RuntimeError):
+            model.model_codes(path, tmp_path / "run", inputs=[0.0])
+
+
+# DERIVATION FROM BLOCK FIGURES
+
+NETLIST = """\
+.subckt sampler VINP VINN TOPP TOPN SUMP SUMN OUTP OUTN
+XCUp0 TOPP BPp0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XCUp1 TOPP BPp1 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XCUp2 TOPP BPp2 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XCUp3 TOPP BPp3 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XCUp4 TOPP BPp4 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XCUp5 TOPP BPp5 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XCUp6 TOPP BPp6 sky130_fd_pr__cap_mim_m3_1 w=7.9
++ l=6.9
+XCUn0 TOPN BPn0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XCUn1 TOPN BPn1 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XCUn2 TOPN BPn2 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XCUn3 TOPN BPn3 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XCUn4 TOPN BPn4 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XCUn5 TOPN BPn5 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XCUn6 TOPN BPn6 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XCFp SUMN OUTP sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 m=14
+XCFn SUMP OUTN sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 m=14 mult=14
+CWsp SUMP VSS 10f
+.ends
+.subckt ota SUMP SUMN OUTP OUTN
+XM1 DRAINA GATEP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1.5 m=20 mult=20
+XM2 DRAINB GATEN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1.5 m=20 mult=20
+Cw0 SUMP gatep 2e-15
+.ends
+"""
+
+
+def block_run_figures():
+    return {
+        "ota_ac": {"dc_gain_db": 73.5},
+        "ota_settle": {"slew_v_per_ns": 0.045, "tau_ns": 3.2, "p2_start_ns": 6.0, "p2_end_ns": 1.5, "error_mv": 0.01},
+        "ota_op": {"ota_offset_mv": -0.25},
+        "comparator": {f"threshold_offset_{index}_mv": 0.25 * index - 1.0 for index in range(7)},
+        "noise": {"sampled_noise_uv": 120.0, "bias_poly_noise_uv": 40.0, "mim_ca_ff_um2": 2.0, "mim_dw_um": 0.1},
+    }
+
+
+def test_parameters_from_known_figures_and_capacitors():
+    parameters, details = model.derive(block_run_figures(), NETLIST, 27.0, 1.4, 0.4, 5e6)
+    unit = 2.0 * 7.0 ** 2
+    wide = (2.0 * 8.0 * 7.0 + unit) / 2          # P side drawn 1 um wider, N side not
+    mean_unit = (6 * unit + wide) / 7
+    assert parameters["vref_v"] == pytest.approx(1.0)
+    assert parameters["cu_ff"] == pytest.approx(mean_unit)
+    assert parameters["cf_ff"] == pytest.approx(14 * unit)
+    assert parameters["dac_unit_6"] == pytest.approx(wide / mean_unit)
+    assert parameters["dac_unit_0"] == pytest.approx(unit / mean_unit)
+    assert parameters["ota_gain_db"] == 73.5
+    assert parameters["ota_offset_mv"] == -0.25
+    assert parameters["settle_ns"] == pytest.approx(100.0 - 6.0 + 1.5)
+    assert parameters["threshold_offset_0_mv"] == -1.0
+    assert parameters["threshold_offset_6_mv"] == 0.5
+    ktc = 1e6 * math.sqrt(2 * 1.380649e-23 * 300.15 / (7 * mean_unit * 1e-15))
+    assert details["ktc_noise_uv"] == pytest.approx(ktc)
+    assert parameters["noise_uv"] == pytest.approx(math.hypot(120.0, ktc))
+    assert model.COX_FF_UM2 == pytest.approx(8.32, abs=0.01)
+    gate = 2 / 3 * model.COX_FF_UM2 * 7.5 * 1.5 * 20
+    assert parameters["cp_ff"] == pytest.approx(gate + 2.0 + 10.0)
+
+
+@pytest.mark.parametrize("deck, figure", [("ota_settle", "tau_ns"), ("comparator", "threshold_offset_3_mv"),
+                                          ("noise", "mim_ca_ff_um2"), ("ota_ac", "dc_gain_db")])
+def test_missing_block_figure_fails(deck, figure):
+    figures = block_run_figures()
+    del figures[deck][figure]
+    with pytest.raises(RuntimeError):
+        model.derive(figures, NETLIST, 27.0, 1.4, 0.4, 5e6)
+
+
+def test_netlist_without_a_unit_fails():
+    netlist = NETLIST.replace("XCUn3 TOPN BPn3 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9\n", "")
+    with pytest.raises(RuntimeError):
+        model.derive(block_run_figures(), netlist, 27.0, 1.4, 0.4, 5e6)
+
+
+def test_parameter_file_needs_every_name(tmp_path):
+    parameters, _ = model.derive(block_run_figures(), NETLIST, 27.0, 1.4, 0.4, 5e6)
+    del parameters["seed"]
+    with pytest.raises(RuntimeError):
+        model.write_parameters(parameters, tmp_path / "frontend.params")
+
+
+def test_tone_is_coherent_at_998_8_hz():
+    frequency = model.tone_frequency(5e6)
+    assert frequency == pytest.approx(998.76, abs=0.01)
+    assert frequency * model.CONVERSIONS * model.CYCLES_PER_CONVERSION / 5e6 == pytest.approx(27)
+
+
+def test_block_deck_takes_the_header_and_netlist_in_place_of_its_cells(tmp_path):
+    deck = tmp_path / "probe.sp"
+    deck.write_text("probe: a title\n.param vdd=1.8 vcmi=0.471\n.include cells/ota.spice\nVDD VDD 0 {vdd}\n.end\n")
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.62\n.param fclk=5e6\n.temp 105\n")
+    text = model.block_deck(deck, header, tmp_path / "cells.spice")
+    lines = text.split("\n")
+    assert lines[0] == "probe: a title"
+    assert "cells/ota.spice" not in text and ".subckt ota" not in text
+    assert lines.index(".param vdd=1.62") > lines.index(".param vdd=1.8 vcmi=0.471")
+    assert ".param fclk=5e6" not in text
