@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # The sign-off command starts the project's own scripts as python3, so the environment comes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl layout layout-plot gmid convert test signoff check plots tables schematic guesses crossed ota-offset clean
+.PHONY: all venv rtl layout layout-plot gmid convert test signoff check plots tables schematic guesses crossed ota-offset linearity clean
 
 all: venv rtl gmid
 
@@ -74,6 +74,10 @@ crossed: venv
 # Input-referred OTA offset over ten mismatch seeds at ss_hot, three ngspice runs at a time
 ota-offset: venv
 	$(PYTHON) -m binnacle.seeds benches/ota_op.sp ota_offset_mv --corner ss_hot --seeds 10 --jobs 3 --out build/ota_offset
+
+# Model INL, DNL and offsets at the five corners, from block runs by hand, three ngspice runs at a time, outside CI
+linearity: venv rtl
+	$(PYTHON) -m binnacle.linearity doc/model_linearity.png doc/model_linearity.rst --jobs 3 --out build/linearity
 
 clean:
 	rm -rf build

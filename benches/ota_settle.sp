@@ -287,20 +287,31 @@ if t1 > 1790n & t1e > t1
 end
 
 * Settling figures for the model
-* The slew rate is the mean slope from 70 % to 30 % of the way from the peak to the final value.
-* The time constant comes from the last times the error leaves 10 mV and 1 mV. Phase 2 of the
-* converter lasts from P2I rising after the CLK fall to P2I falling after the CLK rise.
-let t70 = -1
-let t30 = -1
+* The kick ratio is the peak's distance from y before the step over the step itself.
+* The slew rate is the mean slope from the kick's peak to half-way to the final value, or to 90 ns
+* after P2I rises if that comes first. A slow OTA's slope after the phase would have ended is
+* steeper than within it, so it is not used. The time constant comes from the last times the
+* error leaves 10 mV and 1 mV. The converter's phase 2 lasts from P2I rising after the CLK fall
+* to P2I falling after the CLK rise.
+let tpk = -1
+let t50 = -1
+let ystart = -1e3
+let yslew = -1e3
+let tslew = -1
 let t10m = -1
 let t1m = -1
 let t2e = -1
 meas tran t2e when v(p2i)=$&half fall=1 td=1790n
-if t2 > 790n & ypk > yfin
-  let y70 = yfin + 0.7 * (ypk - yfin)
-  let y30 = yfin + 0.3 * (ypk - yfin)
-  meas tran t70 when y=$&y70 fall=1 td=$&t2
-  meas tran t30 when y=$&y30 fall=1 td=$&t2
+meas tran tpk max_at y from=800n to=1799n
+if t2 > 790n & ypk > yfin & tpk > t2
+  meas tran ystart find y at=$&t2
+  let y50 = (ypk + yfin) / 2
+  meas tran t50 when y=$&y50 fall=1 td=$&tpk
+  let tslew = t2 + 90n
+  if t50 > tpk & t50 < tslew
+    let tslew = t50
+  end
+  meas tran yslew find y at=$&tslew
   let ey = abs(y - yfin)
   meas tran t10m when ey=10m cross=last from=$&t2 to=1799n
   meas tran t1m when ey=1m cross=last from=$&t2 to=1799n
@@ -327,8 +338,12 @@ if icheld > 0 & k4 > 0 & vsg > 0.8 & t2 > 790n & yfin > -1e3 & ypk > -1e3 & y90 
     let slew_ns = (tend - t2) * 1e9
     echo "slew_ns = $&slew_ns"
   end
-  if t30 > t70 & t70 > t2
-    let slew_v_per_ns = 0.4 * (ypk - yfin) / ((t30 - t70) * 1e9)
+  if ystart > -1e3 & ystart > yfin
+    let kick_ratio = (ypk - ystart) / (ystart - yfin)
+    echo "kick_ratio = $&kick_ratio"
+  end
+  if yslew > -1e3 & tslew > tpk
+    let slew_v_per_ns = (ypk - yslew) / ((tslew - tpk) * 1e9)
     echo "slew_v_per_ns = $&slew_v_per_ns"
   end
   if t1m > t10m & t10m > t2

@@ -19,14 +19,14 @@ COX_FF_UM2 = 3.9 * 8.854e-3 / 4.148e-3   # 1.8 V gate oxide, toxe 4.148 nm in th
 
 # The model reads exactly these, in this order.
 NAMES = ("vref_v", "cu_ff", "cf_ff", "cp_ff", "ota_gain_db", "ota_offset_mv", "slew_v_per_ns", "tau_ns",
-         "settle_ns", "noise_uv", "seed",
+         "kick_ratio", "settle_ns", "noise_uv", "seed",
          *[f"dac_unit_{index}" for index in range(COMPARATORS)],
          *[f"threshold_offset_{index}_mv" for index in range(COMPARATORS)])
 
 # Figures that each block run must print
 FIGURES = {
     "ota_ac": ("dc_gain_db",),
-    "ota_settle": ("slew_v_per_ns", "tau_ns", "p2_start_ns", "p2_end_ns", "error_mv"),
+    "ota_settle": ("slew_v_per_ns", "tau_ns", "kick_ratio", "p2_start_ns", "p2_end_ns", "error_mv"),
     "ota_op": ("ota_offset_mv",),
     "comparator": tuple(f"threshold_offset_{index}_mv" for index in range(COMPARATORS)),
     "noise": ("sampled_noise_uv", "bias_poly_noise_uv", "mim_ca_ff_um2", "mim_dw_um"),
@@ -231,6 +231,7 @@ def derive(figures, netlist_text, temp_c, vrefp, vrefn, fclk):
         "ota_offset_mv": _figure(figures, "ota_op", "ota_offset_mv"),
         "slew_v_per_ns": _figure(figures, "ota_settle", "slew_v_per_ns"),
         "tau_ns": _figure(figures, "ota_settle", "tau_ns"),
+        "kick_ratio": _figure(figures, "ota_settle", "kick_ratio"),
         "settle_ns": settle,
         "noise_uv": math.hypot(sampled, ktc_uv),
         "seed": NOISE_SEED,

@@ -14,11 +14,11 @@ module frontend (
 
   // PARAMETERS
   // One "name value" pair per line of the file named by +frontend_params; '#' starts a comment.
-  localparam int COUNT = 25;
+  localparam int COUNT = 26;
   string NAMES[COUNT];
   real    value[COUNT];
   bit     given[COUNT];
-  real    vref, cu, cf, cp, gain, offset, slew, tau, settle_time, noise;
+  real    vref, cu, cf, cp, gain, offset, slew, tau, kick, settle_time, noise;
   real    unit[7];
   real    threshold[7];
   integer seed;
@@ -62,7 +62,7 @@ module frontend (
 
     NAMES = '{
         "vref_v", "cu_ff", "cf_ff", "cp_ff", "ota_gain_db", "ota_offset_mv",
-        "slew_v_per_ns", "tau_ns", "settle_ns", "noise_uv", "seed",
+        "slew_v_per_ns", "tau_ns", "kick_ratio", "settle_ns", "noise_uv", "seed",
         "dac_unit_0", "dac_unit_1", "dac_unit_2", "dac_unit_3", "dac_unit_4", "dac_unit_5", "dac_unit_6",
         "threshold_offset_0_mv", "threshold_offset_1_mv", "threshold_offset_2_mv", "threshold_offset_3_mv",
         "threshold_offset_4_mv", "threshold_offset_5_mv", "threshold_offset_6_mv"};
@@ -78,6 +78,7 @@ module frontend (
     offset      = parameter_value("ota_offset_mv") * 1e-3;
     slew        = parameter_value("slew_v_per_ns");
     tau         = parameter_value("tau_ns");
+    kick        = parameter_value("kick_ratio");
     settle_time = parameter_value("settle_ns");
     noise       = parameter_value("noise_uv") * 1e-6;
     seed        = $rtoi(parameter_value("seed"));
@@ -86,7 +87,7 @@ module frontend (
       threshold[j] = cu * 7.0 / cf * (2.0 * (j - 3) / 7.0) * vref
                    + value[index_of($sformatf("threshold_offset_%0d_mv", j))] * 1e-3;
     end
-    if (cu <= 0 || cf <= 0 || cp < 0 || gain <= 1 || slew <= 0 || tau <= 0 || settle_time <= 0 || noise < 0)
+    if (cu <= 0 || cf <= 0 || cp < 0 || gain <= 1 || slew <= 0 || tau <= 0 || kick < 0 || settle_time <= 0 || noise < 0)
       $fatal(1, "frontend: a parameter is out of its physical range");
 
     y = 0.0;
@@ -94,16 +95,21 @@ module frontend (
   end
 
   // SETTLING
-  // The output slews until the error left is within the linear range, then settles with tau.
+  // Charge sharing first throws y against the step by kick_ratio times the step. The output then
+  // slews until the error left is within the linear range, and settles with tau.
   function automatic real settled(real step);
-    real size, linear, slewing;
-    size = (step < 0) ? -step : step;
+    real distance, size, linear, slewing, moved;
+    distance = step * (1.0 + kick);
+    size = (distance < 0) ? -distance : distance;
     linear = slew * tau;
-    if (size <= linear) return step * (1.0 - $exp(-settle_time / tau));
-    slewing = (size - linear) / slew;
-    if (slewing >= settle_time) return (step < 0) ? -slew * settle_time : slew * settle_time;
-    return (step < 0) ? -(size - linear * $exp(-(settle_time - slewing) / tau))
-                      : (size - linear * $exp(-(settle_time - slewing) / tau));
+    if (size <= linear) moved = distance * (1.0 - $exp(-settle_time / tau));
+    else begin
+      slewing = (size - linear) / slew;
+      if (slewing >= settle_time) moved = slew * settle_time;
+      else moved = size - linear * $exp(-(settle_time - slewing) / tau);
+      if (distance < 0) moved = -moved;
+    end
+    return moved - kick * step;
   endfunction
 
   // END OF PHASE 1: LATCH, SAMPLE, THEN PHASE 2

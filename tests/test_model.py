@@ -129,7 +129,7 @@ Cw0 SUMP gatep 2e-15
 def block_run_figures():
     return {
         "ota_ac": {"dc_gain_db": 73.5},
-        "ota_settle": {"slew_v_per_ns": 0.045, "tau_ns": 3.2, "p2_start_ns": 6.0, "p2_end_ns": 1.5, "error_mv": 0.01},
+        "ota_settle": {"slew_v_per_ns": 0.045, "tau_ns": 3.2, "kick_ratio": 0.7, "p2_start_ns": 6.0, "p2_end_ns": 1.5, "error_mv": 0.01},
         "ota_op": {"ota_offset_mv": -0.25},
         "comparator": {f"threshold_offset_{index}_mv": 0.25 * index - 1.0 for index in range(7)},
         "noise": {"sampled_noise_uv": 120.0, "bias_poly_noise_uv": 40.0, "mim_ca_ff_um2": 2.0, "mim_dw_um": 0.1},
@@ -149,6 +149,7 @@ def test_parameters_from_known_figures_and_capacitors():
     assert parameters["ota_gain_db"] == 73.5
     assert parameters["ota_offset_mv"] == -0.25
     assert parameters["settle_ns"] == pytest.approx(100.0 - 6.0 + 1.5)
+    assert parameters["kick_ratio"] == 0.7
     assert parameters["threshold_offset_0_mv"] == -1.0
     assert parameters["threshold_offset_6_mv"] == 0.5
     ktc = 1e6 * math.sqrt(2 * 1.380649e-23 * 300.15 / (7 * mean_unit * 1e-15))
@@ -198,3 +199,17 @@ def test_block_deck_takes_the_header_and_netlist_in_place_of_its_cells(tmp_path)
     assert "cells/ota.spice" not in text and ".subckt ota" not in text
     assert lines.index(".param vdd=1.62") > lines.index(".param vdd=1.8 vcmi=0.471")
     assert ".param fclk=5e6" not in text
+
+
+def test_kick_that_settles_leaves_the_ideal_transfer(tmp_path):
+    path = parameters_with(tmp_path, kick_ratio=0.7)
+    inputs = np.linspace(-0.99, 0.99, 23)
+    codes = model.model_codes(path, tmp_path / "run", inputs=inputs)
+    assert np.max(np.abs(codes - (227.5 + 224 * inputs))) <= 1.0
+
+
+def test_slow_slewing_with_a_kick_loses_codes(tmp_path):
+    # 0.002 V/ns moves y by 0.18 V in 90 ns, short of a full-scale step thrown back by the kick
+    path = parameters_with(tmp_path, slew_v_per_ns=0.002, tau_ns=10, kick_ratio=0.9)
+    codes = model.model_codes(path, tmp_path / "run", inputs=[-0.9, 0.9])
+    assert np.max(np.abs(codes - (227.5 + 224 * np.array([-0.9, 0.9])))) > 2

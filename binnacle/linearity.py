@@ -1,0 +1,195 @@
+import argparse
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import kit, model, sim
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
+RAMP_POINTS = 8192           # over +-1 V, 18 points a code
+OFFSET_POINTS = 2048         # over +-0.1 V, 23 points a code
+OFFSET_SEED = 1
+VREFP, VREFN, FCLK = 1.4, 0.4, 5e6   # as binnacle.sim composes a deck
+
+
+# TRANSFER
+
+def transitions(inputs, codes):
+    """Input at which each code is first reached on a rising ramp, from the first code to the last."""
+    inputs, codes = np.asarray(inputs, dtype=float), np.asarray(codes, dtype=int)
+    if np.any(np.diff(inputs) <= 0):
+        raise ValueError("the ramp must rise")
+    reached = np.maximum.accumulate(codes)
+    levels = {}
+    for code in range(int(reached[0]) + 1, int(reached[-1]) + 1):
+        index = int(np.argmax(reached >= code))
+        levels[code] = (inputs[index - 1] + inputs[index]) / 2
+    if len(levels) < 3:
+        raise ValueError("the ramp crosses fewer than three codes")
+    return levels
+
+
+def inl_dnl(inputs, codes):
+    """DNL and INL (LSB) of every code between the first and last transition, from a best-fit line
+    through the transitions. A code that the ramp skips has a DNL of -1."""
+    levels = transitions(inputs, codes)
+    steps = np.array(sorted(levels))
+    edges = np.array([levels[code] for code in steps])
+    slope, intercept = np.polyfit(steps, edges, 1)
+    dnl = np.diff(edges) / slope - 1
+    inl = (edges - (slope * steps + intercept)) / slope
+    return steps, dnl, inl, slope
+
+
+def offset_mv(inputs, codes):
+    """Input-referred offset of a best-fit line against the ideal CODE = 227.5 + 224 u."""
+    slope, intercept = np.polyfit(np.asarray(inputs, dtype=float), np.asarray(codes, dtype=float), 1)
+    return 1e3 * (intercept - 227.5) / slope
+
+
+# ONE CORNER
+
+def corner_run(corner, folder, log):
+    folder = Path(folder) / corner
+    figures = model.block_figures(folder / "blocks", lambda deck: sim.compose(deck, corner),
+                                  log=lambda line: log(f"{corner}: {line}"))
+    netlist = "\n".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in ("sampler", "ota"))
+    temp = kit.conditions(corner)[2]
+    parameters, details = model.derive(figures, netlist, temp, VREFP, VREFN, FCLK)
+    path = folder / "frontend.params"
+    model.write_parameters(parameters, path)
+
+    # Offset of one mismatch seed of the OTA, for the comparison of chopped and held states
+    seeded, _ = model.run_deck("ota_op", sim.compose(model.BENCHES / "ota_op.sp", corner, OFFSET_SEED),
+                               folder / f"seed{OFFSET_SEED}")
+    seeded_parameters = dict(parameters, ota_offset_mv=seeded["ota_offset_mv"])
+    seeded_path = folder / "frontend_seed.params"
+    model.write_parameters(seeded_parameters, seeded_path)
+
+    ramp = np.linspace(-1.0, 1.0, RAMP_POINTS)
+    codes = model.model_codes(path, folder / "ramp", inputs=ramp)
+    steps, dnl, inl, lsb = inl_dnl(ramp, codes)
+
+    near = np.linspace(-0.1, 0.1, OFFSET_POINTS)
+    offsets = {"chopped": offset_mv(near, model.model_codes(path, folder / "offset", inputs=near))}
+    for name, chop in (("seed_chopped", None), ("seed_held_0", 0), ("seed_held_1", 1)):
+        codes_near = model.model_codes(seeded_path, folder / f"offset_{name}", inputs=near, chop=chop)
+        offsets[name] = offset_mv(near, codes_near)
+    log(f"{corner}: done")
+    return {"parameters": parameters, "details": details, "steps": steps, "dnl": dnl, "inl": inl,
+            "lsb_mv": 1e3 * lsb, "ota_offset_seed_mv": seeded["ota_offset_mv"], "offsets": offsets}
+
+
+# REPORT
+
+def plot(results, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.0, 4.6), sharex=True)
+    for corner, result in results.items():
+        top.plot(result["steps"][:-1], result["dnl"], linewidth=0.6, label=corner)
+        bottom.plot(result["steps"], result["inl"], linewidth=0.6, label=corner)
+    top.set_ylabel("DNL (LSB)")
+    bottom.set_ylabel("INL (LSB)")
+    bottom.set_xlabel("CODE")
+    top.set_title("model with block parameters from the schematic at each corner (made by make linearity)", fontsize=8)
+    top.legend(fontsize=7, ncol=5)
+    for axis in (top, bottom):
+        axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(png, dpi=80)
+
+
+def commit():
+    done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise RuntimeError("git describe failed")
+    return done.stdout.strip()
+
+
+def report(results, text_path, png_name):
+    lines = [
+        "Model linearity",
+        "===============",
+        "",
+        f"Generated by ``make linearity`` (binnacle/linearity.py) at commit {commit()}. Do not edit by hand.",
+        "",
+        "The model runs with the controller over a ramp of {0} DC inputs from -1 V to +1 V. Its".format(RAMP_POINTS),
+        "parameters come from block runs on the schematic at each corner (binnacle.sim), as the model",
+        "bench derives them. DNL and INL are taken from the code transitions against their best-fit line.",
+        f"The noise figure is an estimate from .noise and kT/C, because ngspice has no periodic noise analysis.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - corner",
+        "     - OTA gain (dB)",
+        "     - slew (V/ns)",
+        "     - tau (ns)",
+        "     - noise (uV rms)",
+        "     - codes",
+        "     - worst DNL (LSB)",
+        "     - worst INL (LSB)",
+    ]
+    for corner, result in results.items():
+        parameters = result["parameters"]
+        worst_dnl = result["dnl"][np.argmax(np.abs(result["dnl"]))]
+        worst_inl = result["inl"][np.argmax(np.abs(result["inl"]))]
+        lines += [f"   * - {corner}", f"     - {parameters['ota_gain_db']:.1f}",
+                  f"     - {parameters['slew_v_per_ns']:.4f}", f"     - {parameters['tau_ns']:.2f}",
+                  f"     - {parameters['noise_uv']:.0f}", f"     - {result['steps'][0]} to {result['steps'][-1]}",
+                  f"     - {worst_dnl:+.3f}", f"     - {worst_inl:+.3f}"]
+    lines += [
+        "",
+        "The offset is read from a best-fit line over {0} inputs from -0.1 V to +0.1 V. The OTA's".format(OFFSET_POINTS),
+        f"nominal offset is that of ota_op at the corner. For the comparison of chopping with a chopper",
+        f"held in one state, the OTA offset of mismatch seed {OFFSET_SEED} (ota_op, schematic) replaces it.",
+        "The held states are a model-only comparison: the testbench drives the model's chop input from",
+        "a constant, and the product has no such switch.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - corner",
+        "     - chopped, nominal (mV)",
+        f"     - OTA offset, seed {OFFSET_SEED} (mV)",
+        "     - chopped (mV)",
+        "     - held at 0 (mV)",
+        "     - held at 1 (mV)",
+    ]
+    for corner, result in results.items():
+        offsets = result["offsets"]
+        lines += [f"   * - {corner}", f"     - {offsets['chopped']:+.3f}", f"     - {result['ota_offset_seed_mv']:+.3f}",
+                  f"     - {offsets['seed_chopped']:+.3f}", f"     - {offsets['seed_held_0']:+.3f}",
+                  f"     - {offsets['seed_held_1']:+.3f}"]
+    lines += ["", f".. image:: {png_name}", ""]
+    Path(text_path).write_text("\n".join(lines))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="model INL, DNL and offsets at the five corners, outside sign-off")
+    parser.add_argument("png")
+    parser.add_argument("text")
+    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--out", default="build/linearity")
+    arguments = parser.parse_args()
+
+    def one(corner):
+        return corner_run(corner, arguments.out, lambda line: print(line, flush=True))
+
+    with ThreadPoolExecutor(arguments.jobs) as pool:
+        results = dict(zip(CORNERS, pool.map(one, CORNERS)))
+    plot(results, arguments.png)
+    report(results, arguments.text, Path(arguments.png).name)
+    for corner, result in results.items():
+        print(f"{corner}: worst DNL {np.max(np.abs(result['dnl'])):.3f}, worst INL {np.max(np.abs(result['inl'])):.3f} LSB, "
+              f"offsets {', '.join(f'{name} {value:+.3f} mV' for name, value in result['offsets'].items())}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
