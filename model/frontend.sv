@@ -114,8 +114,11 @@ module frontend (
 
   // END OF PHASE 1: LATCH, SAMPLE, THEN PHASE 2
   // With the SUM node at -y/A plus the offset, charge balance on SUM gives the leak and gain error.
+  // An output short of its target when phase 2 ends leaves SUM off by the feedback factor times
+  // that error, and only the charge this leaves on the units is lost. The hold phase settles the
+  // rest, so y keeps the loss share of the phase-2 error.
   always @(negedge clk) begin
-    real u, sampled, denominator, leak, target, polarity, charge;
+    real u, sampled, denominator, leak, target, polarity, charge, loss;
 
     for (int j = 0; j < 7; j++) thermo[j] = preset ? (j < 4) : (y > threshold[j]);
 
@@ -132,7 +135,8 @@ module frontend (
       for (int j = 0; j < 7; j++)
         charge += cu * unit[j] * (u - (thermo[j] ? vref : -vref) - polarity * offset);
       target = leak * y + charge / denominator;
-      y = y + settled(target - y);
+      loss = sampled / (cf + sampled + cp);
+      y = target - loss * (target - y - settled(target - y));
     end
   end
 

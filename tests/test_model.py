@@ -213,3 +213,12 @@ def test_slow_slewing_with_a_kick_loses_codes(tmp_path):
     path = parameters_with(tmp_path, slew_v_per_ns=0.002, tau_ns=10, kick_ratio=0.9)
     codes = model.model_codes(path, tmp_path / "run", inputs=[-0.9, 0.9])
     assert np.max(np.abs(codes - (227.5 + 224 * np.array([-0.9, 0.9])))) > 2
+
+
+def test_output_that_never_moves_in_phase_2_loses_a_third_of_each_step(tmp_path):
+    # With Cp = 0 the units keep Cu_tot / (Cf + Cu_tot) = 1/3 of the charge. The loss scales the
+    # input and the reference alike, so the conversion gain stays and CODE stays within a code.
+    path = parameters_with(tmp_path, slew_v_per_ns=1e-9, tau_ns=1000)
+    inputs = np.linspace(-0.9, 0.9, 9)
+    codes = model.model_codes(path, tmp_path / "run", inputs=inputs)
+    assert np.max(np.abs(codes - (227.5 + 224 * inputs))) <= 1.5
