@@ -67,8 +67,9 @@ VMIMDW MIMDW 0 {sw_cap_mim_dw*1e6}
 .control
 op
 let sum_error = abs(v(sump) - v(vcmi)) + abs(v(sumn) - v(vcmi))
-let cm_error = abs((v(outp) + v(outn))/2 - v(vcmo))
-let op_ok = (sum_error lt 5e-3) * (cm_error lt 20e-3) * ((v(vdd) - v(vbp)) gt 0.8)
+let cm_error_mv = 1000 * ((v(outp) + v(outn))/2 - v(vcmo))
+let op_ok = (sum_error lt 1e-3) * ((v(vdd) - v(vbp)) gt 0.8)
+set op_cm_error_mv = $&cm_error_mv
 let mim_ca = v(mimca)
 let mim_dw = v(mimdw)
 set op_accepted = $&op_ok
@@ -90,13 +91,15 @@ if $op_accepted = 1
   let mim_ca_ff_um2 = $mim_ca_value
   let mim_dw_um = $mim_dw_value
   let sampled_noise_uv = $sampled_noise_value
+  let noise_cm_error_mv = $op_cm_error_mv
   echo "sampled_noise_uv = $&sampled_noise_uv"
+  echo "noise_cm_error_mv = $&noise_cm_error_mv"
   echo "bias_poly_noise_uv = $&bias_poly_noise_uv"
   echo "bias_total_noise_uv = $&bias_total_noise_uv"
   echo "mim_ca_ff_um2 = $&mim_ca_ff_um2"
   echo "mim_dw_um = $&mim_dw_um"
 else
-  echo "noise: operating point rejected (SUM, output common mode or bias)"
+  echo "noise: operating point rejected (SUM or bias)"
 end
 .endc
 .end

@@ -79,8 +79,9 @@ def corner_run(corner, folder, log):
     for name, chop in (("seed_chopped", None), ("seed_held_0", 0), ("seed_held_1", 1)):
         codes_near = model.model_codes(seeded_path, folder / f"offset_{name}", inputs=near, chop=chop)
         offsets[name] = offset_mv(near, codes_near)
+    sndr = model.tone_sndr_db(path, folder / "tone", VREFP - VREFN, FCLK)
     log(f"{corner}: done")
-    return {"parameters": parameters, "details": details, "steps": steps, "dnl": dnl, "inl": inl,
+    return {"sndr_db": sndr, "parameters": parameters, "details": details, "steps": steps, "dnl": dnl, "inl": inl,
             "lsb_mv": 1e3 * lsb, "ota_offset_seed_mv": seeded["ota_offset_mv"], "offsets": offsets}
 
 
@@ -122,6 +123,7 @@ def report(results, text_path, png_name):
         "The model runs with the controller over a ramp of {0} DC inputs from -1 V to +1 V. Its".format(RAMP_POINTS),
         "parameters come from block runs on the schematic at each corner (binnacle.sim), as the model",
         "bench derives them. DNL and INL are taken from the code transitions against their best-fit line.",
+        "The SNDR is that of the model bench's tone with the same parameters.",
         f"The noise figure is an estimate from .noise and kT/C, because ngspice has no periodic noise analysis.",
         "",
         ".. list-table::",
@@ -135,6 +137,7 @@ def report(results, text_path, png_name):
         "     - codes",
         "     - worst DNL (LSB)",
         "     - worst INL (LSB)",
+        "     - SNDR (dB)",
     ]
     for corner, result in results.items():
         parameters = result["parameters"]
@@ -143,7 +146,7 @@ def report(results, text_path, png_name):
         lines += [f"   * - {corner}", f"     - {parameters['ota_gain_db']:.1f}",
                   f"     - {parameters['slew_v_per_ns']:.4f}", f"     - {parameters['tau_ns']:.2f}",
                   f"     - {parameters['noise_uv']:.0f}", f"     - {result['steps'][0]} to {result['steps'][-1]}",
-                  f"     - {worst_dnl:+.3f}", f"     - {worst_inl:+.3f}"]
+                  f"     - {worst_dnl:+.3f}", f"     - {worst_inl:+.3f}", f"     - {result['sndr_db']:.2f}"]
     lines += [
         "",
         "The offset is read from a best-fit line over {0} inputs from -0.1 V to +0.1 V. The OTA's".format(OFFSET_POINTS),

@@ -258,7 +258,8 @@ def write_parameters(parameters, path):
 
 def model_codes(parameters_path, folder, inputs=None, amplitude=None, frequency=None, conversions=None, chop=None):
     """CODEs of the model with the controller: one per DC input, or `conversions` of a tone."""
-    folder = Path(folder)
+    # vvp runs inside the folder, so the folder is made absolute for the image path.
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     plusargs = [f"frontend_params={Path(parameters_path).resolve()}", "codes=codes.txt"]
     if inputs is not None:
