@@ -289,10 +289,9 @@ end
 * Settling figures for the model
 * The kick ratio is the peak's distance from y before the step over the step itself.
 * The slew rate is the mean slope from the kick's peak to half-way to the final value, or to 90 ns
-* after P2I rises if that comes first. A slow OTA's slope after the phase would have ended is
-* steeper than within it, so it is not used. The time constant comes from the last times the
-* error leaves 10 mV and 1 mV. The converter's phase 2 lasts from P2I rising after the CLK fall
-* to P2I falling after the CLK rise.
+* after P2I rises if that comes first, so a slow OTA is read within the phase that the converter
+* gives it. The time constant comes from the last times the error leaves 10 mV and 1 mV. The
+* converter's phase 2 lasts from P2I rising after the CLK fall to P2I falling after the CLK rise.
 let tpk = -1
 let t50 = -1
 let ystart = -1e3

@@ -310,3 +310,41 @@ Run cost and operating points
   CODE 295 in each. The phase non-overlap stays at least 3.65 ns and the settling error at
   0.082 mV at ff_hot. The OTA's chopper switches (4 and 10 um at L = 0.15 um) keep their size,
   because they switch once per conversion and the OTA is drawn.
+
+Model
+-----
+
+The model's figures are from ``signoff sim signoff/binnacle.toml model`` (extracted OTA) unless
+the entry names the schematic.
+
+- **The model slewed a smaller step than the transistors.** The first model started each phase 2
+  from y, but charge sharing first throws y against the step, by 0.38 V for the full-scale step
+  at tt (ota_settle, extracted), so the OTA slews 0.95 V, not 0.571 V. With the tail's gate on
+  VCP (schematic, ss_cold) the step was still 857 mV from its end 90 ns into phase 2, against
+  about 0.35 V by the model's equations. The model now throws y by kick_ratio times the step, which ota_settle
+  measures (0.67 at tt, 0.89 with that fault).
+- **The whole phase-2 error stayed in y.** With the kick, the same fault gave 3 dB of SNDR,
+  because the model kept y where phase 2 left it. Only the charge left on the units when phase 2
+  ends is lost, Cu_tot / (Cf + Cu_tot + Cp) of the output's error (about 0.2), and the hold phase
+  settles the rest. With that share the fault's parameters give 52.7 dB. The hold phase is
+  assumed to complete.
+- **Gate capacitance 1000 times low in the Cp estimate.** Cox was written in fF/um2 with the oxide
+  thickness in nm, which gave 1.25 fF for the input pair in the first run at tt. It is now
+  8.32 fF/um2 (1.25 pF for the pair's gates), and a test holds its value.
+- **The noise bench rejected a faulted OTA.** It required the output common mode within 20 mV of
+  VCMO, and with the tail's gate on VCP the DC servo left it 57 mV low at ss_cold, so the model
+  bench stopped with no figure, which a fault run cannot count. The bench now accepts the
+  operating point as ota_ac does (SUM at VCMI and the bias on) and prints the common-mode error.
+- **A fault in cells/ota.spice alone does not reach the converter's benches.** They simulate the
+  OTA extracted from the GDS that layout/ota.py draws. With the tail's gate moved to VCP in the
+  schematic only, ota_ac at ss_cold still gave 73.7 dB and 40.7 MHz, the unpatched figures,
+  against 72.6 dB and 4.1 MHz for the patched schematic. The planted OTA fault therefore patches
+  the layout script as well.
+- **No plausible OTA slip that we tried takes the model's SNDR below 48 dB.** Incomplete linear
+  settling is a gain error common to the input and the reference, and the leak of finite gain is
+  small over 64 cycles. In the model alone (ideal set otherwise) the OTA gain must fall to about
+  15 dB (14 dB gives 46.5 dB of SNDR, 20 dB gives 51.6 dB), or the slew rate below about
+  0.002 V/ns with a kick of 0.9 and Cp of 1.33 pF (0.0015 V/ns gives 45.5 dB, 0.0025 V/ns gives
+  52.7 dB), before the SNDR drops under 48 dB. The tail on VCP (extracted, ss_cold) gives 0.0049 V/ns, a 56 ns time constant and
+  57.9 dB of gain, and the model still gives 53.3 dB. The fault is caught by the settling row
+  instead (602 mV at 90 ns against 2 mV), which the fault entry names.

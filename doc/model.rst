@@ -1,0 +1,103 @@
+Real-number model
+=================
+
+The model (``model/frontend.sv``) describes the sampler, the chopped integrator and the flash in
+real numbers, and runs with the controller's RTL (``rtl/controller.sv``) in Icarus. The testbench
+``model/converter_tb.sv`` drives a tone or a list of DC inputs and writes one CODE per
+conversion. Records too long for transistors use it: the SNDR row, the model's agreement with
+the transistors, and the linearity over every code.
+
+Operation
+---------
+
+The model acts at each falling CLK edge, which ends phase 1. The flash compares y with its
+thresholds g (2j/7) Vref plus each comparator's offset, and u is sampled with its noise. In
+phase 2 the seven units deliver (Cu_j/Cf)(u -+ Vref - the OTA offset), the offset changing sign
+with CHOP.
+
+- Charge balance on SUM with the OTA's finite gain gives the integrator's leak and gain error.
+  Cp, the parasitic capacitance at SUM, enters there.
+- The charge-sharing kick throws y against the step by kick_ratio times the step when phase 2
+  starts. The output then slews at the slew rate until the error left is within the linear
+  range, and settles with tau for the rest of the settling window.
+- An output short of its target when phase 2 ends leaves SUM off by the feedback factor times
+  the error. Only the charge that this leaves on the units is lost, a share
+  Cu_tot / (Cf + Cu_tot + Cp) of the error, because the hold phase settles the rest. We assume
+  that the hold phase completes, which flatters a very slow OTA.
+
+Parameters
+----------
+
+The model reads 26 parameters from the file named by ``+frontend_params``. A missing, repeated,
+unknown or garbled parameter stops it. ``tests/cases/ideal.params`` is the ideal set.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+     - source in the model bench
+   * - vref_v
+     - VREFP - VREFN
+     - the corner's parameters
+   * - cu_ff, dac_unit_0 to 6
+     - mean unit and each unit relative to it
+     - cap_mim_m3_1 w and l of the sampler in signoff's netlist, with the kit's area capacitance
+       and edge growth at the corner (printed by the noise bench)
+   * - cf_ff
+     - feedback capacitor per side
+     - as the units
+   * - cp_ff
+     - parasitic at one SUM node
+     - estimate: the pair's gates at 2/3 Cox W L (toxe 4.148 nm), the extracted wiring on SUMP
+       and GATEP, and the sampler's wire-load estimate on SUM. Switch junctions are left out.
+   * - ota_gain_db
+     - OTA DC gain
+     - ota_ac, dc_gain_db
+   * - ota_offset_mv
+     - OTA offset, input-referred, sign flips with CHOP
+     - ota_op, ota_offset_mv
+   * - slew_v_per_ns
+     - slew rate of y
+     - ota_settle: mean slope from the kick's peak to half-way to the final value, or to 90 ns
+       into phase 2 if that comes first
+   * - tau_ns
+     - linear settling time constant
+     - ota_settle: last times the error leaves 10 mV and 1 mV
+   * - kick_ratio
+     - kick over step
+     - ota_settle: peak distance from y before the step over the step
+   * - settle_ns
+     - settling window of phase 2
+     - half a clock period less the delay from the CLK fall to P2I rising, plus the delay from
+       the CLK rise to P2I falling (ota_settle)
+   * - noise_uv
+     - input-referred noise per sample, rms
+     - estimate: .noise of the integration network (``benches/noise.sp``) and kT/C of phase 1
+   * - seed
+     - seed of the noise source
+     - fixed at 1
+   * - threshold_offset_0_mv to 6
+     - comparator threshold offsets at y
+     - comparator bench, threshold search
+
+ngspice has no periodic noise analysis, so the noise of this clocked circuit is an estimate. The
+noise bench holds the sampler, the OTA, the bias and the ladder at their phase-2 levels with the
+preset code, and integrates the noise of the charge that the units keep when phase 2 ends, over
+7 Cu, from 1 kHz to 10 GHz. The units' kT/C of phase 1, 2kT/(7 Cu) differential, is added in
+power. The bench also checks that the bias cell's res_high_po resistors make thermal noise at
+VBN. No KLU is used in it, because KLU breaks .noise.
+
+Model bench
+-----------
+
+The ``model`` command bench runs ota_ac, ota_settle, ota_op, the comparator bench and the noise
+bench one after the other, through signoff's header and netlist at the corner that signoff sets,
+so the OTA is the extracted one. It prints each parameter as ``param_NAME`` and writes the file
+to its run folder, then runs the model over 2048 conversions of a 998.76 Hz tone (27 cycles) at
+-1 dBFS (0.891 V) and prints ``sndr_db`` from a coherent FFT. A figure that a block run does not
+print fails the bench.
+
+dc_transfer runs the same block simulations and the model at its five DC inputs after the five
+conversions, and prints each model code and ``model_diff_codes``, the worst difference from the
+transistors' codes.

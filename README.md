@@ -138,6 +138,7 @@ Other targets:
 | `make gmid` | sweeps the gm/ID tables into `build/gmid` and redraws `doc/gmid.png` |
 | `make crossed` | runs the short benches at the ten crossed corners and rewrites `doc/crossed.rst` |
 | `make ota-offset` | the OTA's input-referred offset over 10 mismatch seeds at ss_hot |
+| `make linearity` | the model's INL, DNL, SNDR and offsets at the five corners from block runs on the schematic, rewriting `doc/model_linearity.rst` and `doc/model_linearity.png` |
 | `make guesses` | regenerates the conversion's starting guesses (`benches/guesses.inc`) after a change of a cell |
 | `make schematic` | every converter bench with the OTA's schematic, for the comparison above (it exits 1 while the model's rows have no value) |
 | `make tables` | `doc/figures.rst` from the last sign-off run and the schematic run |
@@ -151,5 +152,7 @@ or without the sign-off command with `python3 -m binnacle.sim benches/BENCH.sp -
 - `doc/datasheet.rst`: pins, operation and figures.
 - `doc/figures.rst`: every row at every corner, extracted and schematic.
 - `doc/crossed.rst`: the short benches at the crossed corners.
+- `doc/model.rst`: the real-number model, its parameters and the model bench.
+- `doc/model_linearity.rst`: the model's linearity and offsets at the five corners.
 - `doc/design_review.rst`: the review of the plan and what covers each finding.
 - `doc/failures.rst`: design failures met, with cause and fix.
