@@ -312,6 +312,7 @@ def signoff_parameters(folder):
         print(f"{name} = {value:.6g}")
     print(f"settle_error_mv = {figures['ota_settle']['error_mv']:.6g}")
     print(f"bias_poly_noise_uv = {figures['noise']['bias_poly_noise_uv']:.6g}")
+    print("noise_uv is an estimate from .noise and kT/C: ngspice has no periodic noise analysis")
     for name in NAMES:
         print(f"param_{name} = {parameters[name]:.9g}")
     path = Path(folder) / "frontend.params"
