@@ -101,3 +101,63 @@ print fails the bench.
 dc_transfer runs the same block simulations and the model at its five DC inputs after the five
 conversions, and prints each model code and ``model_diff_codes``, the worst difference from the
 transistors' codes.
+
+Results
+-------
+
+We ran the model bench with ``signoff sim signoff/binnacle.toml model --corner CORNER`` at tt,
+ss_cold and ff_cold (extracted OTA, the other blocks from their schematics). The CPU seconds are
+those of one thread on the 8-core machine, with two to three other simulations beside the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - SNDR (dB)
+     - OTA gain (dB)
+     - slew (V/ns)
+     - tau (ns)
+     - kick
+     - noise (uV rms)
+     - CPU (s)
+   * - tt
+     - 53.86
+     - 73.7
+     - 0.0447
+     - 3.29
+     - 0.66
+     - 165
+     - 257
+   * - ss_cold
+     - 53.86
+     - 73.7
+     - 0.0311
+     - 3.56
+     - 0.75
+     - 136
+     - 320
+   * - ff_cold
+     - 53.86
+     - 74.1
+     - 0.0504
+     - 2.46
+     - 0.63
+     - 116
+     - 317
+
+At tt the CPU time splits into ota_settle 143 s, the comparator bench 71 s, ota_op 19 s, the
+model's tone 14 s, ota_ac 3 s and the noise bench 3 s. At ff_cold ota_ac and the noise bench take
+26 and 24 s, because their operating points converge slowly at -40 C. The SNDR is that of the
+quantization (53.8 dB for an ideal loop), since the noise of about 0.17 mV a sample averages to
+about 20 uV over a conversion and every step settles.
+
+``make linearity`` (``doc/model_linearity.rst``) gives the same SNDR at all five corners from
+block runs on the schematic, with DNL and INL within the ramp's resolution and the chopper
+cancelling an OTA offset of 0.48 mV (mismatch seed 1) to 0.01 mV.
+
+The planted OTA fault (``tests/faults/tail_on_vcp.patch``) moves the tail's gate to VCP in the
+schematic and the layout script. At ss_cold (extracted) the model bench then reads 57.9 dB of
+gain, 0.0049 V/ns, a 56 ns time constant and a kick of 0.81, and the largest step is still 602 mV
+from its end 90 ns into phase 2. The model's SNDR moves from 53.86 to 53.30 dB only, because
+incomplete settling is a gain error common to the input and the reference. The fault is
+therefore caught by the settling row.
