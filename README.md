@@ -44,8 +44,10 @@ drawn and extracted, and every other block is simulated from its schematic.
 
 The OTA is drawn (`layout/ota.py`), passes DRC and LVS, and is simulated from Magic's
 extraction with its wiring capacitance. Every other block is simulated from its schematic with
-junction areas and estimated wire loads, in ngspice 45 with the SKY130 models. The model and
-controller rows are not built yet and stand in `signoff/pending`.
+junction areas and estimated wire loads, in ngspice 45 with the SKY130 models. The controller
+rows are not built yet and stand in `signoff/pending`. The model's rows were not part of the CI
+run below. `signoff sim` gives a model SNDR of 53.86 dB at tt, ss_cold and ff_cold and no code of
+difference between the model and the transistors at tt (`doc/model.rst`).
 
 The table gives the worst figure of each row over its corners. The extracted column comes from
 the CI run of commit 44b4cae (`bash .ci/run` in a clean clone, `signoff run signoff/binnacle.toml`).
@@ -75,8 +77,8 @@ gives every corner of both runs, and `doc/dc_transfer.png` the code errors of th
 | native switch on-resistance | at most 50 kohm | 10.6 kohm, ss_cold | 10.6 kohm, ss_cold | switches |
 | phase non-overlap | at least 3 ns | 3.67 ns, ff_hot | 3.67 ns, ff_hot | phases |
 | phase non-overlap, both supply ends | at least 3 ns | 3.65 ns, ff_hot at 1.62 V | 3.65 ns, ff_hot at 1.62 V | phases |
-| model SNDR | at least 48 dB | not built | | model |
-| model against transistors | at most 2 codes | not built | | dc_transfer |
+| model SNDR | at least 48 dB | not in that run | | model |
+| model against transistors | at most 2 codes | not in that run | | dc_transfer |
 | controller bench, reset test, slack, routing | 0 failures, 0 unknowns, no negative slack, 0 violations | not built | | controller_bench, controller_flow |
 
 The five DC inputs (-0.9, -0.45, 0, +0.45, +0.9 V) give codes 26, 127, 228, 328 and 429 at every
