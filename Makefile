@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # The sign-off command starts the project's own scripts as python3, so the environment comes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl layout layout-plot gmid convert test signoff check plots tables schematic guesses crossed ota-offset controller-bench flow clean
+.PHONY: all venv rtl layout layout-plot gmid convert test signoff check plots tables schematic guesses crossed ota-offset controller-bench flow linearity clean
 
 all: venv rtl gmid
 
@@ -82,6 +82,10 @@ ota-offset: venv
 # The controller through the stock OpenROAD flow, with its slack, routing and power
 flow: venv
 	$(PYTHON) -m binnacle.flow build/flow --cores 2
+
+# Model INL, DNL and offsets at the five corners, from block runs by hand, three ngspice runs at a time, outside CI
+linearity: venv rtl
+	$(PYTHON) -m binnacle.linearity doc/model_linearity.png doc/model_linearity.rst --jobs 3 --out build/linearity
 
 clean:
 	rm -rf build

@@ -286,6 +286,36 @@ if t1 > 1790n & t1e > t1
   meas tran tk when ek=2m cross=last from=$&t1 to=$&t1e
 end
 
+* Settling figures for the model
+* The kick ratio is the peak's distance from y before the step over the step itself.
+* The slew rate is the mean slope from the kick's peak to half-way to the final value, or to 90 ns
+* after P2I rises if that comes first, so a slow OTA is read within the phase that the converter
+* gives it. The time constant comes from the last times the error leaves 10 mV and 1 mV. The
+* converter's phase 2 lasts from P2I rising after the CLK fall to P2I falling after the CLK rise.
+let tpk = -1
+let t50 = -1
+let ystart = -1e3
+let yslew = -1e3
+let tslew = -1
+let t10m = -1
+let t1m = -1
+let t2e = -1
+meas tran t2e when v(p2i)=$&half fall=1 td=1790n
+meas tran tpk max_at y from=800n to=1799n
+if t2 > 790n & ypk > yfin & tpk > t2
+  meas tran ystart find y at=$&t2
+  let y50 = (ypk + yfin) / 2
+  meas tran t50 when y=$&y50 fall=1 td=$&tpk
+  let tslew = t2 + 90n
+  if t50 > tpk & t50 < tslew
+    let tslew = t50
+  end
+  meas tran yslew find y at=$&tslew
+  let ey = abs(y - yfin)
+  meas tran t10m when ey=10m cross=last from=$&t2 to=1799n
+  meas tran t1m when ey=1m cross=last from=$&t2 to=1799n
+end
+
 if icheld > 0 & k4 > 0 & vsg > 0.8 & t2 > 790n & yfin > -1e3 & ypk > -1e3 & y90 > -1e3 & splo > -1e3 & snlo > -1e3 & sphi > -1e3 & snhi > -1e3
   let error_mv = 1000 * abs(y90 - yfin)
   let y_peak_v = ypk
@@ -306,6 +336,24 @@ if icheld > 0 & k4 > 0 & vsg > 0.8 & t2 > 790n & yfin > -1e3 & ypk > -1e3 & y90 
   if tend > t2
     let slew_ns = (tend - t2) * 1e9
     echo "slew_ns = $&slew_ns"
+  end
+  if ystart > -1e3 & ystart > yfin
+    let kick_ratio = (ypk - ystart) / (ystart - yfin)
+    echo "kick_ratio = $&kick_ratio"
+  end
+  if yslew > -1e3 & tslew > tpk
+    let slew_v_per_ns = (ypk - yslew) / ((tslew - tpk) * 1e9)
+    echo "slew_v_per_ns = $&slew_v_per_ns"
+  end
+  if t1m > t10m & t10m > t2
+    let tau_ns = (t1m - t10m) * 1e9 / ln(10)
+    echo "tau_ns = $&tau_ns"
+  end
+  if t2e > 1800n
+    let p2_start_ns = (t2 - 800n) * 1e9
+    let p2_end_ns = (t2e - 1800n) * 1e9
+    echo "p2_start_ns = $&p2_start_ns"
+    echo "p2_end_ns = $&p2_end_ns"
   end
   if yend > -1e3 & ekmax >= 0
     if ekmax < 2m

@@ -44,8 +44,10 @@ drawn and extracted, and every other block is simulated from its schematic.
 
 The OTA is drawn (`layout/ota.py`), passes DRC and LVS, and is simulated from Magic's
 extraction with its wiring capacitance. Every other block is simulated from its schematic with
-junction areas and estimated wire loads, in ngspice 45 with the SKY130 models. The model and
-controller rows are not built yet and stand in `signoff/pending`.
+junction areas and estimated wire loads, in ngspice 45 with the SKY130 models. The controller
+rows are not built yet and stand in `signoff/pending`. The model's rows were not part of the CI
+run below. `signoff sim` gives a model SNDR of 53.86 dB at tt, ss_cold and ff_cold and no code of
+difference between the model and the transistors at tt (`doc/model.rst`).
 
 The table gives the worst figure of each row over its corners. The extracted column comes from
 the CI run of commit 44b4cae (`bash .ci/run` in a clean clone, `signoff run signoff/binnacle.toml`).
@@ -75,8 +77,8 @@ gives every corner of both runs, and `doc/dc_transfer.png` the code errors of th
 | native switch on-resistance | at most 50 kohm | 10.6 kohm, ss_cold | 10.6 kohm, ss_cold | switches |
 | phase non-overlap | at least 3 ns | 3.67 ns, ff_hot | 3.67 ns, ff_hot | phases |
 | phase non-overlap, both supply ends | at least 3 ns | 3.65 ns, ff_hot at 1.62 V | 3.65 ns, ff_hot at 1.62 V | phases |
-| model SNDR | at least 48 dB | not built | | model |
-| model against transistors | at most 2 codes | not built | | dc_transfer |
+| model SNDR | at least 48 dB | not in that run | | model |
+| model against transistors | at most 2 codes | not in that run | | dc_transfer |
 | controller bench, reset test, slack, routing | 0 failures, 0 unknowns, no negative slack, 0 violations | not built | | controller_bench, controller_flow |
 
 The five DC inputs (-0.9, -0.45, 0, +0.45, +0.9 V) give codes 26, 127, 228, 328 and 429 at every
@@ -138,6 +140,7 @@ Other targets:
 | `make gmid` | sweeps the gm/ID tables into `build/gmid` and redraws `doc/gmid.png` |
 | `make crossed` | runs the short benches at the ten crossed corners and rewrites `doc/crossed.rst` |
 | `make ota-offset` | the OTA's input-referred offset over 10 mismatch seeds at ss_hot |
+| `make linearity` | the model's INL, DNL, SNDR and offsets at the five corners from block runs on the schematic, rewriting `doc/model_linearity.rst` and `doc/model_linearity.png` |
 | `make guesses` | regenerates the conversion's starting guesses (`benches/guesses.inc`) after a change of a cell |
 | `make schematic` | every converter bench with the OTA's schematic, for the comparison above (it exits 1 while the model's rows have no value) |
 | `make flow` | runs the controller through the stock OpenROAD flow (sky130hd) into `build/flow` and prints its slack, routing violations, power and cells |
@@ -152,5 +155,7 @@ or without the sign-off command with `python3 -m binnacle.sim benches/BENCH.sp -
 - `doc/datasheet.rst`: pins, operation and figures.
 - `doc/figures.rst`: every row at every corner, extracted and schematic.
 - `doc/crossed.rst`: the short benches at the crossed corners.
+- `doc/model.rst`: the real-number model, its parameters and the model bench.
+- `doc/model_linearity.rst`: the model's linearity and offsets at the five corners.
 - `doc/design_review.rst`: the review of the plan and what covers each finding.
 - `doc/failures.rst`: design failures met, with cause and fix.
