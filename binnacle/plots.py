@@ -2,7 +2,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import bench, measure
+from . import bench, measure, model
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 
@@ -84,7 +84,54 @@ def plot_ota_loop(folder, png):
     figure.savefig(png, dpi=80)
 
 
+def tone_codes(path):
+    """The codes of the model's tone run, one a line, from the file that the model bench leaves."""
+    import numpy
+    path = Path(path)
+    if not path.exists():
+        raise RuntimeError(f"no model codes at {path}")
+    codes = numpy.loadtxt(path, ndmin=1)
+    if codes.size != model.CONVERSIONS or not numpy.isfinite(codes).all():
+        raise RuntimeError(f"{path} holds {codes.size} codes, {model.CONVERSIONS} expected")
+    return codes
+
+
+def spectrum_dbfs(codes):
+    """Power of each FFT bin in dB against a full-scale sine of 227.5 codes, without a window."""
+    import numpy
+    amplitude = numpy.abs(numpy.fft.rfft(codes - codes.mean())) * 2 / codes.size
+    return 20 * numpy.log10(numpy.maximum(amplitude, 1e-12) / 227.5)
+
+
+def plot_model_spectrum(folder, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy
+    figure, axis = plt.subplots(figsize=(5.5, 3.4))
+    rate = 5e6 / model.CYCLES_PER_CONVERSION
+    labels = []
+    for index, corner in enumerate(CORNERS):
+        codes = tone_codes(Path(folder, corner, "tone", "codes.txt"))
+        sndr = measure.sndr_db(codes, model.TONE_CYCLES)
+        labels.append(f"{corner} {sndr:.1f} dB")
+        if corner == "tt":
+            bins = numpy.arange(codes.size // 2 + 1) * rate / codes.size
+            axis.plot(bins[1:] / 1e3, spectrum_dbfs(codes)[1:], linewidth=0.7, color="C0")
+    axis.set_xlabel("frequency (kHz)")
+    axis.set_ylabel("dBFS")
+    axis.set_ylim(-120, 5)
+    axis.set_title("model, block parameters per corner, 998.8 Hz at -1 dBFS, 2048 conversions,\n"
+                   "spectrum at tt, last signoff run (made by make plots)", fontsize=8)
+    axis.text(0.98, 0.96, "SNDR\n" + "\n".join(labels), transform=axis.transAxes, ha="right", va="top",
+              fontsize=7, bbox={"facecolor": "white", "edgecolor": "gray"})
+    axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(png, dpi=80)
+
+
 if __name__ == "__main__":
     runs, doc = Path(sys.argv[1]), Path(sys.argv[2])
     plot_dc_transfer(runs / "dc_transfer", doc / "dc_transfer.png")
     plot_ota_loop(runs / "ota_ac", doc / "ota_loop.png")
+    plot_model_spectrum(runs / "model", doc / "model_spectrum.png")
