@@ -65,6 +65,9 @@ def dc_transfer():
     print(f"idd_max_ma = {max(run['idd_ma'] for run in runs):.4f}")
     print(f"line_error_codes = {measure.line_error_codes(DC_INPUTS, codes):.3f}")
     print(f"abs_error_codes = {measure.abs_error_codes(DC_INPUTS, codes):.3f}")
+    gain_error, offset = measure.gain_and_offset(DC_INPUTS, codes)
+    print(f"gain_error_pct = {gain_error:.3f}")
+    print(f"fit_offset_codes = {offset:.3f}")
 
     # The model's module reads its block runs with this one's parsers, so it is imported here.
     from . import model

@@ -43,6 +43,14 @@ def line_error_codes(inputs, codes):
     return float(np.max(np.abs(codes - (slope * inputs + intercept))))
 
 
+def gain_and_offset(inputs, codes, vref=1.0):
+    """Gain error (%) from the best-fit slope against 224 codes per Vref, and the fit's offset at
+    u = 0 against 227.5, in codes."""
+    inputs, codes = _pairs(inputs, codes)
+    slope, intercept = np.polyfit(inputs, codes, 1)
+    return float(100 * (slope * vref / FULL_SCALE_CODES - 1)), float(intercept - MID_CODE)
+
+
 # OFFSET READING
 # CODE already counts k[65], the quantized y[64], so it is taken out before the residue is added.
 

@@ -145,3 +145,34 @@ def test_unsettled_record_fails():
     times = np.linspace(0, 1e-6, 11)
     with pytest.raises(ValueError):
         measure.settling_time(times, times * 1e6, 1e-3)
+
+
+# GAIN AND OFFSET FROM THE BEST-FIT LINE
+
+def test_ideal_codes_have_no_gain_or_offset_error():
+    inputs = [-0.9, -0.45, 0.0, 0.45, 0.9]
+    gain_error, offset = measure.gain_and_offset(inputs, measure.ideal_code(inputs))
+    assert gain_error == pytest.approx(0.0, abs=1e-9)
+    assert offset == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("factor, shift", [(1.02, 1.5), (0.98, -1.5)])
+def test_known_gain_and_offset_read_back_with_their_signs(factor, shift):
+    inputs = np.array([-0.9, -0.45, 0.0, 0.45, 0.9])
+    codes = 227.5 + shift + factor * 224 * inputs
+    gain_error, offset = measure.gain_and_offset(inputs, codes)
+    assert gain_error == pytest.approx(100 * (factor - 1))
+    assert offset == pytest.approx(shift)
+
+
+def test_gain_against_a_two_volt_reference_halves_the_slope():
+    inputs = np.array([-1.8, -0.9, 0.0, 0.9, 1.8])
+    gain_error, _ = measure.gain_and_offset(inputs, 227.5 + 112 * inputs, vref=2.0)
+    assert gain_error == pytest.approx(0.0, abs=1e-9)
+
+
+def test_gain_and_offset_need_complete_codes():
+    with pytest.raises(ValueError):
+        measure.gain_and_offset([-0.9, 0.0, 0.9], [26, float("nan"), 429])
+    with pytest.raises(ValueError):
+        measure.gain_and_offset([-0.9, 0.0, 0.9], [26, 429])
