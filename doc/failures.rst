@@ -335,7 +335,7 @@ routing violation and no negative slack (``make flow``). Two points needed care.
 
 - **Removal checks on RST_N before repair.** After the clock tree was built, the registers'
   reset pins missed their removal check, the worst by 0.99 ns (30 endpoints, both corners in
-  one session). RST_N has a minimum input delay of 0 ns, while the clock reaches the registers
+  one timing run). RST_N has a minimum input delay of 0 ns, while the clock reaches the registers
   about 0.26 ns late and the removal time is about 0.26 ns at the fast corner. The hold repair
   in our hook after the tree placed two delay cells on RST_N, and the routed layout meets
   removal with 0.48 ns to spare at the fast corner.
