@@ -56,12 +56,13 @@ plots: venv
 	$(PYTHON) -m binnacle.plots build/signoff/binnacle/spec doc
 
 # Every bench of the converter with the OTA's schematic, for the documents' comparison with the extracted OTA
-BENCHES = ota_ac ota_settle startup dc_transfer offset supply powerup ota_op comparator switches phases
+BENCHES = ota_ac ota_settle startup dc_transfer offset supply powerup ota_op comparator switches phases model
 schematic: venv rtl layout
 	signoff sim signoff/binnacle.toml $(BENCHES) --schematic --out build/signoff/schematic
 
+# Each table names its run, for example: make tables CI_RUN="CI run of commit 1234abc" SCHEMATIC_RUN="make schematic of commit 1234abc"
 tables: venv
-	$(PYTHON) -m binnacle.tables build/signoff/binnacle/spec/values.csv build/signoff/schematic/spec/values.csv doc/figures.rst
+	$(PYTHON) -m binnacle.tables build/signoff/binnacle/spec/values.csv build/signoff/schematic/spec/values.csv doc/figures.rst "$(CI_RUN)" "$(SCHEMATIC_RUN)"
 
 # Starting guesses of the conversion benches, from the operating points of the five corners
 guesses: venv rtl
