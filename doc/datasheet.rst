@@ -40,39 +40,86 @@ Pins
 Operation
 ---------
 
-A conversion takes 66 cycles of CLK (13.2 us, 75.76 kS/s). Cycle 0 clears the integrator. In
-cycle 1 the comparators are preset to k = 4, and cycles 1 to 64 integrate. The chopper changes
-state at the start of cycle 33. In cycle 65 the integrator holds and the flash decides on the
-final residue. The controller adds the thermometer count at each rising edge that ends cycles 1
-to 65, registers CODE and pulses EOC at the edge that starts the next conversion's cycle 0.
-Conversions follow each other without a gap while RST_N is high.
+A conversion takes 66 cycles of CLK (13.2 us, 75.76 kS/s). In phase 1 (CLK high) the unit
+capacitors sample the input while the OTA holds the integrator output y, and the comparators
+latch on y at the end of the phase. In phase 2 (CLK low) the units go to VREFP or VREFN by the
+latched thermometer bits and their charge moves onto Cf. Conversions follow each other without a
+gap while RST_N is high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - Integrator
+     - DAC code in phase 2
+     - Controller outputs
+   * - 0
+     - reset
+     - none
+     - RSTI
+   * - 1
+     - integrates
+     - preset, k = 4
+     - PRESET, INTEN
+   * - 2 to 32
+     - integrates
+     - flash decision on y
+     - INTEN
+   * - 33 to 64
+     - integrates, OTA chopped
+     - flash decision on y
+     - INTEN, CHOP
+   * - 65
+     - holds
+     - none, the flash decides on the final residue
+     - CHOP
+
+The controller (``rtl/controller.sv``) adds the thermometer count at each rising edge that ends
+cycles 1 to 65, so CODE holds k[1] to k[65]. It registers CODE and pulses EOC for one cycle at the
+edge that starts the next conversion's cycle 0. CODE is held until the next EOC or a reset.
+
+Reset
+-----
+
+RST_N low holds the converter in cycle 0 and clears the accumulator, CODE and EOC, and a
+conversion starts from cycle 0 when it is released. A reset in the middle of a conversion abandons it, and no EOC
+comes for it.
+
+After power-up RST_N must stay low until 20 us after the supply ramp starts and then for at least
+8 more cycles of CLK. The bias network may take up to 20 us to settle after a 10 us ramp, and the
+SC-CMFB needs 8 cycles with the bias up. A conversion that starts earlier runs with an unsettled
+bias and its first CODE is not valid.
+
+Transfer
+--------
 
 With the differential input u and Vref = VREFP - VREFN = 1.0 V, the ideal transfer is
 
     CODE = 227.5 + 224 u / Vref   (1 LSB = 4.46 mV)
 
-An input of more than about +-1.01 V clips the code at 4 and 452.
+An input of more than about +-1.01 V clips the code at 4 and 452. The gain does not depend on a
+capacitor ratio, because the same units sample u and deliver Vref.
 
 The final residue y[64] reads an input to better than an LSB, which the offset test uses:
 
     u = Vref (CODE - k[65] - 224)/224 + y[64]/(64 g),   g = 0.5
 
-Reset after power-up
---------------------
-
-RST_N must stay low until 20 us after the supply ramp starts and then for at least 8 more cycles
-of CLK. The bias network may take up to 20 us to settle after a 10 us ramp, and the SC-CMFB
-needs 8 cycles with the bias up. A conversion that starts earlier runs with an unsettled bias and
-its first CODE is not valid.
-
 Figures
 -------
 
-The OTA figures come from the drawn OTA, extracted by Magic with its wiring capacitance. The
-other blocks are simulated from their schematics with junction areas and estimated wire loads.
-Unless stated, each figure comes from the CI run of commit 44b4cae (``signoff run`` of both
-configurations), and is the worst over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot).
-``figures.rst`` gives every corner, also for the OTA's schematic.
+Each figure names its source:
+
+- extracted: the converter's benches with the OTA extracted from its layout by Magic, wiring
+  capacitance included, and every other block from its schematic with junction areas and
+  estimated wire loads;
+- schematic: every block from its schematic;
+- model: ``model/frontend.sv`` with the controller's RTL in Icarus, its parameters taken from
+  block runs (extracted OTA) at the same corner by the ``model`` bench.
+
+Unless stated, a figure comes from the CI run of commit 5ae6dcf (``bash .ci/run`` in a clean
+clone, ``signoff run`` of both configurations) and is the worst over the five corners (tt,
+ss_hot, ss_cold, ff_cold, ff_hot). ``figures.rst`` gives every corner of an earlier run of the
+same circuits, also for the OTA's schematic.
 
 .. list-table::
    :header-rows: 1
@@ -84,23 +131,43 @@ configurations), and is the worst over the five corners (tt, ss_hot, ss_cold, ff
    * - Codes at -0.9, -0.45, 0, +0.45, +0.9 V
      - every corner
      - 26, 127, 228, 328, 429
-     - extracted OTA
+     - extracted
    * - Distance from the ideal transfer
      - five DC inputs, every corner, untrimmed
      - 0.5 codes
-     - extracted OTA
+     - extracted
    * - Distance from the best-fit line
      - five DC inputs, every corner
      - 0.4 codes
-     - extracted OTA
+     - extracted
+   * - Gain error, best-fit slope against 224 codes per volt
+     - five DC inputs, every corner, untrimmed
+     - -0.10 %
+     - extracted
+   * - Offset of the best-fit line at 0 V
+     - five DC inputs, every corner, untrimmed
+     - +0.10 codes (0.45 mV)
+     - extracted
    * - Offset after one-step chopping, absolute mean plus 3 sigma
      - ss_hot, 1.62 V, 105 C, 10 mismatch seeds, untrimmed
      - 0.30 mV
-     - extracted OTA
+     - extracted
    * - OTA input-referred offset, no chopping
-     - ss_hot, 10 mismatch seeds (``make ota-offset``)
+     - ss_hot, 10 mismatch seeds (``make ota-offset``, earlier run)
      - -0.20 mV mean, 1.80 mV sigma
      - schematic
+   * - SNDR, 998.8 Hz at -1 dBFS, 2048 conversions
+     - every corner
+     - 53.85 dB (ss_hot)
+     - model
+   * - Code difference between the model and the transistors
+     - five DC inputs, every corner
+     - 0 codes
+     - model and extracted
+   * - DNL and INL
+     - every corner, 8192-point ramp (``make linearity``, commit f57f257)
+     - 0.07 and 0.04 LSB, the ramp's resolution
+     - model, block runs on the schematic
    * - Worst comparator threshold offset, absolute mean plus 3 sigma
      - tt and ss_cold, 10 mismatch seeds
      - 13.1 mV (tt), 10.6 mV (ss_cold)
@@ -108,35 +175,201 @@ configurations), and is the worst over the five corners (tt, ss_hot, ss_cold, ff
    * - OTA DC gain
      - integration-phase network, every corner
      - 70.4 dB (ff_hot)
-     - extracted OTA
+     - extracted
    * - OTA phase margin, differential and common-mode loops
      - integration-phase network, every corner
      - 74.5 and 87.5 degrees
-     - extracted OTA
+     - extracted
    * - Error of the largest integrator step at 90 ns
      - every corner
      - 0.082 mV (ff_hot)
-     - extracted OTA
+     - extracted
    * - Bias start-up time and reference current
-     - 10 us supply ramp, every corner
+     - 10 us supply ramp and a start at full VDD, every corner
      - 10.0 us, 3.69 uA (ss_cold)
      - schematic
-   * - Supply current
-     - tt, 1.8 V, 27 C, one conversion at +0.45 V
-     - 0.427 mA
-     - extracted OTA
    * - First conversion after power-up, distance from ideal
      - tt, 10 us ramp, reset rule above
      - 0.3 codes
-     - extracted OTA
+     - extracted
+   * - Analog supply current
+     - tt, 1.8 V, 27 C, one conversion at +0.45 V
+     - 0.427 mA
+     - extracted
+   * - Controller power, routed
+     - 5 MHz, sky130_fd_sc_hd tt Liberty at 1.8 V, 0.5 toggles a cycle on each input
+     - 25.4 uW (14 uA from 1.8 V)
+     - routed layout, flow's own extraction
+   * - Input-referred noise, one sample
+     - tt
+     - 165 uV rms, estimate
+     - .noise and kT/C, extracted
    * - OTA area
      - drawn core with guard rings
      - 7,874 um2 (71.3 by 110.4 um)
      - layout
 
-The supply current is taken from VDD alone. The controller runs as RTL in these simulations and
-draws no current, so its routed power is not included, and the ladder's current comes from the
-reference and is not included either. Each comparator draws about 40 uA of the total.
+DC transfer
+~~~~~~~~~~~
+
+The five DC inputs give the same codes at every corner, and the model gives exactly the same
+codes with the parameters of that corner. The gain error and offset come from the best-fit line
+through the five codes, so they are resolved only to a fraction of a code. The offset bench
+reads an offset below an LSB from the final residue, and gives 0.30 mV as absolute mean plus
+3 sigma over 10 seeds, against 1.80 mV sigma of the OTA's own offset. In the model with the OTA
+offset of one mismatch seed (0.48 mV at tt), a chopper held in either state leaves -0.48 or
++0.47 mV, and one-step chopping leaves -0.01 mV (``make linearity``, a model-only comparison).
+
+.. image:: dc_transfer.png
+   :alt: code errors at the five DC inputs, every corner, generated by make plots
+
+Dynamic performance
+~~~~~~~~~~~~~~~~~~~
+
+The model bench runs ota_ac, ota_settle, ota_op, the comparator's threshold search and a .noise
+run at the corner, then converts the tone. Its parameters and SNDR in the CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - OTA gain (dB)
+     - Slew (V/ns)
+     - Tau (ns)
+     - Noise (uV rms)
+     - SNDR (dB)
+   * - tt
+     - 73.7
+     - 0.045
+     - 3.29
+     - 165
+     - 53.86
+   * - ss_hot
+     - 71.3
+     - 0.040
+     - 5.16
+     - 184
+     - 53.85
+   * - ss_cold
+     - 73.7
+     - 0.031
+     - 3.56
+     - 136
+     - 53.86
+   * - ff_cold
+     - 74.1
+     - 0.050
+     - 2.46
+     - 116
+     - 53.86
+   * - ff_hot
+     - 70.4
+     - 0.065
+     - 2.54
+     - 197
+     - 53.86
+
+The SNDR is that of quantization, 53.8 dB for an ideal loop. Every step settles well inside
+phase 2, the leak of 70 dB of gain is small over 64 cycles, and the noise averages to about
+21 uV over a conversion against 1.29 mV of quantization noise. The stretch target of 51 dB is
+met at every corner. The nominal runs hold no mismatch, so the comparators' offsets enter the
+model at their nominal values (0.25 mV at tt).
+
+.. image:: model_spectrum.png
+   :alt: model output spectrum at tt, generated by make plots
+
+The ramp of ``make linearity`` finds no DNL or INL beyond its own step of 0.055 LSB at any
+corner (``model_linearity.rst``).
+
+Noise
+~~~~~
+
+ngspice has no periodic noise analysis, and its devices are silent in a transient, so the noise
+figure is an estimate. The noise bench holds the sampler, OTA, bias and ladder at their phase-2
+levels with the preset code and integrates, from 1 kHz to 10 GHz, the noise of the charge that
+the units keep at the end of phase 2 (124 uV at tt). The kT/C noise of phase 1 on the seven units
+(109 uV differential) is added in power. The estimate leaves out the aliasing of the OTA's
+wideband noise in the hold phase, the comparators' noise, which the loop corrects like an offset,
+the reference's noise and clock jitter.
+
+OTA
+~~~
+
+Gain and phase margins are read with the loops broken in the integration-phase network (bench
+``ota_ac``). Below about 100 Hz the bench's DC-only closure of the common-mode loop shapes the
+curves, so the plot starts at 1 kHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DC gain (dB)
+     - Differential margin (deg)
+     - Common-mode margin (deg)
+   * - tt
+     - 73.7
+     - 75.6
+     - 87.6
+   * - ss_hot
+     - 71.3
+     - 75.4
+     - 87.7
+   * - ss_cold
+     - 73.7
+     - 76.4
+     - 87.5
+   * - ff_cold
+     - 74.1
+     - 75.2
+     - 87.6
+   * - ff_hot
+     - 70.4
+     - 74.5
+     - 87.9
+
+.. image:: ota_loop.png
+   :alt: OTA loop gains, every corner, generated by make plots
+
+Supply current
+~~~~~~~~~~~~~~
+
+The analog current is taken from VDD alone in the supply bench, 0.427 mA at tt. Each comparator
+draws about 40 uA of it. Over the conversions of dc_transfer the mean current is highest at
+ff_hot (0.604 mA). The controller runs as RTL in these simulations and draws nothing, so its
+power comes from the routed layout: 25.4 uW at 5 MHz, or 14 uA from 1.8 V, which gives about
+0.441 mA at tt in all. The ladder's current (about 30 uA) comes from the reference and is not
+included.
+
+Controller
+~~~~~~~~~~
+
+The controller was taken through the stock OpenROAD flow on sky130hd (``controller_flow``
+bench, in the same CI run) and timed on its routed layout, one Liberty corner at a time, with a
+5% derate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Setup slack, ss_n40C_1v60
+     - 8.02 ns
+   * - Hold slack, ss_n40C_1v60
+     - 0.97 ns
+   * - Setup slack, ff_n40C_1v95
+     - 9.36 ns
+   * - Hold slack, ff_n40C_1v95
+     - 0.29 ns
+   * - Violations after detailed routing
+     - 0
+   * - Cells, area
+     - 160 cells, 1,887 um2 on a 4,323 um2 die
+
+Its testbench around the model (``controller_bench``) ran 46 conversions with no failed check,
+and the reset test left no output unknown after power-up or after a reset in mid-conversion.
+
+Layout
+~~~~~~
 
 .. image:: ota_layout.png
    :alt: OTA layout, drawn by layout/ota.py

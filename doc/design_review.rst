@@ -71,8 +71,14 @@ its margin for any bias that meets the start-up row.
        time aim of CI.
      - serious
      - Circuit faults aim at ``ota_ac``, ``ota_settle``, ``startup`` or the model.
-     - A full sign-off run with all four faults, with wall time recorded.
-     - pending (three faults not built)
+     - A full sign-off run with all four faults, with wall time recorded. In the CI run of
+       commit 5ae6dcf the faults took 283 s of the converter's run after 2,783 s of rows, and
+       the layout fault 3 s of the OTA's: ``early_chop`` failed ``controller_bench`` (100 failed
+       checks), ``open_startup`` failed ``startup_current`` at every corner, ``tail_on_vcp``
+       failed ``settling`` at four corners (602 mV at ss_cold) and moved the model's SNDR from
+       53.86 to 53.30 dB at ss_cold, and ``chopper_phase_line`` failed LVS.
+     - covered; the OTA fault is caught by ``settling``, not by the model (see
+       ``signoff/pending``)
    * - 7
      - With outputs of about 20 Mohm the OTA's CM gain is 1e4, so an AC bench that copies the
        CMFB control voltage puts the outputs at a rail.
@@ -121,8 +127,10 @@ its margin for any bias that meets the start-up row.
      - The supply bench runs the controller as RTL, which draws no current.
      - minor
      - The datasheet says so and adds the routed controller's power from the flow.
-     - Power report of the controller flow.
-     - pending (flow not built)
+     - Power report of ``controller_flow``: 25.4 uW at 5 MHz on the routed controller (CI run
+       of commit 5ae6dcf), given in the datasheet on its own line beside 0.427 mA of analog
+       supply current.
+     - covered
    * - S1
      - After power-up the bias may take until 20 us to settle and still meet its start-up row,
        yet 8 cycles of reset end at 11.6 us after a 10 us ramp. The first conversion would then

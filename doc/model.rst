@@ -160,8 +160,6 @@ schematic and the layout script. At ss_cold (extracted) the model bench then rea
 gain, 0.0049 V/ns, a 56 ns time constant and a kick of 0.81, and the largest step is still 602 mV
 from its end 90 ns into phase 2. The model's SNDR moves from 53.86 to 53.30 dB only, because
 incomplete settling is a gain error common to the input and the reference. The fault is
-therefore caught by the settling row. In the fault's own run of ``signoff run
-signoff/binnacle.toml --only faults -j 2`` the largest step was 252, 0.22, 602, 433 and 3.98 mV
-from its end at tt, ss_hot, ss_cold, ff_cold and ff_hot, so the row fails at four corners. That
-run was stopped before its clean pass ended, because the clean pass reruns dc_transfer at every
-corner as well.
+therefore caught by the settling row. In the CI run of commit 5ae6dcf the fault's largest step
+ended 0.22 to 602 mV from its final value over the five corners, and the row failed at four of
+them (602 mV at ss_cold against 2 mV).

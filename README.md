@@ -44,16 +44,22 @@ drawn and extracted, and every other block is simulated from its schematic.
 
 The OTA is drawn (`layout/ota.py`), passes DRC and LVS, and is simulated from Magic's
 extraction with its wiring capacitance. Every other block is simulated from its schematic with
-junction areas and estimated wire loads, in ngspice 45 with the SKY130 models. The controller
-rows are not built yet and stand in `signoff/pending`. The model's rows were not part of the CI
-run below. `signoff sim` gives a model SNDR of 53.86 dB at tt, ss_cold and ff_cold and no code of
-difference between the model and the transistors at tt (`doc/model.rst`).
+junction areas and estimated wire loads, in ngspice 45 with the SKY130 models. The real-number
+model (`model/frontend.sv`, `doc/model.rst`) takes its parameters from block runs at each corner
+and runs with the controller's RTL in Icarus. The controller goes through the stock OpenROAD
+flow on sky130hd (`flow/`).
 
 The table gives the worst figure of each row over its corners. The extracted column comes from
-the CI run of commit 44b4cae (`bash .ci/run` in a clean clone, `signoff run signoff/binnacle.toml`).
-The schematic column comes from `make schematic` of commit aa6eacc (the same circuits and
-benches), which simulates the OTA's schematic with its estimated wire loads. `doc/figures.rst`
-gives every corner of both runs, and `doc/dc_transfer.png` the code errors of the CI run.
+the CI run of commit 5ae6dcf (`bash .ci/run` in a clean clone with an empty HOME, `signoff run`
+of both configurations, each ending in SIGNOFF PASS). The schematic column comes from
+`make schematic` of commit aa6eacc (the same circuits), which simulates the OTA's schematic with
+its estimated wire loads. `doc/figures.rst` gives every corner of that run and of the CI run of
+commit 44b4cae, whose figures are those of the later run to the digit. `doc/datasheet.rst` gives
+every figure with its source and run.
+
+Every locked row is met. `signoff/pending` holds one open item: the planted OTA fault
+(`tail_on_vcp`) is caught by the settling row, not by the model's SNDR, because no OTA slip we
+simulated moves the model below 48 dB (`doc/model.rst`).
 
 | row | limit | extracted OTA | schematic OTA | bench |
 |---|---|---|---|---|
@@ -77,9 +83,12 @@ gives every corner of both runs, and `doc/dc_transfer.png` the code errors of th
 | native switch on-resistance | at most 50 kohm | 10.6 kohm, ss_cold | 10.6 kohm, ss_cold | switches |
 | phase non-overlap | at least 3 ns | 3.67 ns, ff_hot | 3.67 ns, ff_hot | phases |
 | phase non-overlap, both supply ends | at least 3 ns | 3.65 ns, ff_hot at 1.62 V | 3.65 ns, ff_hot at 1.62 V | phases |
-| model SNDR | at least 48 dB | not in that run | | model |
-| model against transistors | at most 2 codes | not in that run | | dc_transfer |
-| controller bench, reset test, slack, routing | 0 failures, 0 unknowns, no negative slack, 0 violations | not built | | controller_bench, controller_flow |
+| model SNDR, 1 kHz at -1 dBFS | at least 48 dB (51 dB stretch) | 53.85 dB, ss_hot (model) | | model |
+| model against transistors, five DC inputs | at most 2 codes | 0 codes, every corner | | dc_transfer |
+| controller testbench around the model | 0 failures | 0 of 46 conversions | | controller_bench |
+| controller reset test | 0 unknown outputs | 0 | | controller_bench |
+| controller slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.29 ns, hold at ff_n40C_1v95 | | controller_flow |
+| controller routing violations | 0 | 0 | | controller_flow |
 
 The five DC inputs (-0.9, -0.45, 0, +0.45, +0.9 V) give codes 26, 127, 228, 328 and 429 at every
 corner in the CI run, against 25.9, 126.7, 227.5, 328.3 and 429.1 ideal. The supply current
@@ -100,25 +109,36 @@ its rows at the ten crossed corners (`doc/crossed.rst`).
 
 ## Run time
 
-A conversion's CPU time in one ngspice thread, at +0.3 V, is 142 s at tt and 178 s at ff_cold
-when run alone (`make convert`, one to three other runs on the 8-core machine). In the CI run,
-with eight simulations on eight cores, the 25 conversions of dc_transfer took these CPU seconds:
+In the CI run of commit 5ae6dcf, with eight simulations on eight cores, the 25 conversions of
+dc_transfer took these CPU seconds in one ngspice thread each:
 
 | corner | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| one conversion, CPU seconds | 131 to 173 | 153 to 185 | 151 to 204 | 210 to 270 | 134 to 168 |
+| one conversion, CPU seconds | 280 to 313 | 278 to 350 | 299 to 351 | 449 to 522 | 230 to 311 |
+
+That is about twice the CPU time of the CI run of commit 44b4cae (131 to 173 s at tt, 210 to
+270 s at ff_cold), whose conversions are the same circuits and decks, on a machine of the same
+kind. A conversion alone took 142 s at tt and 178 s at ff_cold on that machine (`make convert`).
 
 Every whole-converter bench holds one ngspice process, and the sign-off run starts as many
 benches as there are cores, so no run holds more simulations than cores (at most 8 were seen on
-8 cores). CI (`bash .ci/run` in a clean clone with an empty HOME, 8 cores, nothing else running)
-took 1,377 s (23 minutes) of wall time and about 150 CPU minutes, summed over its process tree.
-On a machine of this kind with 2 cores that is about 75 minutes of simulation.
+8 cores). The model bench adds about 5 CPU minutes a corner for its block runs (ota_settle
+about 2 minutes, the comparator's threshold search about 1.5) and 12 to 16 s for its 2048
+conversions in Icarus, and dc_transfer runs the same block runs once more. controller_flow takes
+about 4 minutes on one core.
+
+CI (`bash .ci/run` in a clean clone with an empty HOME, 8 cores, nothing else running) took
+3,136 s (52 minutes) of wall time, against an aim of 30 minutes. The rows took 2,783 s, bound by
+dc_transfer at ff_cold (2,385 CPU s of conversions and the block runs, one after another), and
+the four planted faults 286 s. On the faster machine of the earlier run the same rows would take
+about half as long.
 
 ## Set-up
 
 The project needs ngspice 45 with Icarus co-simulation (d_cosim), Icarus Verilog, GNU make,
-Python 3.11, Magic, netgen and KLayout, the SKY130 kit under `PDK_ROOT`, and the sign-off
-command `signoff`, which judges every row of the specification. Only a run whose last line is
+Python 3.11, Magic, netgen and KLayout, OpenROAD with yosys and the OpenROAD flow scripts under
+`FLOW_HOME`, the SKY130 kit under `PDK_ROOT`, and the sign-off command `signoff`, which judges
+every row of the specification. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`. The Makefile makes its own Python environment in `build/venv` from
 `requirements.txt` (numpy, matplotlib, pytest, gdstk) the first time a target needs it.
@@ -142,10 +162,11 @@ Other targets:
 | `make ota-offset` | the OTA's input-referred offset over 10 mismatch seeds at ss_hot |
 | `make linearity` | the model's INL, DNL, SNDR and offsets at the five corners from block runs on the schematic, rewriting `doc/model_linearity.rst` and `doc/model_linearity.png` |
 | `make guesses` | regenerates the conversion's starting guesses (`benches/guesses.inc`) after a change of a cell |
-| `make schematic` | every converter bench with the OTA's schematic, for the comparison above (it exits 1 while the model's rows have no value) |
+| `make schematic` | every converter bench and the model bench with the OTA's schematic, for the comparison above (the controller's rows have no value in it) |
+| `make controller-bench` | the controller's testbench around the model and its reset test in Icarus |
 | `make flow` | runs the controller through the stock OpenROAD flow (sky130hd) into `build/flow` and prints its slack, routing violations, power and cells |
-| `make tables` | `doc/figures.rst` from the last sign-off run and the schematic run |
-| `make plots` | `doc/dc_transfer.png` from the last sign-off run |
+| `make tables` | `doc/figures.rst` from the last sign-off run and the schematic run, each named by `CI_RUN` and `SCHEMATIC_RUN` |
+| `make plots` | `doc/dc_transfer.png`, `doc/ota_loop.png` and `doc/model_spectrum.png` from the last sign-off run |
 
 A single bench at one corner runs with `signoff sim signoff/binnacle.toml BENCH --corner tt`,
 or without the sign-off command with `python3 -m binnacle.sim benches/BENCH.sp --corner tt`.
