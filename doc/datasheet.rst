@@ -118,8 +118,8 @@ Each figure names its source:
 
 Unless stated, a figure comes from the CI run of commit 5ae6dcf (``bash .ci/run`` in a clean
 clone, ``signoff run`` of both configurations) and is the worst over the five corners (tt,
-ss_hot, ss_cold, ff_cold, ff_hot). ``figures.rst`` gives every corner of an earlier run of the
-same circuits, also for the OTA's schematic.
+ss_hot, ss_cold, ff_cold, ff_hot). ``figures.rst`` gives every corner of this run and of a
+``make schematic`` run of the same circuits with the OTA's schematic (commit 230b52d).
 
 .. list-table::
    :header-rows: 1

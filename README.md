@@ -52,10 +52,9 @@ flow on sky130hd (`flow/`).
 The table gives the worst figure of each row over its corners. The extracted column comes from
 the CI run of commit 5ae6dcf (`bash .ci/run` in a clean clone with an empty HOME, `signoff run`
 of both configurations, each ending in SIGNOFF PASS). The schematic column comes from
-`make schematic` of commit aa6eacc (the same circuits), which simulates the OTA's schematic with
-its estimated wire loads. `doc/figures.rst` gives every corner of that run and of the CI run of
-commit 44b4cae, whose figures are those of the later run to the digit. `doc/datasheet.rst` gives
-every figure with its source and run.
+`make schematic` of commit 230b52d (the same circuits), which simulates the OTA's schematic with
+its estimated wire loads. `doc/figures.rst` gives every corner of both runs, and
+`doc/datasheet.rst` every figure with its source and run.
 
 Every locked row is met. `signoff/pending` holds one open item: the planted OTA fault
 (`tail_on_vcp`) is caught by the settling row, not by the model's SNDR, because no OTA slip we
@@ -83,8 +82,8 @@ simulated moves the model below 48 dB (`doc/model.rst`).
 | native switch on-resistance | at most 50 kohm | 10.6 kohm, ss_cold | 10.6 kohm, ss_cold | switches |
 | phase non-overlap | at least 3 ns | 3.67 ns, ff_hot | 3.67 ns, ff_hot | phases |
 | phase non-overlap, both supply ends | at least 3 ns | 3.65 ns, ff_hot at 1.62 V | 3.65 ns, ff_hot at 1.62 V | phases |
-| model SNDR, 1 kHz at -1 dBFS | at least 48 dB (51 dB stretch) | 53.85 dB, ss_hot (model) | | model |
-| model against transistors, five DC inputs | at most 2 codes | 0 codes, every corner | | dc_transfer |
+| model SNDR, 1 kHz at -1 dBFS | at least 48 dB (51 dB stretch) | 53.85 dB, ss_hot (model) | 53.86 dB, ss_hot (model) | model |
+| model against transistors, five DC inputs | at most 2 codes | 0 codes, every corner | 1 code, tt, ss_hot, ff_cold | dc_transfer |
 | controller testbench around the model | 0 failures | 0 of 46 conversions | | controller_bench |
 | controller reset test | 0 unknown outputs | 0 | | controller_bench |
 | controller slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.29 ns, hold at ff_n40C_1v95 | | controller_flow |
