@@ -380,3 +380,11 @@ the entry names the schematic.
   52.7 dB), before the SNDR drops under 48 dB. The tail on VCP (extracted, ss_cold) gives 0.0049 V/ns, a 56 ns time constant and
   57.9 dB of gain, and the model still gives 53.3 dB. The fault is caught by the settling row
   instead (602 mV at 90 ns against 2 mV), which the fault entry names.
+- **Two more OTA slips left the model's SNDR where it was.** We ran the model bench at ss_cold
+  with the OTA's schematic patched in a scratch copy of the tree (``signoff sim
+  signoff/binnacle.toml model --corner ss_cold --schematic``, commit ee01ef3 plus the patch).
+  The output cascodes at their minimum lengths (0.15 um NMOS, 0.35 um lvt PMOS) gave 58.0 dB of
+  gain and 53.85 dB of SNDR, and the sinks at 0.15 um gave 61.4 dB of gain, 207 uV of sampled
+  noise and 53.87 dB, against 53.86 dB unpatched. Both would fail the OTA gain row (66 dB),
+  and neither moves the model. With tail_on_vcp that makes three slips, so the OTA fault stays
+  on the settling row and the model's part stands in ``signoff/pending``.

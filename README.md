@@ -57,8 +57,9 @@ its estimated wire loads. `doc/figures.rst` gives every corner of both runs, and
 `doc/datasheet.rst` every figure with its source and run.
 
 Every locked row is met. `signoff/pending` holds one open item: the planted OTA fault
-(`tail_on_vcp`) is caught by the settling row, not by the model's SNDR, because no OTA slip we
-simulated moves the model below 48 dB (`doc/model.rst`).
+(`tail_on_vcp`) is caught by the settling row, not by the model's SNDR, because none of the
+three OTA slips we ran through the model bench moved it below 48 dB (53.30 dB at worst,
+`doc/failures.rst`).
 
 | row | limit | extracted OTA | schematic OTA | bench |
 |---|---|---|---|---|
