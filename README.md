@@ -131,7 +131,9 @@ CI (`bash .ci/run` in a clean clone with an empty HOME, 8 cores, nothing else ru
 3,136 s (52 minutes) of wall time, against an aim of 30 minutes. The rows took 2,783 s, bound by
 dc_transfer at ff_cold (2,385 CPU s of conversions and the block runs, one after another), and
 the four planted faults 286 s. On the faster machine of the earlier run the same rows would take
-about half as long.
+about half as long. A second CI run, of commit def693e (the same circuits and benches, with
+later documents and the figure-table generator), gave every figure of the table to the digit,
+exit 0 and 2,882 s (48 minutes) of wall time: 2,492 s for the rows and 330 s for the faults.
 
 ## Set-up
 
