@@ -6,30 +6,18 @@ import sys
 from pathlib import Path
 
 from . import measure, sim
+from .logs import values
 
 ROOT = Path(__file__).resolve().parent.parent
 BODY = ROOT / "benches" / "conversion.inc"
 DC_INPUTS = (-0.9, -0.45, 0.0, 0.45, 0.9)
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-def _leaf_cell(path):
-    # Leaf cells come from the netlist that signoff writes; the core that joins them does not.
-    return path.parent.name == "cells" and path.stem != "binnacle_core"
 
 
 def conversion_deck(vin, header, netlist):
     """The conversion deck at one input, with the corner's models and the listed cells from signoff."""
-    body = "\n".join(sim.inlined(BODY, skip=_leaf_cell))
+    body = "\n".join(sim.inlined(BODY, skip=sim.leaf_cell))
     body = re.sub(r"\$ROOT\b", str(ROOT), body)
     return "\n".join(["conversion at one input", f".include {header}", f".include {netlist}", body, f".param vin={vin}", ".end", ""])
-
-
-def values(text):
-    found = {}
-    for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})\s*$", text):
-        found[name.lower()] = float(value)
-    return found
 
 
 def convert(vin, folder, header, netlist):

@@ -5,7 +5,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import bench, kit, sim
+from . import bench, kit, logs, sim
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ("ota_ac", "ota_op", "ota_settle", "startup", "comparator", "switches", "phases")
@@ -32,7 +32,7 @@ def verdict(bench_name, log, returncode, limits):
 
     A bench that errors, prints nothing, or leaves out a figure that a row needs, fails.
     """
-    figures = bench.values(log)
+    figures = logs.values(log)
     misses = []
     if returncode != 0:
         misses.append(f"ngspice exited with {returncode}")

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, icarus, measure, sim
+from . import icarus, logs, measure, sim
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -49,7 +49,7 @@ def block_deck(deck, header, netlist):
     The header's parameters are given again at the end, because the last value of a parameter
     wins and the deck sets its own typical supply.
     """
-    lines = sim.inlined(deck, skip=bench._leaf_cell)
+    lines = sim.inlined(deck, skip=sim.leaf_cell)
     body = "\n".join(lines[1:])
     body = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), body)
     body = re.sub(r"(?im)^\s*\.end\s*$", "", body)
@@ -75,7 +75,7 @@ def run_deck(name, text, folder):
     (folder / f"{name}.log").write_text(log)
     errors = [line for line in log.split("\n")
               if re.match(r"\s*(Error|error:)|.*Timestep too small|.*simulation\(s\) aborted|.*non-existent node", line)]
-    found = bench.values(log)
+    found = logs.values(log)
     missing = [figure for figure in FIGURES[name] if figure not in found]
     if done.returncode != 0 or errors or missing:
         reason = errors[0] if errors else f"no {', '.join(missing)}" if missing else f"exit {done.returncode}"
@@ -114,7 +114,7 @@ def _instance_parameters(words):
 
 def _size(text):
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-    match = re.fullmatch(rf"({bench.NUMBER})([a-z]*)", text.strip().lower())
+    match = re.fullmatch(rf"({logs.NUMBER})([a-z]*)", text.strip().lower())
     if not match:
         raise RuntimeError(f"cannot read the value {text}")
     suffix = match[2][:1]

@@ -2,7 +2,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import bench, measure, model
+from . import bench, logs, measure, model
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 
@@ -14,7 +14,7 @@ def dc_codes(folder):
         log = Path(folder, corner, "command.log")
         if not log.exists():
             raise RuntimeError(f"no dc_transfer log at {log}")
-        values = bench.values(log.read_text())
+        values = logs.values(log.read_text())
         tags = [f"code_{vin:+.2f}".replace("+", "p").replace("-", "m").replace(".", "") for vin in bench.DC_INPUTS]
         missing = [tag for tag in tags if tag not in values]
         if missing:

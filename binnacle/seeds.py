@@ -3,14 +3,14 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import bench, kit, measure, sim
+from . import kit, logs, measure, sim
 
 
 def figure_over_seeds(deck, name, corner, seeds, folder, jobs):
     """The figure from one run of the deck per mismatch seed; a run that prints no figure fails."""
     def one(seed):
         done = sim.run(deck, corner, Path(folder) / f"seed{seed}", seed)
-        found = bench.values(done.stdout)
+        found = logs.values(done.stdout)
         if done.returncode != 0 or name not in found:
             raise RuntimeError(f"seed {seed} at {corner} printed no {name} (see {folder}/seed{seed})")
         return found[name]

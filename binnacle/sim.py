@@ -9,6 +9,11 @@ from . import kit
 ROOT = Path(__file__).resolve().parent.parent
 
 
+def leaf_cell(path):
+    # Leaf cells come from the netlist that signoff writes; the core that joins them does not.
+    return path.parent.name == "cells" and path.stem != "binnacle_core"
+
+
 def inlined(path, seen=(), skip=lambda path: False):
     """The file's lines with the project's .include files read in, as signoff reads a deck.
 

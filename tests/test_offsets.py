@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from binnacle import bench, crossed, measure
+from binnacle import bench, crossed, logs, measure
 
 
 # WORST THRESHOLD OFFSET
@@ -24,13 +24,13 @@ def test_worst_of_a_missing_offset_fails(values):
 
 def test_threshold_figures_from_a_bench_log():
     log = "\n".join(f"threshold_offset_{index}_mv = {value}" for index, value in enumerate([0.25, -3.75, 1.0, 0.5, 2.5, -0.25, 3.5]))
-    assert bench.threshold_figures(bench.values(log)) == {"threshold_offset_worst_mv": -3.75}
+    assert bench.threshold_figures(logs.values(log)) == {"threshold_offset_worst_mv": -3.75}
 
 
 def test_threshold_figures_need_all_seven():
     log = "\n".join(f"threshold_offset_{index}_mv = 1.0" for index in range(6))
     with pytest.raises(RuntimeError):
-        bench.threshold_figures(bench.values(log))
+        bench.threshold_figures(logs.values(log))
 
 
 # SPREAD OVER SEEDS
