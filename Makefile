@@ -27,9 +27,13 @@ build/rtl/controller.vvp: rtl/controller.sv
 	iverilog -g2012 -o $@ $<
 
 # The script is cheap, so the layout is always drawn again, also after a patch that keeps its date.
+# The converter's benches simulate Magic's extraction with the parallel fingers joined, which gives
+# the same figures with a third of the OTA's device evaluations.
 layout: venv
 	mkdir -p build/gds
 	$(PYTHON) layout/ota.py build/gds/ota.gds
+	signoff extract signoff/ota.toml ota
+	$(PYTHON) -m binnacle.fingers build/extracted/ota.spice build/extracted/ota_fingers_joined.spice
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py build/gds/ota.gds doc/ota_layout.png

@@ -39,34 +39,57 @@ save v(eoc) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(d0) v(d1) v(
 * leaves CODE and y[64] as they were.
 set xtrtol=7
 tran 5n 15.25u
+
+* Every measure starts from a sentinel, because a failed .meas keeps the value it had. CODE is
+* registered at the edge that raises EOC, so its bits are read 100 ns later, well inside the run.
+let teoc = 0
 meas tran teoc when v(eoc)=0.9 rise=1
-if teoc gt 14.99u and teoc lt 15.01u
-  let code = 0
-  let weight = 1
-  foreach bit c0 c1 c2 c3 c4 c5 c6 c7 c8
-    meas tran level find v($bit) when v(eoc)=0.9 fall=1
-    if level gt 0.9
-      let code = code + weight
-    end
-    let weight = 2 * weight
+let missing = 0
+let code = 0
+let weight = 1
+foreach bit c0 c1 c2 c3 c4 c5 c6 c7 c8
+  let level = -1
+  meas tran level find v($bit) at=15.1u
+  if level lt -0.5
+    let missing = missing + 1
   end
-  let k65 = 0
-  foreach bit d0 d1 d2 d3 d4 d5 d6
-    meas tran level find v($bit) at=14.99u
-    if level gt 0.9
-      let k65 = k65 + 1
-    end
+  if level gt 0.9
+    let code = code + weight
   end
-  let ydiff = v(xcore.outp) - v(xcore.outn)
-  meas tran y64 find ydiff at=14.89u
-  let ycm = (v(xcore.outp) + v(xcore.outn))/2 - v(xcore.vcmo)
-  meas tran ycm_reset find ycm at=1.99u
-  meas tran idd_avg avg i(vdd) from=2u to=15u
-  let y64_mv = 1e3 * y64
-  let cm_error_mv = 1e3 * ycm_reset
-  let idd_ma = -1e3 * idd_avg
-  print code k65 y64_mv cm_error_mv idd_ma
-else
+  let weight = 2 * weight
+end
+let k65 = 0
+foreach bit d0 d1 d2 d3 d4 d5 d6
+  let level = -1
+  meas tran level find v($bit) at=14.99u
+  if level lt -0.5
+    let missing = missing + 1
+  end
+  if level gt 0.9
+    let k65 = k65 + 1
+  end
+end
+let ydiff = v(xcore.outp) - v(xcore.outn)
+let y64 = 99
+meas tran y64 find ydiff at=14.89u
+let ycm = (v(xcore.outp) + v(xcore.outn))/2 - v(xcore.vcmo)
+let ycm_reset = 99
+meas tran ycm_reset find ycm at=1.99u
+let idd_avg = 99
+meas tran idd_avg avg i(vdd) from=2u to=15u
+if y64 gt 98 or ycm_reset gt 98 or idd_avg gt 98
+  let missing = missing + 1
+end
+if teoc lt 14.99u or teoc gt 15.01u
   echo conversion_failed = no end of conversion near 15 us
+else
+  if missing gt 0
+    echo conversion_failed = $&missing measures missing
+  else
+    let y64_mv = 1e3 * y64
+    let cm_error_mv = 1e3 * ycm_reset
+    let idd_ma = -1e3 * idd_avg
+    print code k65 y64_mv cm_error_mv idd_ma
+  end
 end
 .endc

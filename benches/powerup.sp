@@ -22,12 +22,21 @@ Vrstn rstn 0 pwl(0 0 {t_release} 0 {t_release + 0.5n} {vdd})
 save v(vinp_s) v(vinn_s) v(eoc) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(xcore.outp) v(xcore.outn) v(xcore.vcmo)
 set xtrtol=7
 tran 5n 35.05u
+* Every measure starts from a sentinel, because a failed .meas keeps the value it had. CODE is
+* registered at the edge that raises EOC, so its bits are read 100 ns later.
+let teoc = 0
 meas tran teoc when v(eoc)=0.9 rise=1
-if teoc gt 0
+if teoc gt 0 and teoc lt 34.9u
+  let missing = 0
   let code = 0
   let weight = 1
+  let tcode = teoc + 100n
   foreach bit c0 c1 c2 c3 c4 c5 c6 c7 c8
-    meas tran level find v($bit) when v(eoc)=0.9 fall=1
+    let level = -1
+    meas tran level find v($bit) at=$&tcode
+    if level lt -0.5
+      let missing = missing + 1
+    end
     if level gt 0.9
       let code = code + weight
     end
@@ -35,13 +44,22 @@ if teoc gt 0
   end
   let ycm = (v(xcore.outp) + v(xcore.outn))/2 - v(xcore.vcmo)
   let tcm = teoc - 13.01u
+  let ycm_release = 99
   meas tran ycm_release find ycm at=$&tcm
-  let powerup_cm_error_mv = 1e3 * ycm_release
   let u = v(vinp_s) - v(vinn_s)
   let tstart = teoc - 13u
+  let uin = 99
   meas tran uin avg u from=$&tstart to=$&teoc
-  let powerup_error_codes = abs(code - (227.5 + 224 * uin))
-  print code powerup_cm_error_mv powerup_error_codes
+  if ycm_release gt 98 or uin gt 98
+    let missing = missing + 1
+  end
+  if missing gt 0
+    echo powerup_failed = $&missing measures missing
+  else
+    let powerup_cm_error_mv = 1e3 * ycm_release
+    let powerup_error_codes = abs(code - (227.5 + 224 * uin))
+    print code powerup_cm_error_mv powerup_error_codes
+  end
 else
   echo powerup_failed = no end of conversion
 end

@@ -46,8 +46,10 @@ def dc_transfer():
     runs = [convert(vin, folder / f"vin{vin:+.2f}", header, netlist) for vin in DC_INPUTS]
     codes = [run["code"] for run in runs]
     for vin, run in zip(DC_INPUTS, runs):
-        tag = f"{vin:+.2f}".replace("+", "p").replace("-", "m").replace(".", "")
+        tag = _tag(vin)
         print(f"code_{tag} = {run['code']:.0f}")
+        print(f"k65_{tag} = {run['k65']:.0f}")
+        print(f"y64_{tag}_mv = {run['y64_mv']:.4f}")
         print(f"cm_error_{tag}_mv = {run['cm_error_mv']:.3f}")
         print(f"cpu_{tag}_s = {run['cpu_s']:.1f}")
     print(f"idd_max_ma = {max(run['idd_ma'] for run in runs):.4f}")
@@ -57,9 +59,29 @@ def dc_transfer():
     print(f"gain_error_pct = {gain_error:.3f}")
     print(f"fit_offset_codes = {offset:.3f}")
 
-    # The model's module reads its block runs with this one's parsers, so it is imported here.
+    # The model's block runs also measure the integrator gain that the residue reading needs.
     from . import model
-    model.agreement(folder / "model", DC_INPUTS, codes)
+    parameters = model.agreement(folder / "model", DC_INPUTS, codes)
+    for name, value in residue_figures(runs, parameters["integrator_gain"]).items():
+        print(f"{name} = {value:.4f}")
+
+
+def _tag(vin):
+    return f"{vin:+.2f}".replace("+", "p").replace("-", "m").replace(".", "")
+
+
+def residue_figures(runs, gain, vref=1.0):
+    """Each DC point read from CODE, k[65] and y[64], and the line through the five readings."""
+    readings = []
+    for vin, run in zip(DC_INPUTS, runs):
+        missing = [name for name in ("code", "k65", "y64_mv") if name not in run]
+        if missing:
+            raise RuntimeError(f"the conversion at {vin:+.2f} V printed no {', '.join(missing)}")
+        readings.append(measure.input_from_conversion(run["code"], run["k65"], run["y64_mv"] / 1e3, vref, gain))
+    figures = {f"reading_{_tag(vin)}_mv": 1e3 * reading for vin, reading in zip(DC_INPUTS, readings)}
+    gain_error, offset_mv, line_mv = measure.readings_line(DC_INPUTS, readings)
+    return figures | {"residue_gain": gain, "residue_gain_error_pct": gain_error,
+                      "residue_offset_mv": offset_mv, "residue_line_error_mv": line_mv}
 
 
 def offset():

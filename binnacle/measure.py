@@ -54,20 +54,33 @@ def gain_and_offset(inputs, codes, vref=1.0):
 # OFFSET READING
 # CODE already counts k[65], the quantized y[64], so it is taken out before the residue is added.
 
-def input_from_conversion(code, k65, y64, vref=1.0):
-    for name, value in (("code", code), ("k65", k65), ("y64", y64)):
+def input_from_conversion(code, k65, y64, vref=1.0, gain=GAIN):
+    for name, value in (("code", code), ("k65", k65), ("y64", y64), ("gain", gain)):
         if value is None or not math.isfinite(float(value)):
             raise ValueError(f"{name} is missing")
     if not 0 <= k65 <= 7 or k65 != int(k65):
         raise ValueError(f"k65 = {k65} is no decision of a seven-comparator flash")
     if not k65 <= code <= 455:
         raise ValueError(f"code = {code} lies outside 0 to 455")
+    if not 0.25 < gain < 1.0:
+        raise ValueError(f"integrator gain {gain} is far from 0.5")
     s64 = code - k65
-    return vref * (s64 - FULL_SCALE_CODES) / FULL_SCALE_CODES + y64 / (CYCLES * GAIN)
+    return vref * (s64 - FULL_SCALE_CODES) / FULL_SCALE_CODES + y64 / (CYCLES * gain)
 
 
 def offset_mv(code, k65, y64, vref=1.0):
     return 1e3 * input_from_conversion(code, k65, y64, vref)
+
+
+# DC READINGS FROM CODE PLUS RESIDUE
+# Each DC point is read to a few hundredths of an LSB, so the line is fitted to readings in volts.
+
+def readings_line(inputs, readings):
+    """Gain error (%), offset (mV) and worst distance from the best-fit line (mV) of DC readings."""
+    inputs, readings = _pairs(inputs, readings)
+    slope, intercept = np.polyfit(inputs, readings, 1)
+    line_error = np.max(np.abs(readings - (slope * inputs + intercept)))
+    return float(100 * (slope - 1)), float(1e3 * intercept), float(1e3 * line_error)
 
 
 # SNDR

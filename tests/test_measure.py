@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from binnacle import loop, measure
+from binnacle import bench, loop, measure
 
 
 # LINE AND ABSOLUTE ERROR
@@ -176,3 +176,77 @@ def test_gain_and_offset_need_complete_codes():
         measure.gain_and_offset([-0.9, 0.0, 0.9], [26, float("nan"), 429])
     with pytest.raises(ValueError):
         measure.gain_and_offset([-0.9, 0.0, 0.9], [26, 429])
+
+
+# READINGS FROM CODE PLUS RESIDUE
+
+INPUTS = np.array([-0.9, -0.45, 0.0, 0.45, 0.9])
+
+
+def _readings(gain_factor, offset, gain=0.5, residue_scale=1.0):
+    results = [loop.convert(gain_factor * u + offset, gain=gain) for u in INPUTS]
+    return [measure.input_from_conversion(code, decisions[-1], residue_scale * y64, gain=gain)
+            for code, decisions, y64 in results]
+
+
+@pytest.mark.parametrize("gain_factor, offset", [(1.002, 0.3e-3), (0.997, -0.5e-3)])
+def test_known_gain_error_and_offset_read_from_residues(gain_factor, offset):
+    gain_error, offset_mv, line_mv = measure.readings_line(INPUTS, _readings(gain_factor, offset))
+    assert gain_error == pytest.approx(100 * (gain_factor - 1), abs=1e-4)
+    assert offset_mv == pytest.approx(1e3 * offset, abs=1e-4)
+    assert line_mv == pytest.approx(0.0, abs=1e-4)
+
+
+def test_readings_resolve_what_integer_codes_cannot():
+    # A 0.1 % gain error leaves the five codes as they are, but not the readings.
+    codes = [loop.convert(1.001 * u)[0] for u in INPUTS]
+    assert codes == [loop.convert(u)[0] for u in INPUTS]
+    gain_error, _, _ = measure.readings_line(INPUTS, _readings(1.001, 0.0))
+    assert gain_error == pytest.approx(0.1, abs=1e-4)
+
+
+def test_residue_scaled_by_two_is_seen():
+    gain_error, offset_mv, line_mv = measure.readings_line(INPUTS, _readings(1.0, 0.0, residue_scale=2.0))
+    assert abs(gain_error) > 1.0
+
+
+def test_reading_uses_the_integrator_gain_given():
+    code, decisions, y64 = loop.convert(0.2, gain=0.45)
+    assert measure.input_from_conversion(code, decisions[-1], y64, gain=0.45) == pytest.approx(0.2, abs=1e-9)
+    assert abs(measure.input_from_conversion(code, decisions[-1], y64) - 0.2) > 1e-4
+
+
+@pytest.mark.parametrize("readings", [[0.1, -0.05, math.nan, 0.05, 0.1], [0.1, 0.2], None])
+def test_missing_or_garbled_readings_fail(readings):
+    with pytest.raises((ValueError, TypeError)):
+        measure.readings_line(INPUTS, readings)
+
+
+@pytest.mark.parametrize("gain", [None, math.nan, 0.05, 5.0])
+def test_missing_or_garbled_gain_fails(gain):
+    with pytest.raises(ValueError):
+        measure.input_from_conversion(228, 4, 0.01, gain=gain)
+
+
+# DC_TRANSFER'S RESIDUE FIGURES
+
+def _runs(gain_factor, offset, gain=0.5):
+    runs = []
+    for u in INPUTS:
+        code, decisions, y64 = loop.convert(gain_factor * u + offset, gain=gain)
+        runs.append({"code": code, "k65": decisions[-1], "y64_mv": 1e3 * y64})
+    return runs
+
+
+def test_dc_transfer_figures_read_back_gain_and_offset():
+    figures = bench.residue_figures(_runs(0.998, 0.2e-3, gain=0.49), 0.49)
+    assert figures["residue_gain_error_pct"] == pytest.approx(-0.2, abs=1e-4)
+    assert figures["residue_offset_mv"] == pytest.approx(0.2, abs=1e-4)
+    assert figures["reading_p090_mv"] == pytest.approx(1e3 * (0.998 * 0.9 + 0.2e-3), abs=1e-6)
+
+
+def test_dc_transfer_figures_fail_without_a_residue():
+    runs = _runs(1.0, 0.0)
+    del runs[2]["y64_mv"]
+    with pytest.raises(RuntimeError):
+        bench.residue_figures(runs, 0.5)
