@@ -20,8 +20,8 @@ XBIAS VBP VCP VCN VBN VDD 0 bias
 
 * STIMULUS
 * CLK starts in phase 2. Cycles starting at 100, 300 and 500 ns reset the integrator while the
-* CMFB settles. The preset cycle starts at 700 ns, and its phase 2 lasts from 800 to 1800 ns.
-* The phase 1 from 1800 ns holds the full-scale y against the comparators' kick up to the latch.
+* CMFB settles. The preset cycle starts at 700 ns, and its phase 2 lasts from 800 to 1300 ns.
+* The phase 1 from 1300 ns holds the full-scale y against the comparators' kick up to the latch.
 VINP INPSRC 0 0.4
 RINP INPSRC VINP 100
 VINN INNSRC 0 1.4
@@ -29,7 +29,7 @@ RINN INNSRC VINN 100
 
 VCLK CLKSRC 0 PWL(0 0 99.75n 0 100.25n {vdd} 199.75n {vdd} 200.25n 0 299.75n 0 300.25n {vdd}
 + 399.75n {vdd} 400.25n 0 499.75n 0 500.25n {vdd} 599.75n {vdd} 600.25n 0 699.75n 0 700.25n {vdd}
-+ 799.75n {vdd} 800.25n 0 1799.75n 0 1800.25n {vdd} 1899.75n {vdd} 1900.25n 0)
++ 799.75n {vdd} 800.25n 0 1299.75n 0 1300.25n {vdd} 1399.75n {vdd} 1400.25n 0)
 RCLK CLKSRC CLK 100
 
 * The controller changes RSTI, PRESET and INTEN 2 ns after a CLK rising edge. PRESET is also held
@@ -37,7 +37,7 @@ RCLK CLKSRC CLK 100
 * run could leave it metastable.
 VRSTI RSTISRC 0 PWL(0 {vdd} 702n {vdd} 702.5n 0)
 RRSTI RSTISRC RSTI 100
-VPRESET PRESETSRC 0 PWL(0 {vdd} 1802n {vdd} 1802.5n 0)
+VPRESET PRESETSRC 0 PWL(0 {vdd} 1302n {vdd} 1302.5n 0)
 RPRESET PRESETSRC PRESET 100
 VINTEN INTENSRC 0 PWL(0 0 702n 0 702.5n {vdd})
 RINTEN INTENSRC INTEN 100
@@ -52,6 +52,14 @@ XPHASES CLK INTEN P1 P1B P1E P1EB P2 P2B P2I P2IB LAT LATB VDD 0 phases
 XSAMPLER VINP VINN VREFP VREFN VCMI SUMP SUMN OUTP OUTN D0 D1 D2 D3 D4 D5 D6 DB0 DB1 DB2 DB3 DB4 DB5 DB6
 + P1 P1B P1E P2I RSTI VDD 0 sampler
 XOTA SUMP SUMN OUTP OUTN CHOP CHOPB VCMO P1 P1B P2 P2B VBP VCP VCN VBN VDD 0 ota
+
+* STEP CONTROL
+* The sine on CFORCE keeps the time step under about 0.5 ns from the start of phase 2 until 80 ns
+* into it, where the kick, the slewing and the settling are read. Elsewhere the step may grow to
+* 2 ns. FORCE is joined to nothing else.
+VENVELOPE ENVELOPE 0 PWL(0 0 800n 0 801n 1 880n 1 881n 0)
+BFORCE FORCE 0 V = v(envelope)*sin(2*pi*250e6*time)
+CFORCE FORCE 0 1p
 
 * LOADS
 * The flash as wired in the core, with the real kickback and the latched code for the DAC
@@ -159,8 +167,9 @@ GFIRSTCN6 0 xcmp6.inn STARTSUM xcmp6.inn {hold}
 .ic v(xcmp6.inp)=0.471 v(xcmp6.inn)=0.471
 
 * More DC iterations and 200 fixed source steps with KLU help the first solve at ff_cold. The
-* first measure below checks that the floating nodes start at their .ic values.
-.option klu itl1=500 itl6=200
+* first measure below checks that the floating nodes start at their .ic values. With the default
+* truncation tolerance (trtol=7) the kick's peak at the start of phase 2 is stepped over.
+.option klu itl1=500 itl6=200 trtol=1
 
 * MEASURE
 .control
@@ -198,9 +207,9 @@ reset
 * Real network
 save v(outp) v(outn) v(sump) v(sumn) v(vdd) v(vbp) v(p1) v(p1e) v(p2i)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
-* A 0.2 ns step halves the CPU time of a 0.1 ns step. Both, and reltol 1e-4, agree on the error
-* to 1 uV and on the peak of y to 0.5 mV.
-tran 0.2n 1915n
+* A fixed 0.2 ns step left y drifting by 30 uV over phase 2 at ff_cold, which a 0.1 ns step
+* does not show. This run agrees with the 0.1 ns one on the error to 1 uV and on tau to 0.2 %.
+tran 0.2n 1415n 0 2n
 let y = v(outp) - v(outn)
 let half = 0.5 * v(vdd)[0]
 
@@ -218,8 +227,8 @@ let t2 = -1
 let t1 = -1
 let t1e = -1
 meas tran t2 when v(p2i)=$&half rise=1 td=790n
-meas tran t1 when v(p1)=$&half rise=1 td=1790n
-meas tran t1e when v(p1e)=$&half fall=1 td=1850n
+meas tran t1 when v(p1)=$&half rise=1 td=1290n
+meas tran t1e when v(p1e)=$&half fall=1 td=1350n
 
 * Preset code
 * The DAC must use k = 4 through the step.
@@ -233,13 +242,13 @@ let d3mid = -1
 let d4mid = 2
 let d5mid = 2
 let d6mid = 2
-meas tran d0mid find v(d0) at=1300n
-meas tran d1mid find v(d1) at=1300n
-meas tran d2mid find v(d2) at=1300n
-meas tran d3mid find v(d3) at=1300n
-meas tran d4mid find v(d4) at=1300n
-meas tran d5mid find v(d5) at=1300n
-meas tran d6mid find v(d6) at=1300n
+meas tran d0mid find v(d0) at=1050n
+meas tran d1mid find v(d1) at=1050n
+meas tran d2mid find v(d2) at=1050n
+meas tran d3mid find v(d3) at=1050n
+meas tran d4mid find v(d4) at=1050n
+meas tran d5mid find v(d5) at=1050n
+meas tran d6mid find v(d6) at=1050n
 if d0mid > dhi & d1mid > dhi & d2mid > dhi & d3mid > dhi & d4mid < dlo & d5mid < dlo & d6mid < dlo
   let k4 = 1
 end
@@ -259,12 +268,12 @@ let sphi = -1e3
 let snlo = -1e3
 let snhi = -1e3
 let tend = -1
-meas tran yfin find y at=1799n
-meas tran ypk max y from=800n to=1799n
-meas tran splo min v(sump) from=800n to=1799n
-meas tran sphi max v(sump) from=800n to=1799n
-meas tran snlo min v(sumn) from=800n to=1799n
-meas tran snhi max v(sumn) from=800n to=1799n
+meas tran yfin find y at=1299n
+meas tran ypk max y from=800n to=1299n
+meas tran splo min v(sump) from=800n to=1299n
+meas tran sphi max v(sump) from=800n to=1299n
+meas tran snlo min v(sumn) from=800n to=1299n
+meas tran snhi max v(sumn) from=800n to=1299n
 if t2 > 790n
   let t90 = t2 + 90n
   meas tran y90 find y at=$&t90
@@ -279,7 +288,7 @@ end
 let yend = -1e3
 let ekmax = -1
 let tk = -1
-if t1 > 1790n & t1e > t1
+if t1 > 1290n & t1e > t1
   meas tran yend find y at=$&t1e
   let ek = abs(y - yend)
   meas tran ekmax max ek from=$&t1 to=$&t1e
@@ -300,8 +309,8 @@ let tslew = -1
 let t10m = -1
 let t1m = -1
 let t2e = -1
-meas tran t2e when v(p2i)=$&half fall=1 td=1790n
-meas tran tpk max_at y from=800n to=1799n
+meas tran t2e when v(p2i)=$&half fall=1 td=1290n
+meas tran tpk max_at y from=800n to=1299n
 if t2 > 790n & ypk > yfin & tpk > t2
   meas tran ystart find y at=$&t2
   let y50 = (ypk + yfin) / 2
@@ -312,8 +321,8 @@ if t2 > 790n & ypk > yfin & tpk > t2
   end
   meas tran yslew find y at=$&tslew
   let ey = abs(y - yfin)
-  meas tran t10m when ey=10m cross=last from=$&t2 to=1799n
-  meas tran t1m when ey=1m cross=last from=$&t2 to=1799n
+  meas tran t10m when ey=10m cross=last from=$&t2 to=1299n
+  meas tran t1m when ey=1m cross=last from=$&t2 to=1299n
 end
 
 if icheld > 0 & k4 > 0 & vsg > 0.8 & t2 > 790n & yfin > -1e3 & ypk > -1e3 & y90 > -1e3 & splo > -1e3 & snlo > -1e3 & sphi > -1e3 & snhi > -1e3
@@ -349,9 +358,9 @@ if icheld > 0 & k4 > 0 & vsg > 0.8 & t2 > 790n & yfin > -1e3 & ypk > -1e3 & y90 
     let tau_ns = (t1m - t10m) * 1e9 / ln(10)
     echo "tau_ns = $&tau_ns"
   end
-  if t2e > 1800n
+  if t2e > 1300n
     let p2_start_ns = (t2 - 800n) * 1e9
-    let p2_end_ns = (t2e - 1800n) * 1e9
+    let p2_end_ns = (t2e - 1300n) * 1e9
     echo "p2_start_ns = $&p2_start_ns"
     echo "p2_end_ns = $&p2_end_ns"
   end
