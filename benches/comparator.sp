@@ -64,9 +64,10 @@ RYN YNSOURCE OUTN 5k
 * its estimate Ej. Each pair has seven times the source resistance and a seventh of the load,
 * so a comparator's own plate charge moves its y as the seven together move the shared one.
 * The ramp joins the seven pairs to OUTP and OUTN and opens the search sources.
-* Ej is a bisection held on a capacitor. In phase 2 of cycles 2 to 9, while the plates sit on the
-* taps, the window moves it by the cycle's step (32 mV down to 0.25 mV) against the decision
-* that comparator j latched in that cycle. The window's area is exactly 39 ns.
+* Ej is a bisection held on a capacitor. In phase 2 of each cycle from cycle 2 on, while the plates
+* sit on the taps, the window moves it by the cycle's step against the decision that comparator j
+* latched in that cycle. The window's area is exactly 39 ns. The narrow search steps from 8 mV
+* down to 0.25 mV in cycles 2 to 7, the wide one from 32 mV in cycles 2 to 9.
 VSEARCH SEARCH 0 0
 VWINDOW WINDOW 0 PWL(
 + 0 0 520n 0 521n 1 559n 1 560n 0 720n 0 721n 1 759n 1 760n 0 920n 0 921n 1 959n 1 960n 0
@@ -74,9 +75,8 @@ VWINDOW WINDOW 0 PWL(
 + 1520n 0 1521n 1 1559n 1 1560n 0 1720n 0 1721n 1 1759n 1 1760n 0
 + 1920n 0 1921n 1 1959n 1 1960n 0)
 VSTEP STEP 0 PWL(
-+ 0 0.032 610n 0.032 611n 0.016 810n 0.016 811n 0.008 1010n 0.008 1011n 0.004
-+ 1210n 0.004 1211n 0.002 1410n 0.002 1411n 0.001 1610n 0.001 1611n 0.0005
-+ 1810n 0.0005 1811n 0.00025)
++ 0 0.008 610n 0.008 611n 0.004 810n 0.004 811n 0.002 1010n 0.002 1011n 0.001
++ 1210n 0.001 1211n 0.0005 1410n 0.0005 1411n 0.00025)
 BE0 0 E0 I = 1p*v(search)*v(step)*(1 - 2*u(v(d0) - 0.5*v(vdd)))*v(window)/39n
 CE0 E0 0 1p
 RE0 E0 0 1e12
@@ -212,7 +212,13 @@ CWDB6 DB6 0 10f
 * MEASURE
 * The default tolerance lets the time step skip across a latch that regenerates in 0.3 ns, which flips 2 mV decisions.
 .option reltol=1e-4
+
+* The model's block run sets decisions to 0 and runs the threshold search alone.
+.param decisions=1
+.csparam decisions={decisions}
+
 .control
+if decisions > 0
 save v(vdd) v(lat) v(ypsource) v(ynsource) v(outp) v(outn) i(vddcomp) v(t1) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(xc0.inp) v(xc0.inn) v(xc0.tail) v(xc0.tail2) v(xc1.inp) v(xc1.inn) v(xc1.tail) v(xc1.tail2) v(xc2.inp) v(xc2.inn) v(xc2.tail) v(xc2.tail2) v(xc3.inp) v(xc3.inn) v(xc3.tail) v(xc3.tail2) v(xc4.inp) v(xc4.inn) v(xc4.tail) v(xc4.tail2) v(xc5.inp) v(xc5.inn) v(xc5.tail) v(xc5.tail2) v(xc6.inp) v(xc6.inn) v(xc6.tail) v(xc6.tail2)
 tran 0.05n 3.5u 0 0.5n
 linearize
@@ -331,11 +337,14 @@ echo "idd_comp_ua = $&idd_comp_ua"
 echo "tail_vsd_v = $&tail_vsd_v"
 echo "kick_fc = $&kick_fc"
 echo "tap_settle_mv = $&tap_settle_mv"
+end
 
 * THRESHOLD SEARCH
 * The seven bisections run in one transient from a fresh operating point. Their first decision
 * is that of cycle 2, because the decision of cycle 1 still moved by up to 1.5 mV with the
-* start from the operating point.
+* start from the operating point. The narrow search (+-15.75 mV) runs first. When an estimate
+* ends at its range's end, the wide search (+-63.75 mV) runs again from a fresh operating point
+* and gives all seven.
 destroy all
 alter vsearch = 1
 foreach i 0 1 2 3 4 5 6
@@ -345,11 +354,27 @@ foreach i 0 1 2 3 4 5 6
   alter rsn$i = 35k
 end
 save v(e0) v(e1) v(e2) v(e3) v(e4) v(e5) v(e6)
-tran 0.05n 1.97u 0 0.5n
+tran 0.05n 1.57u 0 0.5n
 set search_failed = 0
 let last = length(time) - 1
-if time[last] lt 1.969e-6
+if time[last] lt 1.569e-6
   set search_failed = 1
+end
+let wide = 0
+foreach i 0 1 2 3 4 5 6
+  if abs(v(e$i)[last]) gt 15.6e-3
+    let wide = 1
+  end
+end
+
+if wide > 0 & $search_failed eq 0
+  destroy all
+  alter @vstep[pwl] = [ 0 0.032 610e-9 0.032 611e-9 0.016 810e-9 0.016 811e-9 0.008 1010e-9 0.008 1011e-9 0.004 1210e-9 0.004 1211e-9 0.002 1410e-9 0.002 1411e-9 0.001 1610e-9 0.001 1611e-9 0.0005 1810e-9 0.0005 1811e-9 0.00025 ]
+  tran 0.05n 1.97u 0 0.5n
+  let last = length(time) - 1
+  if time[last] lt 1.969e-6
+    set search_failed = 1
+  end
 end
 
 * Every estimate must lie on the 0.25 mV grid, or the window's charge was wrong.

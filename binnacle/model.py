@@ -32,6 +32,10 @@ FIGURES = {
     "noise": ("sampled_noise_uv", "bias_poly_noise_uv", "mim_ca_ff_um2", "mim_dw_um"),
 }
 
+# Parameters that a block run sets after the deck's own, by deck. The comparator deck's decision
+# rows are not model figures, so the model runs its threshold search alone.
+SETTINGS = {"comparator": {"decisions": 0}}
+
 # TONE
 # 27 cycles in 2048 conversions of 66 clock cycles, at -1 dBFS of the 1.0 V differential full scale
 CYCLES_PER_CONVERSION = 66
@@ -61,6 +65,18 @@ def block_deck(deck, header, netlist):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", body, *again, ".end", ""])
 
 
+def with_settings(text, settings):
+    """The deck with a .param line for each setting ahead of its .end; a setting that the deck lacks raises."""
+    lines = text.rstrip("\n").split("\n")
+    if not lines or not re.fullmatch(r"(?i)\s*\.end\s*", lines[-1]):
+        raise RuntimeError("the block deck does not end with .end")
+    for name, value in settings.items():
+        if not re.search(rf"(?im)^\s*\.param\s+(?:.*\s)?{name}\s*=", text):
+            raise RuntimeError(f"the block deck has no parameter {name}")
+    given = [f".param {name}={value}" for name, value in settings.items()]
+    return "\n".join([*lines[:-1], *given, lines[-1], ""])
+
+
 def run_deck(name, text, folder):
     """Runs one block deck in its own folder; an error or a missing figure raises."""
     folder = Path(folder) / name
@@ -87,7 +103,8 @@ def block_figures(folder, compose, log=print):
     """Runs the five block decks one after the other and returns their figures by deck."""
     figures = {}
     for name in FIGURES:
-        figures[name], cpu_s = run_deck(name, compose(BENCHES / f"{name}.sp"), folder)
+        text = with_settings(compose(BENCHES / f"{name}.sp"), SETTINGS.get(name, {}))
+        figures[name], cpu_s = run_deck(name, text, folder)
         log(f"cpu_{name}_s = {cpu_s:.1f}")
     return figures
 

@@ -222,3 +222,22 @@ def test_output_that_never_moves_in_phase_2_loses_a_third_of_each_step(tmp_path)
     inputs = np.linspace(-0.9, 0.9, 9)
     codes = model.model_codes(path, tmp_path / "run", inputs=inputs)
     assert np.max(np.abs(codes - (227.5 + 224 * inputs))) <= 1.5
+
+
+def test_settings_come_after_the_decks_own_parameters():
+    text = "probe\n.param decisions=1\n.csparam decisions={decisions}\n.end\n"
+    lines = model.with_settings(text, {"decisions": 0}).split("\n")
+    assert lines.index(".param decisions=0") > lines.index(".param decisions=1")
+    assert lines[-2:] == [".end", ""]
+    assert model.with_settings(text, {}) == text
+
+
+@pytest.mark.parametrize("text", ["probe\n.param other=1\n.end\n", "probe\n.param decisions=1\n"])
+def test_setting_without_its_parameter_or_end_fails(text):
+    with pytest.raises(RuntimeError):
+        model.with_settings(text, {"decisions": 0})
+
+
+def test_comparator_deck_takes_the_decision_setting():
+    text = (model.BENCHES / "comparator.sp").read_text()
+    assert "decisions=0" in model.with_settings(text, model.SETTINGS["comparator"])
