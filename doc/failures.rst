@@ -388,3 +388,32 @@ the entry names the schematic.
   noise and 53.87 dB, against 53.86 dB unpatched. Both would fail the OTA gain row (66 dB),
   and neither moves the model. With tail_on_vcp that makes three slips, so the OTA fault stays
   on the settling row and the model's part stands in ``signoff/pending``.
+
+Block run cost
+--------------
+
+The figures below are from ``signoff sim`` of ota_settle and the comparator bench (extracted OTA)
+and from the same decks run by hand with the corner's header, at 1 ngspice thread.
+
+- **A 0.2 ns step left y drifting in a settled phase 2.** At ff_cold the old ota_settle deck
+  (``tran 0.2n 1915n``) read an error of 0.033 mV and tau of 2.46 ns, because y crept by 33 uV
+  over the 1 us phase 2. A run with a 0.1 ns step showed no creep, 0.0026 mV and 2.44 ns, so the
+  creep was numerical. The deck now takes steps up to 2 ns outside the step's first 80 ns and
+  reads 0.0028 mV and 2.43 ns there. At tt and ff_hot it agrees with the old deck within 0.005 mV
+  and 1 %.
+- **A larger time step alone lost the kick.** With a 1 ns ceiling and the default truncation
+  tolerance, the kick ratio at tt read 0.36 instead of 0.66, because the peak at the start of
+  phase 2 lasts about a nanosecond. A 2 ns ceiling and trtol=3 missed it as well (0.52). trtol=1
+  finds it (0.661), and a sine on a capacitor of its own, present only in the first 80 ns of
+  phase 2, holds the step short enough for tau (3.29 ns, against 3.14 ns without it).
+- **One reset cycle was not enough at ff_hot.** With the preset cycle two cycles earlier, the
+  final y at ff_hot moved by 0.17 mV and the error at 90 ns read 0.120 mV against 0.082 mV, since
+  a slow part of the start-up was not over. The three reset cycles stay. Phase 2 now ends after
+  500 ns, where y at ff_hot is within 1 uV of its value after 1 us.
+- **The threshold search is not stable to a coarser step.** A 2 ns ceiling in the search moved
+  nominal offsets from 0.25 to 0.75 mV in size. Adding one node to the circuit (a controlled
+  source to select the step schedule) flipped the sign of comparator 3's nominal offset at tt,
+  because its threshold lies within a few microvolts of the ideal one and the first decision is
+  taken there. The search keeps its step and circuit, and only its schedule changes: six steps
+  from 8 mV, and the old eight from 32 mV only when an estimate ends at 15.75 mV. At tt, ss_cold
+  and ff_cold it gives the old offsets exactly.

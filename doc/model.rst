@@ -145,11 +145,41 @@ those of one thread on the 8-core machine, with two to three other simulations b
      - 116
      - 317
 
-At tt the CPU time splits into ota_settle 143 s, the comparator bench 71 s, ota_op 19 s, the
-model's tone 14 s, ota_ac 3 s and the noise bench 3 s. At ff_cold ota_ac and the noise bench take
-26 and 24 s, because their operating points converge slowly at -40 C. The SNDR is that of the
-quantization (53.8 dB for an ideal loop), since the noise of about 0.17 mV a sample averages to
-about 20 uV over a conversion and every step settles.
+At tt the CPU time of that run split into ota_settle 143 s, the comparator bench 71 s, ota_op 19 s,
+the model's tone 14 s, ota_ac 3 s and the noise bench 3 s. At ff_cold ota_ac and the noise bench
+took 26 and 24 s, because their operating points converge slowly at -40 C.
+
+Since then the block runs are cheaper. ota_settle lets its time step grow to 2 ns outside the
+first 80 ns of phase 2 and ends phase 2 after 500 ns, and the model runs the comparator bench's
+threshold search alone, with its narrow range first. ``signoff sim signoff/binnacle.toml model``
+of commit 720e3dd at tt and ff_cold (extracted OTA, load average 5 to 6 on the 8 cores) gave
+these block costs. The offsets were the same, tau, slew and kick were within 1.2 % of the table
+above, and the SNDR was 53.86 dB at both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ota_ac (s)
+     - ota_settle (s)
+     - ota_op (s)
+     - comparator (s)
+     - noise (s)
+   * - tt
+     - 1.6
+     - 40.9
+     - 29.2
+     - 36.4
+     - 3.0
+   * - ff_cold
+     - 24.8
+     - 51.5
+     - 28.9
+     - 30.4
+     - 27.2
+
+The SNDR is that of the quantization (53.8 dB for an ideal loop), since the noise of about
+0.17 mV a sample averages to about 20 uV over a conversion and every step settles.
 
 ``make linearity`` (``doc/model_linearity.rst``) gives the same SNDR at all five corners from
 block runs on the schematic, with DNL and INL within the ramp's resolution and the chopper
