@@ -54,9 +54,9 @@ XSAMPLER VINP VINN VREFP VREFN VCMI SUMP SUMN OUTP OUTN D0 D1 D2 D3 D4 D5 D6 DB0
 XOTA SUMP SUMN OUTP OUTN CHOP CHOPB VCMO P1 P1B P2 P2B VBP VCP VCN VBN VDD 0 ota
 
 * STEP CONTROL
-* The sine on CFORCE keeps the time step under about 0.5 ns from the start of phase 2 until 80 ns
-* into it, where the kick, the slewing and the settling are read. Elsewhere the step may grow to
-* 2 ns. FORCE is joined to nothing else.
+* The sine on CFORCE holds the time step to a fraction of a nanosecond from the start of phase 2
+* until 80 ns into it, where the kick, the slewing and the settling are read. Elsewhere the step
+* may grow to 2 ns. FORCE is joined to nothing else.
 VENVELOPE ENVELOPE 0 PWL(0 0 800n 0 801n 1 880n 1 881n 0)
 BFORCE FORCE 0 V = v(envelope)*sin(2*pi*250e6*time)
 CFORCE FORCE 0 1p

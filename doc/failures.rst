@@ -412,8 +412,8 @@ and from the same decks run by hand with the corner's header, at 1 ngspice threa
   500 ns, where y at ff_hot is within 1 uV of its value after 1 us.
 - **The threshold search is not stable to a coarser step.** A 2 ns ceiling in the search moved
   nominal offsets from 0.25 to 0.75 mV in size. Adding one node to the circuit (a controlled
-  source to select the step schedule) flipped the sign of comparator 3's nominal offset at tt,
-  because its threshold lies within a few microvolts of the ideal one and the first decision is
-  taken there. The search keeps its step and circuit, and only its schedule changes: six steps
+  source to select the step schedule) flipped the sign of comparator 3's nominal offset at tt.
+  Its threshold lies so close to the ideal one that the first decision, taken there, follows the
+  numerical noise. The search keeps its step and circuit, and only its schedule changes: six steps
   from 8 mV, and the old eight from 32 mV only when an estimate ends at 15.75 mV. At tt, ss_cold
   and ff_cold it gives the old offsets exactly.
