@@ -213,8 +213,10 @@ CWDB6 DB6 0 10f
 * The default tolerance lets the time step skip across a latch that regenerates in 0.3 ns, which flips 2 mV decisions.
 .option reltol=1e-4
 
-* The model's block run sets decisions to 0 and runs the threshold search alone.
-.param decisions=1
+* The model's block run sets decisions to 0 and runs the threshold search alone. A mismatch
+* sample does too, because its own offset moves the +-2 mV decisions by design and only its
+* threshold offsets are read.
+.param decisions={1 - MC_MM_SWITCH}
 .csparam decisions={decisions}
 
 .control
