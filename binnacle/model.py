@@ -30,6 +30,9 @@ FIGURES = {
     "ota_op": ("ota_offset_mv",),
     "comparator": tuple(f"threshold_offset_{index}_mv" for index in range(COMPARATORS)),
     "noise": ("sampled_noise_uv", "bias_poly_noise_uv", "mim_ca_ff_um2", "mim_dw_um"),
+    "dac": ("integrator_gain", "vref_pins_v",
+            *[f"dac_unit_{index}" for index in range(COMPARATORS)],
+            *[f"y_end_{cycle}_v" for cycle in range(COMPARATORS + 2)]),
 }
 
 # TONE
@@ -197,6 +200,46 @@ def sum_parasitic_ff(netlist_text):
     return {"gate": 2 / 3 * COX_FF_UM2 * gate_area, "ota_wiring": wiring, "sampler_wiring": sampler}
 
 
+# DAC RUN
+
+def dac_steps(readings):
+    """Each unit's y step (V) from y at the end of the DAC run's nine phases 2.
+
+    Unit j flips between cycles j + 1 and j + 2, from high to low for even j, so its step is the
+    second difference of cycles j to j + 2 with the sign of its flip. The other six units, the
+    OTA's offset and the switches' charge cancel in it.
+    """
+    if len(readings) != COMPARATORS + 2:
+        raise RuntimeError(f"the DAC run needs {COMPARATORS + 2} readings of y, not {len(readings)}")
+    return [(-1) ** index * (readings[index + 2] - 2 * readings[index + 1] + readings[index])
+            for index in range(COMPARATORS)]
+
+
+def dac_units_and_gain(readings, vref):
+    """Each unit's charge over the mean unit's, and the integrator gain 7 Cu / Cf, from y readings."""
+    steps = dac_steps(readings)
+    mean = sum(steps) / len(steps)
+    if not mean > 0 or not vref > 0:
+        raise RuntimeError(f"the DAC run gave a mean step of {mean} V at Vref = {vref} V")
+    return [step / mean for step in steps], COMPARATORS * mean / (2 * vref)
+
+
+# The deck prints its figures to six digits.
+DAC_TOLERANCE = 1e-4
+
+
+def dac_figures(figures):
+    """Units and gain from the DAC run's readings, checked against those that the deck prints."""
+    readings = [_figure(figures, "dac", f"y_end_{cycle}_v") for cycle in range(COMPARATORS + 2)]
+    units, gain = dac_units_and_gain(readings, _figure(figures, "dac", "vref_pins_v"))
+    printed = [_figure(figures, "dac", f"dac_unit_{index}") for index in range(COMPARATORS)]
+    printed_gain = _figure(figures, "dac", "integrator_gain")
+    if any(abs(a - b) > DAC_TOLERANCE for a, b in zip(units, printed)) \
+            or abs(gain - printed_gain) > DAC_TOLERANCE * gain:
+        raise RuntimeError("the DAC run's units or gain disagree with its readings of y")
+    return units, gain
+
+
 # PARAMETERS
 
 def _figure(figures, deck, name):
@@ -210,11 +253,18 @@ def _figure(figures, deck, name):
 
 
 def derive(figures, netlist_text, temp_c, vrefp, vrefn, fclk):
-    """The model's parameters from the block runs' figures and the netlist's capacitors."""
+    """The model's parameters from the block runs' figures and the netlist's capacitors.
+
+    Cu is the netlist's mean unit. The DAC run gives each unit's charge and the gain g, and Cf is
+    set to 7 Cu / g. The OTA's finite gain is in g and again in the model, whose gain comes out
+    lower by (1 + (7 Cu + Cp) / Cf) / A, a few 1e-4.
+    """
     ca = _figure(figures, "noise", "mim_ca_ff_um2")
     dw = _figure(figures, "noise", "mim_dw_um")
-    units, cf = sampler_capacitors(netlist_text, ca, dw)
+    units, cf_drawn = sampler_capacitors(netlist_text, ca, dw)
     cu = sum(units) / len(units)
+    dac_units, gain = dac_figures(figures)
+    cf = COMPARATORS * cu / gain
     parasitic = sum_parasitic_ff(netlist_text)
 
     # Phase 1 leaves kT/C of the seven units on each side; phase 2's share comes from .noise.
@@ -237,12 +287,15 @@ def derive(figures, netlist_text, temp_c, vrefp, vrefn, fclk):
         "seed": NOISE_SEED,
     }
     for index in range(COMPARATORS):
-        parameters[f"dac_unit_{index}"] = units[index] / cu
+        parameters[f"dac_unit_{index}"] = dac_units[index]
     for index in range(COMPARATORS):
         name = f"threshold_offset_{index}_mv"
         parameters[name] = _figure(figures, "comparator", name)
+    amplifier = 10 ** (parameters["ota_gain_db"] / 20)
+    model_gain = COMPARATORS * cu / (cf * (1 + 1 / amplifier) + (COMPARATORS * cu + parameters["cp_ff"]) / amplifier)
     details = {"ktc_noise_uv": ktc_uv, "sampled_noise_uv": sampled,
-               **{f"cp_{part}_ff": value for part, value in parasitic.items()}}
+               **{f"cp_{part}_ff": value for part, value in parasitic.items()},
+               "integrator_gain": gain, "model_integrator_gain": model_gain, "cf_drawn_ff": cf_drawn}
     return parameters, details
 
 
@@ -303,7 +356,10 @@ def corner_conditions():
 
 
 def signoff_parameters(folder):
-    """Block runs at signoff's corner, through its header and netlist; prints and writes the parameters."""
+    """Block runs at signoff's corner, through its header and netlist; prints and writes the parameters.
+
+    Returns the parameter file, Vref, the clock and the block-run parameters with the details.
+    """
     header, netlist = _environment("SIGNOFF_HEADER"), _environment("SIGNOFF_NETLIST")
     temp_c, vrefp, vrefn, fclk = corner_conditions()
     figures = block_figures(folder, lambda deck: block_deck(deck, header, netlist))
@@ -317,22 +373,26 @@ def signoff_parameters(folder):
         print(f"param_{name} = {parameters[name]:.9g}")
     path = Path(folder) / "frontend.params"
     write_parameters(parameters, path)
-    return path, vrefp - vrefn, fclk
+    return path, vrefp - vrefn, fclk, {**parameters, **details}
 
 
 def agreement(folder, inputs, transistor_codes):
-    """Block runs and the model at the same inputs; prints each model code and the worst difference."""
-    path, _, _ = signoff_parameters(Path(folder) / "blocks")
+    """Block runs and the model at the same inputs; prints each model code and the worst difference.
+
+    Returns the block-run parameters, integrator_gain among them.
+    """
+    path, _, _, block = signoff_parameters(Path(folder) / "blocks")
     codes = model_codes(path, Path(folder) / "dc", inputs=inputs)
     for vin, code in zip(inputs, codes):
         tag = f"{vin:+.2f}".replace("+", "p").replace("-", "m").replace(".", "")
         print(f"model_code_{tag} = {code}")
     print(f"model_diff_codes = {np.max(np.abs(codes - np.asarray(transistor_codes))):.0f}")
+    return block
 
 
 def model_bench():
     folder = Path(_environment("SIGNOFF_DIR"))
-    path, vref, fclk = signoff_parameters(folder / "blocks")
+    path, vref, fclk, _ = signoff_parameters(folder / "blocks")
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     sndr = tone_sndr_db(path, folder / "tone", vref, fclk)
     cpu_s = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before

@@ -126,8 +126,36 @@ Cw0 SUMP gatep 2e-15
 """
 
 
+def dac_readings(weights, gain, vref, offset=0.0, start=0.02):
+    """y at the end of the DAC run's nine phases 2 for units of the given relative charge.
+
+    Cycle 0 has units 2, 4 and 6 high, cycle 1 adds unit 0, and from cycle 2 unit c - 2 flips
+    in cycle c. A high unit moves y down by (g / 7) Vref times its weight, a low one up.
+    """
+    mean = sum(weights) / 7
+    high = [index % 2 == 0 for index in range(7)]
+    patterns = [[False] + high[1:], list(high)]
+    for cycle in range(2, 9):
+        high[cycle - 2] = not high[cycle - 2]
+        patterns.append(list(high))
+    readings = [start]
+    for pattern in patterns[1:]:
+        step = sum((-1 if on else 1) * gain / 7 * vref * weight / mean for on, weight in zip(pattern, weights))
+        readings.append(readings[-1] + step + offset)
+    return readings
+
+
+def dac_run(weights=(1.0,) * 7, gain=0.5, vref=0.9994, offset=0.0):
+    mean = sum(weights) / 7
+    figures = {"integrator_gain": gain, "vref_pins_v": vref}
+    figures.update({f"dac_unit_{index}": weight / mean for index, weight in enumerate(weights)})
+    figures.update({f"y_end_{cycle}_v": value for cycle, value in enumerate(dac_readings(weights, gain, vref, offset))})
+    return figures
+
+
 def block_run_figures():
     return {
+        "dac": dac_run(gain=0.498),
         "ota_ac": {"dc_gain_db": 73.5},
         "ota_settle": {"slew_v_per_ns": 0.045, "tau_ns": 3.2, "kick_ratio": 0.7, "p2_start_ns": 6.0, "p2_end_ns": 1.5, "error_mv": 0.01},
         "ota_op": {"ota_offset_mv": -0.25},
@@ -143,9 +171,12 @@ def test_parameters_from_known_figures_and_capacitors():
     mean_unit = (6 * unit + wide) / 7
     assert parameters["vref_v"] == pytest.approx(1.0)
     assert parameters["cu_ff"] == pytest.approx(mean_unit)
-    assert parameters["cf_ff"] == pytest.approx(14 * unit)
-    assert parameters["dac_unit_6"] == pytest.approx(wide / mean_unit)
-    assert parameters["dac_unit_0"] == pytest.approx(unit / mean_unit)
+    assert parameters["cf_ff"] == pytest.approx(7 * mean_unit / 0.498)
+    assert details["cf_drawn_ff"] == pytest.approx(14 * unit)
+    assert details["integrator_gain"] == pytest.approx(0.498)
+    # The DAC run's equal units stand, not the wider unit 6 of the netlist.
+    assert parameters["dac_unit_6"] == pytest.approx(1.0)
+    assert parameters["dac_unit_0"] == pytest.approx(1.0)
     assert parameters["ota_gain_db"] == 73.5
     assert parameters["ota_offset_mv"] == -0.25
     assert parameters["settle_ns"] == pytest.approx(100.0 - 6.0 + 1.5)
@@ -161,12 +192,73 @@ def test_parameters_from_known_figures_and_capacitors():
 
 
 @pytest.mark.parametrize("deck, figure", [("ota_settle", "tau_ns"), ("comparator", "threshold_offset_3_mv"),
-                                          ("noise", "mim_ca_ff_um2"), ("ota_ac", "dc_gain_db")])
+                                          ("noise", "mim_ca_ff_um2"), ("ota_ac", "dc_gain_db"),
+                                          ("dac", "dac_unit_0")])
 def test_missing_block_figure_fails(deck, figure):
     figures = block_run_figures()
     del figures[deck][figure]
     with pytest.raises(RuntimeError):
         model.derive(figures, NETLIST, 27.0, 1.4, 0.4, 5e6)
+
+
+# DAC RUN
+
+def test_dac_units_and_gain_from_known_readings():
+    weights = (1.01, 0.99, 1.0, 1.02, 0.97, 1.0, 1.01)
+    readings = dac_readings(weights, 0.49, 0.9994, offset=3e-4)
+    units, gain = model.dac_units_and_gain(readings, 0.9994)
+    mean = sum(weights) / 7
+    assert units == pytest.approx([weight / mean for weight in weights], abs=1e-9)
+    assert gain == pytest.approx(0.49, rel=1e-9)
+
+
+def test_dac_steps_of_equal_units_are_two_unit_steps():
+    steps = model.dac_steps(dac_readings((1.0,) * 7, 0.5, 1.0))
+    assert steps == pytest.approx([2 * 0.5 / 7] * 7)
+
+
+@pytest.mark.parametrize("index", [0, 3])
+def test_unit_scaled_by_two_is_seen(index):
+    weights = [1.0] * 7
+    weights[index] = 2.0
+    units, gain = model.dac_units_and_gain(dac_readings(weights, 0.5, 1.0), 1.0)
+    assert units[index] == pytest.approx(1.75)
+    assert units[index - 1] == pytest.approx(0.875)
+    assert gain == pytest.approx(0.5)
+
+
+def test_scaled_unit_reaches_the_model_parameters():
+    figures = block_run_figures()
+    weights = (1.0, 1.0, 0.5, 1.0, 1.0, 1.0, 1.0)
+    figures["dac"] = dac_run(weights, gain=0.48)
+    parameters, _ = model.derive(figures, NETLIST, 27.0, 1.4, 0.4, 5e6)
+    assert parameters["dac_unit_2"] == pytest.approx(0.5 / (6.5 / 7))
+    assert parameters["dac_unit_3"] == pytest.approx(1 / (6.5 / 7))
+    assert parameters["cf_ff"] == pytest.approx(7 * parameters["cu_ff"] / 0.48)
+
+
+@pytest.mark.parametrize("name", ["y_end_4_v", "vref_pins_v", "dac_unit_5", "integrator_gain"])
+def test_missing_dac_figure_fails(name):
+    figures = block_run_figures()
+    del figures["dac"][name]
+    with pytest.raises(RuntimeError):
+        model.derive(figures, NETLIST, 27.0, 1.4, 0.4, 5e6)
+
+
+@pytest.mark.parametrize("name, value", [("dac_unit_2", 1.5), ("dac_unit_2", math.nan), ("integrator_gain", 0.25),
+                                         ("y_end_3_v", 0.3), ("vref_pins_v", -1.0), ("integrator_gain", math.inf)])
+def test_garbled_dac_figure_fails(name, value):
+    figures = block_run_figures()
+    figures["dac"][name] = value
+    with pytest.raises(RuntimeError):
+        model.derive(figures, NETLIST, 27.0, 1.4, 0.4, 5e6)
+
+
+def test_dac_run_without_steps_fails():
+    with pytest.raises(RuntimeError):
+        model.dac_units_and_gain([0.01] * 9, 1.0)
+    with pytest.raises(RuntimeError):
+        model.dac_units_and_gain([0.01] * 8, 1.0)
 
 
 def test_netlist_without_a_unit_fails():
