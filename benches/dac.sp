@@ -80,7 +80,7 @@ XSAMPLER VINP VINN VREFP VREFN VCMI SUMP SUMN OUTP OUTN D0 D1 D2 D3 D4 D5 D6 DB0
 XOTA SUMP SUMN OUTP OUTN CHOP CHOPB VCMO P1 P1B P2 P2B VBP VCP VCN VBN VDD 0 ota
 
 * LOADS
-* The flash loads y through its input network alone, because the comparators' latches would
+* The flash loads y through its input network alone, because the comparators' latches nearly
 * double the CPU time and y is read only at the ends of phase 2, when the flash is off y.
 .subckt flashinput OUTP OUTN TAPP TAPN VCMI P1 P2 VSS
 * Devices and wire loads as in the comparator cell
@@ -193,7 +193,7 @@ alterparam hold = 0
 reset
 
 * Real network
-* A 2 ns step limit gives the units and the gain of a 0.2 ns limit to 1e-5 at tt, in a third of
+* A 2 ns step limit gives the units and the gain of a 0.2 ns limit to 1e-5 at tt, in a quarter of
 * the CPU time.
 save v(outp) v(outn) v(sump) v(sumn) v(vdd) v(vbp) v(p2i) v(vrefp) v(vrefn)
 tran 2n 2100n

@@ -87,7 +87,7 @@ def run_deck(name, text, folder):
 
 
 def block_figures(folder, compose, log=print):
-    """Runs the five block decks one after the other and returns their figures by deck."""
+    """Runs the block decks one after the other and returns their figures by deck."""
     figures = {}
     for name in FIGURES:
         figures[name], cpu_s = run_deck(name, compose(BENCHES / f"{name}.sp"), folder)

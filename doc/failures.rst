@@ -388,3 +388,20 @@ the entry names the schematic.
   noise and 53.87 dB, against 53.86 dB unpatched. Both would fail the OTA gain row (66 dB),
   and neither moves the model. With tail_on_vcp that makes three slips, so the OTA fault stays
   on the settling row and the model's part stands in ``signoff/pending``.
+
+DAC run
+-------
+
+The DAC figures are from ``benches/dac.sp`` by the hand runner (schematic OTA) or by ``signoff
+sim signoff/binnacle.toml dac`` (extracted OTA), as each entry says. CPU times were taken with
+five to seven other simulations on the 8-core machine.
+
+- **144 CPU seconds at tt for the first cut** (hand runner). It ran 2.5 us with a 0.2 ns step
+  limit, three reset cycles and the seven comparators in full. A 2 ns limit gave the same units
+  and g to 1e-5 in 34 s, and the comparators' input network in place of the
+  comparators took it to 19 s. With one reset cycle the final bench takes 25 s at tt and 48 s
+  at ff_cold (extracted), where Newton needs 8.5 iterations a time point against 4.7 at tt.
+- **Figures that ngspice did not print.** ``echo "dac_unit_$unit = $&dac_unit_$unit"`` gave
+  "no such variable", because the ``$&`` expansion ends at the loop variable, and
+  ``"y_end_$cycle""_v"`` kept its quotes. The value now goes through a plain vector, and the
+  name is written ``y_end_{$cycle}_v``.

@@ -40,13 +40,16 @@ unknown or garbled parameter stops it. ``tests/cases/ideal.params`` is the ideal
    * - vref_v
      - VREFP - VREFN
      - the corner's parameters
-   * - cu_ff, dac_unit_0 to 6
-     - mean unit and each unit relative to it
-     - cap_mim_m3_1 w and l of the sampler in signoff's netlist, with the kit's area capacitance
-       and edge growth at the corner (printed by the noise bench)
+   * - cu_ff
+     - mean unit
+     - cap_mim_m3_1 w and l of the sampler's units in signoff's netlist, with the kit's area
+       capacitance and edge growth at the corner (printed by the noise bench)
+   * - dac_unit_0 to 6
+     - each unit's charge relative to the mean unit's
+     - dac bench, second differences of y
    * - cf_ff
      - feedback capacitor per side
-     - as the units
+     - 7 cu_ff / g, with the integrator gain g from the dac bench
    * - cp_ff
      - parasitic at one SUM node
      - estimate: the pair's gates at 2/3 Cox W L (toxe 4.148 nm), the extracted wiring on SUMP
@@ -88,11 +91,50 @@ preset code, and integrates the noise of the charge that the units keep when pha
 power. The bench also checks that the bias cell's res_high_po resistors make thermal noise at
 VBN. No KLU is used in it, because KLU breaks .noise.
 
+DAC run
+-------
+
+The dac bench measures the charge that each unit delivers in phase 2 and the integrator gain
+g = 7 Cu / Cf. It holds the sampler, the OTA, the bias, the ladder and the phase generator as in
+the core, with the flash's input network on y (the comparator cell's switches, capacitors and
+wire loads, and its 10 fF estimate of the preamplifier's gate). The comparators' latches are
+left out because they nearly doubled the CPU time, and y is read only at the ends of phase 2, when the
+flash is off y. The bench drives D0 to D6 and DB0 to DB6 through 1 kohm with 1 ns edges,
+halfway through phase 1, at u = 0. One reset cycle and nine integration cycles take 2.1 us.
+
+Units 0, 2, 4 and 6 start high and unit j flips in cycle j + 2, with unit 0 also low in the
+lead-in cycle 0. Cycles j + 1 and j + 2 therefore differ in unit j alone, while the other six
+stay three high and three low. y moves one unit step up and down in turn and stays within
+72 mV of its reset level. With y_c read 1 ns before phase 2 of cycle c ends, unit j's step is
+the second difference
+
+.. math::
+
+   s_j = (-1)^j \, (y_{j+2} - 2 y_{j+1} + y_j)
+
+in which the other units, the OTA's offset and the switches' fixed charge cancel. The bench
+prints the nine readings (y_end_0_v to y_end_8_v), dac_unit_j = s_j / mean(s) and
+integrator_gain = 7 mean(s) / (2 Vref), with Vref the mean of VREFP - VREFN at the sampler's pins
+(0.99937 V at tt, 0.3 mV lost in each 10 ohm source). No figure needs a nominal run, so the
+bench runs per mismatch seed as well.
+
+The model takes dac_unit_0 to 6 from the run and sets Cf to 7 Cu / g. Cu stays the netlist's
+mean unit, which also sizes kT/C and the parasitic ratio. The units and g are computed again in
+Python from the nine readings, and the block run fails when they differ from the printed ones by
+more than 1e-4.
+
+The measured g already holds the OTA's finite gain A, which lowers it by a share
+(1 + (7 Cu + Cp) / Cf) / A. The model applies its finite gain again, so the gain that it runs
+with is lower than the measured g by that share, 5.1e-4 at tt (model_integrator_gain 0.49897
+against integrator_gain 0.49922). This is a gain error common to the input and the reference,
+so it moves no code. The model's ideal thresholds are g (2j/7) Vref, so they move with the
+measured g, by 0.7 mV at the outer thresholds for a g 0.16% below 0.5 (tt).
+
 Model bench
 -----------
 
-The ``model`` command bench runs ota_ac, ota_settle, ota_op, the comparator bench and the noise
-bench one after the other, through signoff's header and netlist at the corner that signoff sets,
+The ``model`` command bench runs ota_ac, ota_settle, ota_op, the comparator bench, the noise
+bench and the dac bench one after the other, through signoff's header and netlist at the corner that signoff sets,
 so the OTA is the extracted one. It prints each parameter as ``param_NAME`` and writes the file
 to its run folder, then runs the model over 2048 conversions of a 998.76 Hz tone (27 cycles) at
 -1 dBFS (0.891 V) and prints ``sndr_db`` from a coherent FFT. A figure that a block run does not
@@ -106,7 +148,8 @@ Results
 -------
 
 We ran the model bench with ``signoff sim signoff/binnacle.toml model --corner CORNER`` at tt,
-ss_cold and ff_cold (extracted OTA, the other blocks from their schematics). The CPU seconds are
+ss_cold and ff_cold (extracted OTA, the other blocks from their schematics), before the DAC run
+existed, so the units and Cf then came from w and l. The CPU seconds are
 those of one thread on the 8-core machine, with two to three other simulations beside the run.
 
 .. list-table::
@@ -163,3 +206,64 @@ incomplete settling is a gain error common to the input and the reference. The f
 therefore caught by the settling row. In the CI run of commit 5ae6dcf the fault's largest step
 ended 0.22 to 602 mV from its final value over the five corners, and the row failed at four of
 them (602 mV at ss_cold against 2 mV).
+
+DAC run and the planted DAC fault
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We ran the model bench with the DAC run (``signoff sim signoff/binnacle.toml model --corner
+CORNER``, extracted OTA, the other blocks from their schematics) on commit 9bf278e and on a copy
+of it with ``tests/faults/dac_unit_size.patch`` applied. The fault draws unit 2's capacitor on
+the P side at the comparator's 50 fF size (w = l = 4.85 um), so the unit delivers about three
+quarters of a unit's charge. The CPU seconds are those of the dac block run alone, without and
+with the fault, with five to seven other simulations on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - g
+     - model's gain
+     - units, largest distance from 1
+     - SNDR (dB)
+     - fault: dac_unit_2
+     - fault: g
+     - fault: SNDR (dB)
+     - dac CPU (s)
+   * - tt
+     - 0.49922
+     - 0.49897
+     - 1.2e-5
+     - 53.862
+     - 0.777
+     - 0.4814
+     - 32.60
+     - 22, 24
+   * - ss_cold
+     - 0.49926
+     - 0.49902
+     - 1.1e-5
+     - 53.861
+     - 0.779
+     - 0.4816
+     - 32.68
+     - 29, 26
+   * - ff_cold
+     - 0.49946
+     - 0.49921
+     - 4.1e-5
+     - 53.864
+     - 0.774
+     - 0.4814
+     - 32.52
+     - 41, 50
+
+Without the fault the seven units agree within 4.1e-5, so the SNDR stays that of the quantization.
+The measured g lies 0.11 to 0.16% below the drawn ratio of 0.5. The fault's unit 2 reads 0.774
+to 0.779 of the mean, the other six 1.035 to 1.039, and the thermometer DAC's nonlinearity takes
+the SNDR to about 32.6 dB, far under the 48 dB row. The fault's entry therefore names
+model_sndr. Note that the drawn sizes would show this slip as well. A slip that leaves every
+capacitor as drawn, such as a reference switch too weak to settle, reaches the model only through
+the DAC run. We have not run one.
+
+The dac bench takes 20 to 29 CPU seconds at tt and ss_cold and 41 to 50 at ff_cold, where Newton
+needs about twice the iterations per time point, against an aim of 30.
