@@ -189,6 +189,9 @@ def test_parameters_from_known_figures_and_capacitors():
     assert model.COX_FF_UM2 == pytest.approx(8.32, abs=0.01)
     gate = 2 / 3 * model.COX_FF_UM2 * 7.5 * 1.5 * 20
     assert parameters["cp_ff"] == pytest.approx(gate + 2.0 + 10.0)
+    # The model's own finite gain lowers the measured g once more.
+    share = (1 + (7 * mean_unit + parameters["cp_ff"]) / parameters["cf_ff"]) / 10 ** (73.5 / 20)
+    assert details["model_integrator_gain"] == pytest.approx(0.498 / (1 + share), rel=1e-9)
 
 
 @pytest.mark.parametrize("deck, figure", [("ota_settle", "tau_ns"), ("comparator", "threshold_offset_3_mv"),
