@@ -18,8 +18,9 @@ XLADDER VREFP VREFN VCMI T2 T3 T4 T5 VCMO T7 T8 T9 T10 T11 T12 T13 0 ladder
 XBIAS VBP VCP VCN VBN VDD 0 bias
 
 * STIMULUS
-* CLK starts in phase 2. The cycle starting at 100 ns resets the integrator. Integration cycle c
-* (0 to 8) has phase 1 from 300 + 200c ns and phase 2 from 400 + 200c ns.
+* CLK starts in phase 2. The cycle starting at 100 ns resets the integrator, and the first
+* integration cycle, from 300 ns, lets the output settle after the reset. Cycle c (0 to 8) has
+* phase 1 from 500 + 200c ns and phase 2 from 600 + 200c ns.
 VINP INPSRC 0 {vcm}
 RINP INPSRC VINP 100
 VINN INNSRC 0 {vcm}
@@ -44,21 +45,22 @@ XPHASES CLK INTEN P1 P1B P1E P1EB P2 P2B P2I P2IB LAT LATB VDD 0 phases
 * phase 1. Units 0, 2, 4 and 6 start high and 1, 3 and 5 low, and unit j flips in cycle j + 2,
 * so each cycle has four units on one side and three on the other, and y moves by one unit step
 * up or down in turn. Cycles j + 1 and j + 2 differ in unit j alone. Unit 0 is also low in the
-* lead-in cycle 0, which sets y at the end of a phase 2 for the first difference.
-VD0 D0SRC 0 PWL(0n 0 550n 0 551n {vdd} 750n {vdd} 751n 0)
-VDB0 DB0SRC 0 PWL(0n {vdd} 550n {vdd} 551n 0 750n 0 751n {vdd})
-VD1 D1SRC 0 PWL(0n 0 950n 0 951n {vdd})
-VDB1 DB1SRC 0 PWL(0n {vdd} 950n {vdd} 951n 0)
-VD2 D2SRC 0 PWL(0n {vdd} 1150n {vdd} 1151n 0)
-VDB2 DB2SRC 0 PWL(0n 0 1150n 0 1151n {vdd})
-VD3 D3SRC 0 PWL(0n 0 1350n 0 1351n {vdd})
-VDB3 DB3SRC 0 PWL(0n {vdd} 1350n {vdd} 1351n 0)
-VD4 D4SRC 0 PWL(0n {vdd} 1550n {vdd} 1551n 0)
-VDB4 DB4SRC 0 PWL(0n 0 1550n 0 1551n {vdd})
-VD5 D5SRC 0 PWL(0n 0 1750n 0 1751n {vdd})
-VDB5 DB5SRC 0 PWL(0n {vdd} 1750n {vdd} 1751n 0)
-VD6 D6SRC 0 PWL(0n {vdd} 1950n {vdd} 1951n 0)
-VDB6 DB6SRC 0 PWL(0n 0 1950n 0 1951n {vdd})
+* lead-in cycle 0, which sets y at the end of a phase 2 for the first difference, and high in
+* the settling cycle before it.
+VD0 D0SRC 0 PWL(0n {vdd} 550n {vdd} 551n 0 750n 0 751n {vdd} 950n {vdd} 951n 0)
+VDB0 DB0SRC 0 PWL(0n 0 550n 0 551n {vdd} 750n {vdd} 751n 0 950n 0 951n {vdd})
+VD1 D1SRC 0 PWL(0n 0 1150n 0 1151n {vdd})
+VDB1 DB1SRC 0 PWL(0n {vdd} 1150n {vdd} 1151n 0)
+VD2 D2SRC 0 PWL(0n {vdd} 1350n {vdd} 1351n 0)
+VDB2 DB2SRC 0 PWL(0n 0 1350n 0 1351n {vdd})
+VD3 D3SRC 0 PWL(0n 0 1550n 0 1551n {vdd})
+VDB3 DB3SRC 0 PWL(0n {vdd} 1550n {vdd} 1551n 0)
+VD4 D4SRC 0 PWL(0n {vdd} 1750n {vdd} 1751n 0)
+VDB4 DB4SRC 0 PWL(0n 0 1750n 0 1751n {vdd})
+VD5 D5SRC 0 PWL(0n 0 1950n 0 1951n {vdd})
+VDB5 DB5SRC 0 PWL(0n {vdd} 1950n {vdd} 1951n 0)
+VD6 D6SRC 0 PWL(0n {vdd} 2150n {vdd} 2151n 0)
+VDB6 DB6SRC 0 PWL(0n 0 2150n 0 2151n {vdd})
 RD0 D0SRC D0 1k
 RDB0 DB0SRC DB0 1k
 RD1 D1SRC D1 1k
@@ -196,7 +198,7 @@ reset
 * A 2 ns step limit gives the units and the gain of a 0.2 ns limit to 1e-5 at tt, in a quarter of
 * the CPU time.
 save v(outp) v(outn) v(sump) v(sumn) v(vdd) v(vbp) v(p2i) v(vrefp) v(vrefn)
-tran 2n 2100n
+tran 2n 2300n
 let y = v(outp) - v(outn)
 let half = 0.5 * v(vdd)[0]
 
@@ -210,30 +212,30 @@ let vsgwave = v(vdd) - v(vbp)
 meas tran vsg find vsgwave at=290n
 
 * Integration phases
-* P2I must rise in cycle 0 and for the ninth time in cycle 8.
+* P2I must rise in the settling cycle and for the tenth time in cycle 8.
 let t2first = -1
 let t2last = -1
 meas tran t2first when v(p2i)=$&half rise=1 td=390n
-meas tran t2last when v(p2i)=$&half rise=9 td=390n
+meas tran t2last when v(p2i)=$&half rise=10 td=390n
 
 * Steps
 * y is read 1 ns before each phase 2 ends. Unit j's step is the second difference of cycles j to
 * j + 2, signed so that it is positive, because it moves y down while its D is high.
 let vrp = -1e3
 let vrn = -1e3
-meas tran vrp avg v(vrefp) from=300n to=2100n
-meas tran vrn avg v(vrefn) from=300n to=2100n
+meas tran vrp avg v(vrefp) from=300n to=2300n
+meas tran vrn avg v(vrefn) from=300n to=2300n
 let read = 1
 foreach cycle 0 1 2 3 4 5 6 7 8
   let yend$cycle = -1e3
-  let tread = 499n + 200n * $cycle
+  let tread = 699n + 200n * $cycle
   meas tran yend$cycle find y at=$&tread
   if yend$cycle < -10
     let read = 0
   end
 end
 
-if icheld > 0 & vsg > 0.8 & t2first > 400n & t2first < 420n & t2last > 2000n & t2last < 2020n & read > 0 & vrp > 0 & vrn > 0
+if icheld > 0 & vsg > 0.8 & t2first > 400n & t2first < 420n & t2last > 2200n & t2last < 2220n & read > 0 & vrp > 0 & vrn > 0
   let step0 = yend2 - 2 * yend1 + yend0
   let step1 = -(yend3 - 2 * yend2 + yend1)
   let step2 = yend4 - 2 * yend3 + yend2

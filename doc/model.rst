@@ -98,9 +98,10 @@ The dac bench measures the charge that each unit delivers in phase 2 and the int
 g = 7 Cu / Cf. It holds the sampler, the OTA, the bias, the ladder and the phase generator as in
 the core, with the flash's input network on y (the comparator cell's switches, capacitors and
 wire loads, and its 10 fF estimate of the preamplifier's gate). The comparators' latches are
-left out because they nearly doubled the CPU time, and y is read only at the ends of phase 2, when the
-flash is off y. The bench drives D0 to D6 and DB0 to DB6 through 1 kohm with 1 ns edges,
-halfway through phase 1, at u = 0. One reset cycle and nine integration cycles take 2.1 us.
+left out because they nearly doubled the CPU time, and y is read only at the ends of phase 2,
+when the flash is off y. The bench drives D0 to D6 and DB0 to DB6 through 1 kohm with 1 ns
+edges, halfway through phase 1, at u = 0. One reset cycle, one integration cycle that lets the
+output settle after the reset, and nine measured cycles take 2.3 us.
 
 Units 0, 2, 4 and 6 start high and unit j flips in cycle j + 2, with unit 0 also low in the
 lead-in cycle 0. Cycles j + 1 and j + 2 therefore differ in unit j alone, while the other six
@@ -256,14 +257,71 @@ with the fault, with five to seven other simulations on the machine.
      - 0.4814
      - 32.52
      - 41, 50
+   * - ss_hot
+     - 0.49906
+     - 0.49875
+     - 2.7e-5
+     - 53.854
+     - 0.779
+     - 0.4814
+     - 32.67
+     - 26, 27
+   * - ff_hot
+     - 0.49853
+     - 0.49814
+     - 5.0e-4
+     - 53.859
+     - 0.774
+     - 0.4805
+     - 32.46
+     - 27, 29
 
-Without the fault the seven units agree within 4.1e-5, so the SNDR stays that of the quantization.
-The measured g lies 0.11 to 0.16% below the drawn ratio of 0.5. The fault's unit 2 reads 0.774
-to 0.779 of the mean, the other six 1.035 to 1.039, and the thermometer DAC's nonlinearity takes
-the SNDR to about 32.6 dB, far under the 48 dB row. The fault's entry therefore names
+Without the fault the seven units agree within 4.1e-5 at four corners and 5.0e-4 at ff_hot
+(unit 0, see below), so the SNDR stays that of the quantization. The measured g lies 0.11 to
+0.29% below the drawn ratio of 0.5. The fault's unit 2 reads 0.774 to 0.779 of the mean, the
+other six 1.035 to 1.039, and the thermometer DAC's nonlinearity takes the SNDR to 32.5 to
+32.7 dB at the five corners, far under the 48 dB row. The fault's entry therefore names
 model_sndr. Note that the drawn sizes would show this slip as well. A slip that leaves every
 capacitor as drawn, such as a reference switch too weak to settle, reaches the model only through
 the DAC run. We have not run one.
 
-The dac bench takes 20 to 29 CPU seconds at tt and ss_cold and 41 to 50 at ff_cold, where Newton
-needs about twice the iterations per time point, against an aim of 30.
+In these runs the lead-in cycle directly followed the reset. At ff_hot y had not settled by its
+end, and unit 0 read 0.9995. The bench now has a settling cycle before the lead-in. We ran it
+alone at the five corners (``signoff sim signoff/binnacle.toml dac --corner CORNER``, extracted
+OTA), with five to seven other simulations on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - g
+     - units, largest distance from 1
+     - CPU (s)
+   * - tt
+     - 0.49922
+     - 2e-6
+     - 28
+   * - ss_cold
+     - 0.49926
+     - 1.0e-5
+     - 24
+   * - ss_hot
+     - 0.49907
+     - 3.2e-5
+     - 27
+   * - ff_cold
+     - 0.49947
+     - 4.0e-5
+     - 47
+   * - ff_hot
+     - 0.49856
+     - 2.5e-4
+     - 28
+
+At ff_hot unit 6, which flips in the last cycle, now reads 0.99975, because the last step is
+37 uV short of the trend of the others. A longer transient (2.32 us) gave the same reading, and we
+have not found the cause. It is half the error of the earlier arrangement and far below
+any unit error that moves the SNDR. ff_cold takes 47 s against an aim of 30, because Newton needs
+about twice the iterations per time point there. A run by hand on the schematic at tt with
+mismatch seed 3 (``python -m binnacle.sim benches/dac.sp --corner tt --seed 3``) spread the
+units from 0.99927 to 1.00078, so the bench resolves the MIM mismatch of one seed.
