@@ -399,8 +399,9 @@ five to seven other simulations on the 8-core machine.
 - **144 CPU seconds at tt for the first cut** (hand runner). It ran 2.5 us with a 0.2 ns step
   limit, three reset cycles and the seven comparators in full. A 2 ns limit gave the same units
   and g to 1e-5 in 34 s, and the comparators' input network in place of the
-  comparators took it to 19 s. With one reset cycle the final bench takes 25 s at tt and 48 s
-  at ff_cold (extracted), where Newton needs 8.5 iterations a time point against 4.7 at tt.
+  comparators took it to 19 s. With one reset cycle the bench took 25 s at tt and 48 s at
+  ff_cold (extracted), where Newton needs 8.5 iterations a time point against 4.7 at tt. The
+  settling cycle below brings it to 28 and 47 s.
 - **Figures that ngspice did not print.** ``echo "dac_unit_$unit = $&dac_unit_$unit"`` gave
   "no such variable", because the ``$&`` expansion ends at the loop variable, and
   ``"y_end_$cycle""_v"`` kept its quotes. The value now goes through a plain vector, and the
