@@ -417,3 +417,27 @@ and from the same decks run by hand with the corner's header, at 1 ngspice threa
   numerical noise. The search keeps its step and circuit, and only its schedule changes: six steps
   from 8 mV, and the old eight from 32 mV only when an estimate ends at 15.75 mV. At tt, ss_cold
   and ff_cold it gives the old offsets exactly.
+
+DAC run
+-------
+
+The DAC figures are from ``benches/dac.sp`` by the hand runner (schematic OTA) or by ``signoff
+sim signoff/binnacle.toml dac`` (extracted OTA), as each entry says. CPU times were taken with
+five to seven other simulations on the 8-core machine.
+
+- **144 CPU seconds at tt for the first cut** (hand runner). It ran 2.5 us with a 0.2 ns step
+  limit, three reset cycles and the seven comparators in full. A 2 ns limit gave the same units
+  and g to 1e-5 in 34 s, and the comparators' input network in place of the
+  comparators took it to 19 s. With one reset cycle the bench took 25 s at tt and 48 s at
+  ff_cold (extracted), where Newton needs 8.5 iterations a time point against 4.7 at tt. The
+  settling cycle below brings it to 28 and 47 s.
+- **Figures that ngspice did not print.** ``echo "dac_unit_$unit = $&dac_unit_$unit"`` gave
+  "no such variable", because the ``$&`` expansion ends at the loop variable, and
+  ``"y_end_$cycle""_v"`` kept its quotes. The value now goes through a plain vector, and the
+  name is written ``y_end_{$cycle}_v``.
+- **Unit 0 read 0.9995 at ff_hot** (model bench, extracted, commit 9bf278e). The lead-in cycle
+  followed the reset directly, and y at its end was 85 uV from where the later cycles put it, so
+  the first step came out short. A settling cycle now comes between the reset and the lead-in,
+  and unit 0 reads 1.00007. Unit 6, which flips in the last cycle, then read 0.99975 at ff_hot,
+  with the last step 37 uV short of the others' trend. A longer transient gave the same, and
+  the cause is still open. The other four corners stay within 4e-5.
