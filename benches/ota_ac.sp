@@ -62,8 +62,21 @@ IHCM 0 xhld.cmc dc 0 ac 0
 
 * Bias paths that act at DC only: SUM to VCMI, and the CMFB control node to the output
 * common mode less VCMO - VBN, which is where the switched capacitors hold it.
-LSP NETP VCMI 1e9
-LSN NETN VCMI 1e9
+* For the gain at the ends of the output range the SUM paths also carry a servo that holds the
+* differential output at vod_target. It is off (servo_gain = 0) for the loop runs. Its swing is
+* bounded to +-50 mV, because without a bound the operating point can settle with SUM volts
+* beyond the rails and the pair cut off.
+.param servo_gain=0 vod_target=0
+ESERVOP SERVOP 0 vol='v(vcmi) - 0.05*tanh(servo_gain*(v(outp) - v(outn) - vod_target)/0.05)'
+ESERVON SERVON 0 vol='v(vcmi) + 0.05*tanh(servo_gain*(v(outp) - v(outn) - vod_target)/0.05)'
+LSP NETP SERVOP 1e9
+LSN NETN SERVON 1e9
+* The range-end operating points start from a solve with the outputs pulled to their ends.
+.param end_hold=0
+EENDP ENDP 0 vol='v(vcmo) + vod_target/2'
+EENDN ENDN 0 vol='v(vcmo) - vod_target/2'
+GENDP 0 OUTP ENDP OUTP {end_hold}
+GENDN 0 OUTN ENDN OUTN {end_hold}
 ECM CMDRV 0 vol='(v(outp)+v(outn))/2 - v(vcmo) + v(vbn)'
 LCM CMDRV xota.cmc 1e9
 LHSP HNETP VCMI 1e9
@@ -133,7 +146,7 @@ GFIRSTHCMC 0 xhld.cmc VBN xhld.cmc {hold}
 .nodeset v(xbias.ngd)={guess_bias_ngd} v(xbias.kick)={guess_bias_kick} v(xbias.nr)={guess_bias_nr} v(xbias.sr)={guess_bias_sr}
 .nodeset v(xbias.pl)={guess_bias_pl} v(xbias.pr)={guess_bias_pr} v(xbias.pb)={guess_bias_pb} v(xbias.pc)={guess_bias_pc}
 .nodeset v(xbias.nl)={guess_bias_nl} v(xbias.nb)={guess_bias_nb} v(xbias.nc)={guess_bias_nc}
-.nodeset v(outp)={vcmo} v(outn)={vcmo} v(sump)={vcmi} v(sumn)={vcmi}
+.nodeset v(outp)={vcmo+vod_target/2} v(outn)={vcmo-vod_target/2} v(sump)={vcmi} v(sumn)={vcmi}
 .nodeset v(houtp)={vcmo} v(houtn)={vcmo} v(hsump)={vcmi} v(hsumn)={vcmi}
 .nodeset v(xota.tail)={guess_ota_tail} v(xota.cmc)={guess_ota_cmc} v(xota.gatep)={guess_ota_gatep} v(xota.gaten)={guess_ota_gaten}
 .nodeset v(xota.draina)={guess_ota_draina} v(xota.drainb)={guess_ota_drainb} v(xota.folda)={guess_ota_folda} v(xota.foldb)={guess_ota_foldb}
@@ -321,6 +334,52 @@ if fhcm > 0
 end
 if cm_error_mv > -9999
   echo "cm_error_mv = $&cm_error_mv"
+end
+
+* Range ends
+* The gain is read at 1 Hz, as dc_gain_db, with the differential output held at +-0.57 V. An
+* end counts only if its operating point holds the output within 2 mV of the end with the
+* bias on. Results pass between plots as variables.
+set gain_end_pos = -999
+set gain_end_neg = -999
+alterparam servo_gain = 10
+foreach target 0.57 -0.57
+  alterparam vod_target = $target
+  alterparam end_hold = 1
+  reset
+  op
+  foreach node tail cmc gatep gaten draina drainb folda foldb topa topb sourcea sourceb
+    let level = v(xota.$node)
+    alterparam guess_ota_$node = $&level
+  end
+  alterparam end_hold = 0
+  reset
+  op
+  let end_ok = (abs(v(outp) - v(outn) - ($target)) lt 2e-3) * ((v(vdd) - v(vbp)) gt 0.8)
+  set end_accepted = $&end_ok
+  ac lin 1 1 1
+  let end_gain = -999
+  if $end_accepted = 1
+    let end_gain = db((v(outp) - v(outn)) / (v(sump) - v(sumn)))
+  else
+    echo "range end $target not held"
+  end
+  if $target > 0
+    set gain_end_pos = $&end_gain
+  else
+    set gain_end_neg = $&end_gain
+  end
+end
+let dc_gain_end_pos_db = $gain_end_pos
+let dc_gain_end_neg_db = $gain_end_neg
+if dc_gain_end_pos_db > -999 & dc_gain_end_neg_db > -999
+  let dc_gain_end_db = dc_gain_end_pos_db
+  if dc_gain_end_neg_db < dc_gain_end_pos_db
+    let dc_gain_end_db = dc_gain_end_neg_db
+  end
+  echo "dc_gain_end_db = $&dc_gain_end_db"
+  echo "dc_gain_end_pos_db = $&dc_gain_end_pos_db"
+  echo "dc_gain_end_neg_db = $&dc_gain_end_neg_db"
 end
 .endc
 .end

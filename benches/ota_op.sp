@@ -19,8 +19,19 @@ RCMO CMOSRC VCMO 1k
 CCMO VCMO 0 2p
 * A slow bench servo holds the differential output near zero, so that a mismatch sample does
 * not drive the outputs to the rails. It leaves the input common mode at VCMI.
-ESVP SVP 0 vol='v(vcmi) - 0.1*(v(outp) - v(outn))'
-ESVN SVN 0 vol='v(vcmi) + 0.1*(v(outp) - v(outn))'
+* After 3 us its target steps to the ends of the output range, +0.57 V and then -0.57 V, and an
+* integral term is switched in, so that the output reaches each end exactly even where a cascode
+* has lost its gain. It is off before 3 us to leave the balanced readings as they were. It
+* integrates in phase 2 alone, because the CMFB sense capacitors kick the outputs apart at the
+* start of phase 1 whenever they sit away from VCMO.
+.param vod_end=0.57
+VTARGET TARGET 0 PWL(0 0 3u 0 3.1u {vod_end} 4.6u {vod_end} 4.7u {-vod_end})
+VTRIMON TRIMON 0 PWL(0 0 3u 0 3.01u 1)
+GTRIM 0 TRIM cur='1e-5 * v(trimon) * v(p2) / {vdd} * (v(target) - v(outp) + v(outn))'
+CTRIM TRIM 0 1p
+RTRIM TRIM 0 1g
+ESVP SVP 0 vol='v(vcmi) - 0.1*(v(outp) - v(outn) - v(target) - v(trim))'
+ESVN SVN 0 vol='v(vcmi) + 0.1*(v(outp) - v(outn) - v(target) - v(trim))'
 RSP SVP SUMP 1k
 RSN SVN SUMN 1k
 VP1 P1SRC 0 PULSE(0 {vdd} 1n 0.5n 0.5n 96n 200n)
@@ -63,6 +74,19 @@ XRTOPA TOPAD BIASP SUPPLY SUPPLY sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58
 XRTOPB TOPBD BIASP SUPPLY SUPPLY sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRSINKA SINKAD BIASN 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRSINKB SINKBD BIASN 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Output cascodes, read at the range ends
+ECASCP CASCP 0 VCP 0 1
+ECASCN CASCN 0 VCN 0 1
+EOUTP OUTPD 0 OUTP 0 1
+EOUTN OUTND 0 OUTN 0 1
+ESOURCEA SOURCEAD 0 xota.sourcea 0 1
+ESOURCEB SOURCEBD 0 xota.sourceb 0 1
+EFOLDA FOLDAD 0 xota.folda 0 1
+EFOLDB FOLDBD 0 xota.foldb 0 1
+XRPCA OUTND CASCP SOURCEAD SUPPLY sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRPCB OUTPD CASCP SOURCEBD SUPPLY sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRNCA OUTND CASCN FOLDAD 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRNCB OUTPD CASCN FOLDBD 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * STARTING POINT
 * The operating point is solved twice. The first solve pulls the CMFB control node to its
@@ -126,7 +150,10 @@ save v(outp) v(outn) v(sump) v(sumn) i(vota) v(vcmo)
 + @m.xrtail.msky130_fd_pr__pfet_01v8[vdsat] @m.xrtopa.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xrtopb.msky130_fd_pr__pfet_01v8[vdsat] @m.xrsinka.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xrsinkb.msky130_fd_pr__nfet_01v8[vdsat]
-tran 0.2n 3u
++ v(xota.sourcea) v(xota.sourceb) v(xota.folda) v(xota.foldb) v(target)
++ @m.xrpca.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xrpcb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xrnca.msky130_fd_pr__nfet_01v8[vdsat] @m.xrncb.msky130_fd_pr__nfet_01v8[vdsat]
+tran 0.2n 6.2u
 let ocm = (v(outp) + v(outn))/2 - v(vcmo)
 let mtail = v(vddota) - v(xota.tail) - @m.xrtail.msky130_fd_pr__pfet_01v8[vdsat]
 let mtopa = v(vddota) - v(xota.topa) - @m.xrtopa.msky130_fd_pr__pfet_01v8[vdsat]
@@ -187,6 +214,97 @@ end
 if vid > -1e3
   let ota_offset_mv = floor(1e6 * vid + 0.5) / 1000
   echo "ota_offset_mv = $&ota_offset_mv"
+end
+* Range ends
+* Each reading is taken late in phase 2, as at the balanced point, and kept only if the servo
+* holds the differential output within 2 mV of its end.
+let mpca = v(xota.sourcea) - v(outn) - @m.xrpca.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let mpcb = v(xota.sourceb) - v(outp) - @m.xrpcb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let mnca = v(outn) - v(xota.folda) - @m.xrnca.msky130_fd_pr__nfet_01v8[vdsat]
+let mncb = v(outp) - v(xota.foldb) - @m.xrncb.msky130_fd_pr__nfet_01v8[vdsat]
+let mpc = (mpca + mpcb - abs(mpca - mpcb))/2
+let mnc = (mnca + mncb - abs(mnca - mncb))/2
+let mtop = (mtopa + mtopb - abs(mtopa - mtopb))/2
+let msink = (msinka + msinkb - abs(msinka - msinkb))/2
+let vodmiss = v(outp) - v(outn) - v(target)
+let ppc = -1e3
+let pnc = -1e3
+let ptop = -1e3
+let psink = -1e3
+let pmiss = -1e3
+let npc = -1e3
+let nnc = -1e3
+let ntop = -1e3
+let nsink = -1e3
+let nmiss = -1e3
+meas tran ppc find mpc at=4.59u
+meas tran pnc find mnc at=4.59u
+meas tran ptop find mtop at=4.59u
+meas tran psink find msink at=4.59u
+meas tran pmiss find vodmiss at=4.59u
+meas tran npc find mpc at=6.19u
+meas tran nnc find mnc at=6.19u
+meas tran ntop find mtop at=6.19u
+meas tran nsink find msink at=6.19u
+meas tran nmiss find vodmiss at=6.19u
+let pheld = (pmiss gt -1e3) & (abs(pmiss) lt 2e-3)
+let nheld = (nmiss gt -1e3) & (abs(nmiss) lt 2e-3)
+if pheld & nheld & ppc > -1e3 & pnc > -1e3 & ptop > -1e3 & psink > -1e3 & npc > -1e3 & nnc > -1e3 & ntop > -1e3 & nsink > -1e3
+  let margin_pcasc_end_mv = 1000 * ppc
+  if npc < ppc
+    let margin_pcasc_end_mv = 1000 * npc
+  end
+  let margin_ncasc_end_mv = 1000 * pnc
+  if nnc < pnc
+    let margin_ncasc_end_mv = 1000 * nnc
+  end
+  let margin_top_end_mv = 1000 * ptop
+  if ntop < ptop
+    let margin_top_end_mv = 1000 * ntop
+  end
+  let margin_sink_end_mv = 1000 * psink
+  if nsink < psink
+    let margin_sink_end_mv = 1000 * nsink
+  end
+  let cascode_margin_pos_mv = 1000 * ppc
+  if pnc < ppc
+    let cascode_margin_pos_mv = 1000 * pnc
+  end
+  if ptop < cascode_margin_pos_mv / 1000
+    let cascode_margin_pos_mv = 1000 * ptop
+  end
+  if psink < cascode_margin_pos_mv / 1000
+    let cascode_margin_pos_mv = 1000 * psink
+  end
+  let cascode_margin_neg_mv = 1000 * npc
+  if nnc < npc
+    let cascode_margin_neg_mv = 1000 * nnc
+  end
+  if ntop < cascode_margin_neg_mv / 1000
+    let cascode_margin_neg_mv = 1000 * ntop
+  end
+  if nsink < cascode_margin_neg_mv / 1000
+    let cascode_margin_neg_mv = 1000 * nsink
+  end
+  let cascode_margin_mv = cascode_margin_pos_mv
+  if cascode_margin_neg_mv < cascode_margin_pos_mv
+    let cascode_margin_mv = cascode_margin_neg_mv
+  end
+  echo "cascode_margin_mv = $&cascode_margin_mv"
+  echo "cascode_margin_pos_mv = $&cascode_margin_pos_mv"
+  echo "cascode_margin_neg_mv = $&cascode_margin_neg_mv"
+  echo "margin_pcasc_end_mv = $&margin_pcasc_end_mv"
+  echo "margin_ncasc_end_mv = $&margin_ncasc_end_mv"
+  echo "margin_top_end_mv = $&margin_top_end_mv"
+  echo "margin_sink_end_mv = $&margin_sink_end_mv"
+else
+  echo "range ends not held"
+end
+if pmiss > -1e3 & nmiss > -1e3
+  let vod_miss_pos_mv = 1000 * pmiss
+  let vod_miss_neg_mv = 1000 * nmiss
+  echo "vod_miss_pos_mv = $&vod_miss_pos_mv"
+  echo "vod_miss_neg_mv = $&vod_miss_neg_mv"
 end
 if cm8 > -1e3 & cmend > -1e3
   let cm_error_8_cycles_mv = 1000 * cm8
