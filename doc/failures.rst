@@ -388,3 +388,39 @@ the entry names the schematic.
   noise and 53.87 dB, against 53.86 dB unpatched. Both would fail the OTA gain row (66 dB),
   and neither moves the model. With tail_on_vcp that makes three slips, so the OTA fault stays
   on the settling row and the model's part stands in ``signoff/pending``.
+
+Output range ends
+-----------------
+
+Figures are from ``signoff sim signoff/binnacle.toml ota_op ota_ac`` (extracted OTA, commit
+67439a1) unless the entry names the schematic.
+
+- **The cascodes lose saturation at the hot corners.** With the differential output held at
+  +-0.57 V about VCMO, the least Vsd - Vdsat is -90.7 mV at ss_hot (PMOS cascode, 64 mV of Vsd
+  against 155 mV of Vdsat in triode; the NMOS cascode has -18.3 mV) and -51.8 mV at ff_hot
+  (NMOS cascode). The DC gain at the ends falls to 48.5 dB at ss_hot and 45.1 dB at ff_hot. The
+  NMOS side has the room: at ff_hot the 0.54 V low end holds the sinks' 254 mV and the
+  cascodes' 147 mV of Vdsat with 137 mV over, but the sink level (5 uA into RN) puts 174 mV of it
+  on the sinks. The PMOS side has not: at ss_hot the 0.51 V from the 1.11 V top end to VDD holds
+  the top sources' 296 mV, 10 mV of source chopper and the cascodes' 122 mV, which leaves 83 mV
+  for two margins of 50 mV. The top sources' Vdsat is set by the 5 uA unit on VBP, which the
+  comparators share. Not fixed, see below.
+- **A slower-rising VCP level did not rise more slowly.** As a first mend (schematic OTA,
+  ss_hot and ss_cold) we drew the PMOS cascodes as 8 units (Vdsat 96 mV at ss_hot), put the bias
+  cascodes at that density, made MPC5 an lvt device of L = 8 um with RP at 10.5 k, and cut RN to
+  52 k. The NMOS side then met (cascodes 75.7 mV, sinks 96.5 mV at ss_hot), and so did the PMOS
+  cascodes (86.8 mV), but the top sources kept 14.9 mV at ss_hot and 8.7 mV at ss_cold, and
+  tail_headroom fell to 13.2 mV. The long diode's VSG step over the cascodes was meant to grow
+  more slowly with temperature than a PTAT level. In the bias its source sits near VDD, without
+  the body effect of our device sweep, and the source level came out at 0.217 V below VDD at
+  ss_cold and 0.323 V at ss_hot, a ratio of 0.67, as for PTAT. The change was not kept. DRC
+  and LVS of the 8-unit cascodes passed (``signoff run signoff/ota.toml --only drc,lvs``).
+- **Why no second mend was run.** Every level this bias can make (a PTAT current into a
+  resistor, or a VSG step) rises with temperature about as fast as the top sources' Vdsat (200 mV
+  at ss_cold, 296 mV at ss_hot), so their margin at ss_cold is about 0.67 times that at ss_hot.
+  50 mV at ss_cold needs about 75 mV at ss_hot, and the cascodes then need a Vdsat under about
+  80 mV at ss_hot, which takes about 16 units of the present size and four times their
+  capacitance on the source node. VCMO is the comparators' centre tap, so the range cannot move down from the
+  ladder alone. What is left needs a change beyond the OTA and its bias: a VBP unit of lower
+  density (the comparators' tails share it), a VCMO tap of its own for the OTA, or a cascode
+  level made with a temperature-flat part. The row stays failing at ss_hot and ff_hot.
