@@ -335,7 +335,7 @@ about VCMO and read the least Vsd - Vdsat of the output cascodes, the top source
 (bench ``ota_op``), and the DC gain at 1 Hz (bench ``ota_ac``), both with the extracted OTA at
 commit 67439a1. The row on these margins (cascode_headroom, at least 50 mV) fails at ss_hot,
 where the PMOS cascodes are in triode at the top end, and at ff_hot, where the NMOS cascodes
-are at the low end. ``failures.rst`` gives the budget behind it.
+are at the low end. Design failures, section Output range ends, gives the budget behind it.
 
 .. list-table::
    :header-rows: 1
