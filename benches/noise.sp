@@ -14,7 +14,7 @@ RREFP REFPSRC VREFP 10
 VREFN REFNSRC 0 {vrefn}
 RREFN REFNSRC VREFN 10
 XLADDER VREFP VREFN VCMI T2 T3 T4 T5 VCMO T7 T8 T9 T10 T11 T12 T13 0 ladder
-XBIAS VBP VCP VCN VBN VDD 0 bias
+XBIAS VBP VBPO VCP VCN VBN VDD 0 bias
 
 * PHASE 2 OF THE PRESET CYCLE
 * Phases and controls are held at their phase-2 levels, and the DAC takes the preset code (k = 4).
@@ -26,7 +26,7 @@ VHI HI 0 {vdd}
 VLO LO 0 0
 XSAMPLER VINP VINN VREFP VREFN VCMI SUMP SUMN OUTP OUTN HI HI HI HI LO LO LO LO LO LO LO HI HI HI
 + LO HI LO HI LO VDD 0 sampler
-XOTA SUMP SUMN OUTP OUTN LO HI VCMO LO HI HI LO VBP VCP VCN VBN VDD 0 ota
+XOTA SUMP SUMN OUTP OUTN LO HI VCMO LO HI HI LO VBP VBPO VCP VCN VBN VDD 0 ota
 
 * LOADS
 * As in the integration network of ota_ac

@@ -7,7 +7,7 @@ ota_ac: OTA loop gain and phase margin in the integration and hold networks
 VDD VDD 0 {vdd}
 
 * BIAS
-XBIAS VBP VCP VCN VBN VDD 0 bias
+XBIAS VBP VBPO VCP VCN VBN VDD 0 bias
 
 * STIMULUS
 VCMI CMISRC 0 {vcmi}
@@ -27,8 +27,8 @@ RCHOPB CHOPBSRC CHOPB 100
 * Integration network (phase 2): the input units are on SUM, the CMFB caps are charged from
 * VCMO and VBN. Hold network (phase 1): SUM sees Cf and the open top-plate switch only, and
 * the CMFB caps sit across the outputs and the control node.
-XOTA SUMP SUMN OUTP OUTN CHOP CHOPB VCMO LO HI HI LO VBP VCP VCN VBN VDD 0 ota
-XHLD HSUMP HSUMN HOUTP HOUTN CHOP CHOPB VCMO HI LO LO HI VBP VCP VCN VBN VDD 0 ota
+XOTA SUMP SUMN OUTP OUTN CHOP CHOPB VCMO LO HI HI LO VBP VBPO VCP VCN VBN VDD 0 ota
+XHLD HSUMP HSUMN HOUTP HOUTN CHOP CHOPB VCMO HI LO LO HI VBP VBPO VCP VCN VBN VDD 0 ota
 
 * LOOP PROBES
 * Series voltage and shunt current probes at the OTA inputs break the differential loop.

@@ -8,7 +8,7 @@ VDD VDD 0 {vdd}
 VOTA VDD VDDOTA 0
 
 * BIAS
-XBIAS VBP VCP VCN VBN VDD 0 bias
+XBIAS VBP VBPO VCP VCN VBN VDD 0 bias
 
 * STIMULUS
 VCMI CMISRC 0 {vcmi}
@@ -23,11 +23,14 @@ CCMO VCMO 0 2p
 * integral term is switched in, so that the output reaches each end exactly even where a cascode
 * has lost its gain. It is off before 3 us to leave the balanced readings as they were. It
 * integrates in phase 2 alone, because the CMFB sense capacitors kick the outputs apart at the
-* start of phase 1 whenever they sit away from VCMO.
-.param vod_end=0.57
-VTARGET TARGET 0 PWL(0 0 3u 0 3.1u {vod_end} 4.6u {vod_end} 4.7u {-vod_end})
+* start of phase 1 whenever they sit away from VCMO. Its time constant in phase 2 is 50 ns, which
+* keeps it below the proportional loop's bandwidth and settles each end within four cycles.
+* With range_ends=0 the run stops at 3 us and prints only the balanced figures.
+.param vod_end=0.57 range_ends=1
+.csparam range_ends={range_ends}
+VTARGET TARGET 0 PWL(0 0 3u 0 3.1u {vod_end} 3.8u {vod_end} 3.9u {-vod_end})
 VTRIMON TRIMON 0 PWL(0 0 3u 0 3.01u 1)
-GTRIM 0 TRIM cur='1e-5 * v(trimon) * v(p2) / {vdd} * (v(target) - v(outp) + v(outn))'
+GTRIM 0 TRIM cur='2e-5 * v(trimon) * v(p2) / {vdd} * (v(target) - v(outp) + v(outn))'
 CTRIM TRIM 0 1p
 RTRIM TRIM 0 1g
 ESVP SVP 0 vol='v(vcmi) - 0.1*(v(outp) - v(outn) - v(target) - v(trim))'
@@ -47,7 +50,7 @@ VCHB CHBSRC 0 {vdd}
 RCH CHSRC CHOP 100
 RCHB CHBSRC CHOPB 100
 
-XOTA SUMP SUMN OUTP OUTN CHOP CHOPB VCMO P1 P1B P2 P2B VBP VCP VCN VBN VDDOTA 0 ota
+XOTA SUMP SUMN OUTP OUTN CHOP CHOPB VCMO P1 P1B P2 P2B VBP VBPO VCP VCN VBN VDDOTA 0 ota
 
 * LOADS
 * Comparator inputs
@@ -67,11 +70,12 @@ ETOPBD TOPBD 0 xota.topb 0 1
 ESINKAD SINKAD 0 xota.draina 0 1
 ESINKBD SINKBD 0 xota.drainb 0 1
 EBIASP BIASP 0 VBP 0 1
+EBIASPO BIASPO 0 VBPO 0 1
 EBIASN BIASN 0 xota.cmc 0 1
 ESUPPLY SUPPLY 0 VDDOTA 0 1
 XRTAIL TAILD BIASP SUPPLY SUPPLY sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRTOPA TOPAD BIASP SUPPLY SUPPLY sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRTOPB TOPBD BIASP SUPPLY SUPPLY sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRTOPA TOPAD BIASPO SUPPLY SUPPLY sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRTOPB TOPBD BIASPO SUPPLY SUPPLY sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRSINKA SINKAD BIASN 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRSINKB SINKBD BIASN 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Output cascodes, read at the range ends
@@ -153,7 +157,11 @@ save v(outp) v(outn) v(sump) v(sumn) i(vota) v(vcmo)
 + v(xota.sourcea) v(xota.sourceb) v(xota.folda) v(xota.foldb) v(target)
 + @m.xrpca.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xrpcb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xrnca.msky130_fd_pr__nfet_01v8[vdsat] @m.xrncb.msky130_fd_pr__nfet_01v8[vdsat]
-tran 0.2n 6.2u
+if range_ends > 0
+  tran 0.2n 4.6u
+else
+  tran 0.2n 3u
+end
 let ocm = (v(outp) + v(outn))/2 - v(vcmo)
 let mtail = v(vddota) - v(xota.tail) - @m.xrtail.msky130_fd_pr__pfet_01v8[vdsat]
 let mtopa = v(vddota) - v(xota.topa) - @m.xrtopa.msky130_fd_pr__pfet_01v8[vdsat]
@@ -216,6 +224,7 @@ if vid > -1e3
   echo "ota_offset_mv = $&ota_offset_mv"
 end
 * Range ends
+if range_ends > 0
 * Each reading is taken late in phase 2, as at the balanced point, and kept only if the servo
 * holds the differential output within 2 mV of its end.
 let mpca = v(xota.sourcea) - v(outn) - @m.xrpca.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -237,16 +246,16 @@ let nnc = -1e3
 let ntop = -1e3
 let nsink = -1e3
 let nmiss = -1e3
-meas tran ppc find mpc at=4.59u
-meas tran pnc find mnc at=4.59u
-meas tran ptop find mtop at=4.59u
-meas tran psink find msink at=4.59u
-meas tran pmiss find vodmiss at=4.59u
-meas tran npc find mpc at=6.19u
-meas tran nnc find mnc at=6.19u
-meas tran ntop find mtop at=6.19u
-meas tran nsink find msink at=6.19u
-meas tran nmiss find vodmiss at=6.19u
+meas tran ppc find mpc at=3.79u
+meas tran pnc find mnc at=3.79u
+meas tran ptop find mtop at=3.79u
+meas tran psink find msink at=3.79u
+meas tran pmiss find vodmiss at=3.79u
+meas tran npc find mpc at=4.59u
+meas tran nnc find mnc at=4.59u
+meas tran ntop find mtop at=4.59u
+meas tran nsink find msink at=4.59u
+meas tran nmiss find vodmiss at=4.59u
 let pheld = (pmiss gt -1e3) & (abs(pmiss) lt 2e-3)
 let nheld = (nmiss gt -1e3) & (abs(nmiss) lt 2e-3)
 if pheld & nheld & ppc > -1e3 & pnc > -1e3 & ptop > -1e3 & psink > -1e3 & npc > -1e3 & nnc > -1e3 & ntop > -1e3 & nsink > -1e3
@@ -305,6 +314,7 @@ if pmiss > -1e3 & nmiss > -1e3
   let vod_miss_neg_mv = 1000 * nmiss
   echo "vod_miss_pos_mv = $&vod_miss_pos_mv"
   echo "vod_miss_neg_mv = $&vod_miss_neg_mv"
+end
 end
 if cm8 > -1e3 & cmend > -1e3
   let cm_error_8_cycles_mv = 1000 * cm8

@@ -9,30 +9,33 @@ VSRCF vsrcf 0 {vdd}
 VMID vmid 0 0.9
 
 * BIAS, RAMPED SUPPLY
-XRAMP vbpr vcpr vcnr vbnr vddr 0 bias
+XRAMP vbpr vbpor vcpr vcnr vbnr vddr 0 bias
 
 * BIAS, FULL SUPPLY FROM ZERO CURRENT
 * Every loop node starts at the rail that keeps its devices off, so no current flows at t = 0.
-XFULL vbpf vcpf vcnf vbnf vddf 0 bias
-.ic v(vbpf)={vdd} v(vcpf)={vdd} v(xfull.pl)={vdd} v(xfull.pr)={vdd} v(xfull.pb)={vdd} v(xfull.pc)={vdd}
+XFULL vbpf vbpof vcpf vcnf vbnf vddf 0 bias
+.ic v(vbpf)={vdd} v(vbpof)={vdd} v(vcpf)={vdd} v(xfull.vcpb)={vdd} v(xfull.pl)={vdd} v(xfull.pr)={vdd} v(xfull.pb)={vdd}
+.ic v(xfull.pc)={vdd} v(xfull.po)={vdd} v(xfull.pco)={vdd} v(xfull.no)=0
 .ic v(xfull.ngd)=0 v(xfull.nl)=0 v(xfull.nr)=0 v(xfull.sr)=0 v(vcnf)=0 v(xfull.nc)=0 v(vbnf)=0 v(xfull.nb)=0 v(xfull.kick)=0
 
 * LOADS
-* Four unit sources and four unit sinks per copy stand in for part of the OTA and comparator
-* current sources. The capacitors carry the rest of their gate capacitance and the line wiring.
-XLPR1 lspr vbpr vsrcr vsrcr sky130_fd_pr__pfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Four top-source units of the OTA (16 fingers on VBPO) and four unit sinks per copy stand in for
+* part of the OTA and comparator current sources. The capacitors carry the rest of their gate capacitance and the line wiring.
+XLPR1 lspr vbpor vsrcr vsrcr sky130_fd_pr__pfet_01v8 w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLPR2 vmid vcpr lspr vsrcr sky130_fd_pr__pfet_01v8_lvt w=20 l=1 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XLNR1 lsnr vbnr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLNR2 vmid vcnr lsnr 0 sky130_fd_pr__nfet_01v8 w=8 l=2 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XLPF1 lspf vbpf vsrcf vsrcf sky130_fd_pr__pfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLPF1 lspf vbpof vsrcf vsrcf sky130_fd_pr__pfet_01v8 w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLPF2 vmid vcpf lspf vsrcf sky130_fd_pr__pfet_01v8_lvt w=20 l=1 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XLNF1 lsnf vbnf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLNF2 vmid vcnf lsnf 0 sky130_fd_pr__nfet_01v8 w=8 l=2 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 CBPR vbpr vddr 1p
+CBPOR vbpor vddr 0.6p
 CCPR vcpr vddr 0.2p
 CCNR vcnr 0 0.2p
 CBNR vbnr 0 0.2p
 CBPF vbpf vddf 1p
+CBPOF vbpof vddf 0.6p
 CCPF vcpf vddf 0.2p
 CCNF vcnf 0 0.2p
 CBNF vbnf 0 0.2p

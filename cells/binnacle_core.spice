@@ -1,7 +1,7 @@
 .subckt binnacle_core VINP VINN VREFP VREFN CLK RSTI_D PRESET_D INTEN_D CHOP_D D0 D1 D2 D3 D4 D5 D6 VDD VSS
 * REFERENCES AND BIAS
 Xladder VREFP VREFN VCMI T2 T3 T4 T5 VCMO T7 T8 T9 T10 T11 T12 T13 VSS ladder
-Xbias VBP VCP VCN VBN VDD VSS bias
+Xbias VBP VBPO VCP VCN VBN VDD VSS bias
 
 * PHASES AND CONTROLS
 Xphases CLK INTEN P1 P1B P1E P1EB P2 P2B P2I P2IB LAT LATB VDD VSS phases
@@ -18,7 +18,7 @@ CWlatb LATB VSS 35f
 * INTEGRATOR
 Xsampler VINP VINN VREFP VREFN VCMI SUMP SUMN OUTP OUTN D0 D1 D2 D3 D4 D5 D6 DB0 DB1 DB2 DB3 DB4 DB5 DB6
 + P1 P1B P1E P2I RSTI VDD VSS sampler
-Xota SUMP SUMN OUTP OUTN CHOP CHOPB VCMO P1 P1B P2 P2B VBP VCP VCN VBN VDD VSS ota
+Xota SUMP SUMN OUTP OUTN CHOP CHOPB VCMO P1 P1B P2 P2B VBP VBPO VCP VCN VBN VDD VSS ota
 
 * FLASH
 * Comparator i holds threshold (i - 3)/7 V from the tap pair centred on tap 6, and presets to k = 4.

@@ -1,4 +1,4 @@
-.subckt ota SUMP SUMN OUTP OUTN CHOP CHOPB VCMO P1 P1B P2 P2B VBP VCP VCN VBN VDD VSS
+.subckt ota SUMP SUMN OUTP OUTN CHOP CHOPB VCMO P1 P1B P2 P2B VBP VBPO VCP VCN VBN VDD VSS
 * INPUT CHOPPER
 XSI1 SUMP CHOPB GATEP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.3 to 0.55 kohm at 0.47 V, which keeps the pole with the pair's 1.7 pF above 170 MHz
 XSI2 SUMN CHOPB GATEN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -33,14 +33,17 @@ XMPA OUTN VCP SOURCEA VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 m=4 mult=4 ad=5.8
 XMPB OUTP VCP SOURCEB VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 m=4 mult=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * SOURCE CHOPPER
-XSP1 TOPA CHOP SOURCEA VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 uA drops 5 to 10 mV, taken from the top sources' 116 mV margin
+XSP1 TOPA CHOP SOURCEA VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 uA drops 5 to 10 mV, taken from the top sources' margin
 XSP2 TOPB CHOP SOURCEB VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XSP3 TOPA CHOPB SOURCEB VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XSP4 TOPB CHOPB SOURCEA VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * TOP SOURCES
-XMTA TOPA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA a branch, gm/ID 7; the branch current sets the slew rate, 20 uA into about 1 pF
-XMTB TOPB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The top sources have a gate line of their own at a quarter of the tail's current density, so
+* their VDSAT (0.11 V at ss_cold to 0.18 V at ff_hot) leaves room for the cascodes at the top of
+* the output range (1.11 V at 1.62 V).
+XMTA TOPA VBPO VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA a branch at 0.63 uA/um; the branch current sets the slew rate, 20 uA into about 1 pF
+XMTB TOPB VBPO VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * COMMON-MODE FEEDBACK
 * Cs is charged to VCMO - VBN in phase 2 and shared with Cc in phase 1.

@@ -44,7 +44,7 @@ TRUNK_PITCH = 0.8
 LEFT = {"SUMP", "GATEP", "DRAINA", "FOLDA", "SOURCEA", "TOPA", "OUTN", "SENSEN", "BASEN"}
 RIGHT = {"SUMN", "GATEN", "DRAINB", "FOLDB", "SOURCEB", "TOPB", "OUTP", "SENSEP", "BASEP"}
 PORTS = ["SUMP", "SUMN", "OUTP", "OUTN", "CHOP", "CHOPB", "VCMO", "P1", "P1B", "P2", "P2B",
-         "VBP", "VCP", "VCN", "VBN", "VDD", "VSS"]
+         "VBP", "VBPO", "VCP", "VCN", "VBN", "VDD", "VSS"]
 PROBED = ["CMC", "TAIL", "DRAINA", "DRAINB", "FOLDA", "FOLDB", "TOPA", "TOPB", "SOURCEA",
           "SOURCEB", "SENSEP", "SENSEN", "BASEP", "BASEN"]
 
@@ -293,17 +293,18 @@ def sink_island():
 
 
 def mirror_island():
-    """Tail units on both sides and the top sources in AABBBBAA order in the middle, all on VBP,
-    with a shorted dummy at each end."""
+    """Tail units on VBP on both sides and the top sources on VBPO in the middle, in AABBBBAA
+    groups, with a shorted dummy at each end."""
     strips = ["VDD", "VDD"]
     for _ in range(3):
         strips += ["TAIL", "VDD"]
-    for drain in ("TOPA", "TOPB", "TOPB", "TOPA"):
-        strips += [drain, "VDD"]
+    for _ in range(4):
+        for drain in ("TOPA", "TOPB", "TOPB", "TOPA"):
+            strips += [drain, "VDD"]
     for _ in range(3):
         strips += ["TAIL", "VDD"]
     strips.append("VDD")
-    return Island(2.0, 1.0, strips, ["VDD"] + ["VBP"] * 20 + ["VDD"])
+    return Island(2.0, 1.0, strips, ["VDD"] + ["VBP"] * 6 + ["VBPO"] * 32 + ["VBP"] * 6 + ["VDD"])
 
 
 def cascode_island(width, length, fingers, source, drain, gate, lvt=False):
