@@ -424,3 +424,32 @@ Figures are from ``signoff sim signoff/binnacle.toml ota_op ota_ac`` (extracted 
   ladder alone. What is left needs a change beyond the OTA and its bias: a VBP unit of lower
   density (the comparators' tails share it), a VCMO tap of its own for the OTA, or a cascode
   level made with a temperature-flat part. The row stays failing at ss_hot and ff_hot.
+- **Mended with a gate line of their own for the top sources.** The second mend went to the
+  cause, the top sources' 5 uA units on VBP. They now take their gate from VBPO, a line of the
+  bias cell whose diode (four w = 2, l = 1 units sharing 5 uA, cascoded at the OTA's source
+  level) runs at a quarter of the tail's current density. Each top source is 16 such fingers, so
+  its Vdsat is 110 mV at ss_cold and 180 mV at ff_hot instead of 200 to 330 mV. The OTA's cascode
+  level VCP is now a branch of its own, 5 uA into RPO (47 k), which puts the source node 0.21 V
+  below VDD at ss_cold and 0.34 V at ff_hot. Because the top sources' Vdsat now rises with
+  temperature as a PTAT level does, both ends of the PMOS stack keep their margin at the cold
+  and the hot corners. The bias cell's own cascodes stay on the old level (now VCPB), so VBP and
+  the comparators' tails do not move. RN went from 70 k to 50.5 k, which moves the sink drain
+  level down by about 100 mV at the hot corners and shares the room below the low end between
+  sinks and NMOS cascodes. Extracted OTA at commit 31596ae (``signoff sim signoff/binnacle.toml
+  ota_op ota_ac``, every corner): cascode_headroom is met at every corner, least 64.9 mV at ff_hot
+  (NMOS cascodes), and tail_headroom least 68.1 mV at ff_hot (sinks). The price is gain: the DC
+  gain fell by 2 to 3 dB at every corner, to 67.5 dB at ff_hot against the 66 dB row. The sinks'
+  lower drain level and the top sources' lower overdrive both cost output resistance, and we
+  have not separated the two. The gain at the range ends rose from 48.5 dB to 62.1 dB at ss_hot and
+  from 45.1 dB to 58.5 dB at ff_hot. The two new bias branches add 10 uA to the converter's
+  supply current, and the OTA itself draws 1 to 2 uA more (102.8 uA at tt).
+
+  The other rows were run on the same tree (extracted OTA, bias and the rest from their
+  schematics). ota_ac met gain, both phase margins and cm_error at every corner (binnacle-chop
+  datasheet, section OTA). ota_settle left 0.0124 mV at ss_cold and 0.010 mV at ff_hot at 90 ns. startup
+  settled in 9.92 us with 3.74 uA at ss_cold and in 6.81 us with 7.06 uA at ff_hot. The range-end
+  part of ota_op now holds each end for 0.7 us with a faster servo integrator, and misses the
+  target by under 0.2 mV. ota_op took 49 to 70 CPU s a corner at a load of 5 to 7, against 77 and
+  89 s for the 6.2 us run at the same load. With ``range_ends=0`` it stops at 3 us. ota_ac at
+  tt and ff_cold still takes 88 and 118 CPU s, because its solves fall back to source stepping
+  at tt and to a transient operating point at ff_cold. The other corners take about 10 s.
