@@ -441,3 +441,68 @@ five to seven other simulations on the 8-core machine.
   and unit 0 reads 1.00007. Unit 6, which flips in the last cycle, then read 0.99975 at ff_hot,
   with the last step 37 uV short of the others' trend. A longer transient gave the same, and
   the cause is still open. The other four corners stay within 4e-5.
+
+Output range ends
+-----------------
+
+Figures are from ``signoff sim signoff/binnacle.toml ota_op ota_ac`` (extracted OTA, commit
+67439a1) unless the entry names the schematic.
+
+- **The cascodes lose saturation at the hot corners.** With the differential output held at
+  +-0.57 V about VCMO, the least Vsd - Vdsat is -90.7 mV at ss_hot (PMOS cascode, 64 mV of Vsd
+  against 155 mV of Vdsat in triode; the NMOS cascode has -18.3 mV) and -51.8 mV at ff_hot
+  (NMOS cascode). The DC gain at the ends falls to 48.5 dB at ss_hot and 45.1 dB at ff_hot. The
+  NMOS side has the room: at ff_hot the 0.54 V low end holds the sinks' 254 mV and the
+  cascodes' 147 mV of Vdsat with 137 mV over, but the sink level (5 uA into RN) puts 174 mV of it
+  on the sinks. The PMOS side has not: at ss_hot the 0.51 V from the 1.11 V top end to VDD holds
+  the top sources' 296 mV, 10 mV of source chopper and the cascodes' 122 mV, which leaves 83 mV
+  for two margins of 50 mV. The top sources' Vdsat is set by the 5 uA unit on VBP, which the
+  comparators share. Not fixed, see below.
+- **A slower-rising VCP level did not rise more slowly.** As a first mend (schematic OTA,
+  ss_hot and ss_cold) we drew the PMOS cascodes as 8 units (Vdsat 96 mV at ss_hot), put the bias
+  cascodes at that density, made MPC5 an lvt device of L = 8 um with RP at 10.5 k, and cut RN to
+  52 k. The NMOS side then met (cascodes 75.7 mV, sinks 96.5 mV at ss_hot), and so did the PMOS
+  cascodes (86.8 mV), but the top sources kept 14.9 mV at ss_hot and 8.7 mV at ss_cold, and
+  tail_headroom fell to 13.2 mV. The long diode's VSG step over the cascodes was meant to grow
+  more slowly with temperature than a PTAT level. In the bias its source sits near VDD, without
+  the body effect of our device sweep, and the source level came out at 0.217 V below VDD at
+  ss_cold and 0.323 V at ss_hot, a ratio of 0.67, as for PTAT. The change was not kept. DRC
+  and LVS of the 8-unit cascodes passed (``signoff run signoff/ota.toml --only drc,lvs``).
+- **Why no second mend was run.** Every level this bias can make (a PTAT current into a
+  resistor, or a VSG step) rises with temperature about as fast as the top sources' Vdsat (200 mV
+  at ss_cold, 296 mV at ss_hot), so their margin at ss_cold is about 0.67 times that at ss_hot.
+  50 mV at ss_cold needs about 75 mV at ss_hot, and the cascodes then need a Vdsat under about
+  80 mV at ss_hot, which takes about 16 units of the present size and four times their
+  capacitance on the source node. VCMO is the comparators' centre tap, so the range cannot move down from the
+  ladder alone. What is left needs a change beyond the OTA and its bias: a VBP unit of lower
+  density (the comparators' tails share it), a VCMO tap of its own for the OTA, or a cascode
+  level made with a temperature-flat part. The row stays failing at ss_hot and ff_hot.
+- **Mended with a gate line of their own for the top sources.** The second mend went to the
+  cause, the top sources' 5 uA units on VBP. They now take their gate from VBPO, a line of the
+  bias cell whose diode (four w = 2, l = 1 units sharing 5 uA, cascoded at the OTA's source
+  level) runs at a quarter of the tail's current density. Each top source is 16 such fingers, so
+  its Vdsat is 110 mV at ss_cold and 180 mV at ff_hot instead of 200 to 330 mV. The OTA's cascode
+  level VCP is now a branch of its own, 5 uA into RPO (47 k), which puts the source node 0.21 V
+  below VDD at ss_cold and 0.34 V at ff_hot. Because the top sources' Vdsat now rises with
+  temperature as a PTAT level does, both ends of the PMOS stack keep their margin at the cold
+  and the hot corners. The bias cell's own cascodes stay on the old level (now VCPB), so VBP and
+  the comparators' tails do not move. RN went from 70 k to 50.5 k, which moves the sink drain
+  level down by about 100 mV at the hot corners and shares the room below the low end between
+  sinks and NMOS cascodes. Extracted OTA at commit 31596ae (``signoff sim signoff/binnacle.toml
+  ota_op ota_ac``, every corner): cascode_headroom is met at every corner, least 64.9 mV at ff_hot
+  (NMOS cascodes), and tail_headroom least 68.1 mV at ff_hot (sinks). The price is gain: the DC
+  gain fell by 2 to 3 dB at every corner, to 67.5 dB at ff_hot against the 66 dB row. The sinks'
+  lower drain level and the top sources' lower overdrive both cost output resistance, and we
+  have not separated the two. The gain at the range ends rose from 48.5 dB to 62.1 dB at ss_hot and
+  from 45.1 dB to 58.5 dB at ff_hot. The two new bias branches add 10 uA to the converter's
+  supply current, and the OTA itself draws 1 to 2 uA more (102.8 uA at tt).
+
+  The other rows were run on the same tree (extracted OTA, bias and the rest from their
+  schematics). ota_ac met gain, both phase margins and cm_error at every corner (binnacle-chop
+  datasheet, section OTA). ota_settle left 0.0124 mV at ss_cold and 0.010 mV at ff_hot at 90 ns. startup
+  settled in 9.92 us with 3.74 uA at ss_cold and in 6.81 us with 7.06 uA at ff_hot. The range-end
+  part of ota_op now holds each end for 0.7 us with a faster servo integrator, and misses the
+  target by under 0.2 mV. ota_op took 49 to 70 CPU s a corner at a load of 5 to 7, against 77 and
+  89 s for the 6.2 us run at the same load. With ``range_ends=0`` it stops at 3 us. ota_ac at
+  tt and ff_cold still takes 88 and 118 CPU s, because its solves fall back to source stepping
+  at tt and to a transient operating point at ff_cold. The other corners take about 10 s.
