@@ -60,7 +60,7 @@ plots: venv
 	$(PYTHON) -m binnacle.plots build/signoff/binnacle/spec doc
 
 # Every bench of the converter with the OTA's schematic, for the documents' comparison with the extracted OTA
-BENCHES = ota_ac ota_settle startup dc_transfer offset supply powerup ota_op comparator switches phases model
+BENCHES = ota_ac ota_settle startup dc_transfer offset supply powerup ota_op comparator switches phases dac model
 schematic: venv rtl layout
 	signoff sim signoff/binnacle.toml $(BENCHES) --schematic --out build/signoff/schematic
 

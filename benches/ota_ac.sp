@@ -73,6 +73,9 @@ LSP NETP SERVOP 1e9
 LSN NETN SERVON 1e9
 * The range-end operating points start from a solve with the outputs pulled to their ends.
 .param end_hold=0
+* The model's block run sets range_ends to 0, because it reads the balanced gain alone.
+.param range_ends=1
+.csparam range_ends={range_ends}
 EENDP ENDP 0 vol='v(vcmo) + vod_target/2'
 EENDN ENDN 0 vol='v(vcmo) - vod_target/2'
 GENDP 0 OUTP ENDP OUTP {end_hold}
@@ -337,6 +340,7 @@ if cm_error_mv > -9999
 end
 
 * Range ends
+if range_ends > 0
 * The gain is read at 1 Hz, as dc_gain_db, with the differential output held at +-0.57 V. An
 * end counts only if its operating point holds the output within 2 mV of the end with the
 * bias on. Results pass between plots as variables.
@@ -380,6 +384,7 @@ if dc_gain_end_pos_db > -999 & dc_gain_end_neg_db > -999
   echo "dc_gain_end_db = $&dc_gain_end_db"
   echo "dc_gain_end_pos_db = $&dc_gain_end_pos_db"
   echo "dc_gain_end_neg_db = $&dc_gain_end_neg_db"
+end
 end
 .endc
 .end

@@ -21,7 +21,7 @@ Vrstn rstn 0 pwl(0 0 {t_release} 0 {t_release + 0.5n} {vdd})
 .control
 save v(vinp_s) v(vinn_s) v(eoc) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(xcore.outp) v(xcore.outn) v(xcore.vcmo)
 set xtrtol=7
-tran 5n 35.05u
+tran 5n 35.05u 0 20n
 * Every measure starts from a sentinel, because a failed .meas keeps the value it had. CODE is
 * registered at the edge that raises EOC, so its bits are read 100 ns later.
 let teoc = 0

@@ -35,9 +35,9 @@ FIGURES = {
             *[f"y_end_{cycle}_v" for cycle in range(COMPARATORS + 2)]),
 }
 
-# Parameters that a block run sets after the deck's own, by deck. The comparator deck's decision
-# rows are not model figures, so the model runs its threshold search alone.
-SETTINGS = {"comparator": {"decisions": 0}}
+# Parameters that a block run sets after the deck's own, by deck. The comparator's decision rows
+# and the OTA's range ends are not model figures, so the model skips them.
+SETTINGS = {"comparator": {"decisions": 0}, "ota_op": {"range_ends": 0}, "ota_ac": {"range_ends": 0}}
 
 # TONE
 # 27 cycles in 2048 conversions of 66 clock cycles, at -1 dBFS of the 1.0 V differential full scale
