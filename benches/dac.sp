@@ -15,7 +15,7 @@ RREFP REFPSRC VREFP 10
 VREFN REFNSRC 0 {vrefn}
 RREFN REFNSRC VREFN 10
 XLADDER VREFP VREFN VCMI T2 T3 T4 T5 VCMO T7 T8 T9 T10 T11 T12 T13 0 ladder
-XBIAS VBP VCP VCN VBN VDD 0 bias
+XBIAS VBP VBPO VCP VCN VBN VDD 0 bias
 
 * STIMULUS
 * CLK starts in phase 2. The cycle starting at 100 ns resets the integrator, and the first
@@ -79,7 +79,7 @@ RDB6 DB6SRC DB6 1k
 * INTEGRATOR
 XSAMPLER VINP VINN VREFP VREFN VCMI SUMP SUMN OUTP OUTN D0 D1 D2 D3 D4 D5 D6 DB0 DB1 DB2 DB3 DB4 DB5 DB6
 + P1 P1B P1E P2I RSTI VDD 0 sampler
-XOTA SUMP SUMN OUTP OUTN CHOP CHOPB VCMO P1 P1B P2 P2B VBP VCP VCN VBN VDD 0 ota
+XOTA SUMP SUMN OUTP OUTN CHOP CHOPB VCMO P1 P1B P2 P2B VBP VBPO VCP VCN VBN VDD 0 ota
 
 * LOADS
 * The flash loads y through its input network alone, because the comparators' latches nearly
