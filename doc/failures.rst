@@ -506,3 +506,39 @@ Figures are from ``signoff sim signoff/binnacle.toml ota_op ota_ac`` (extracted 
   89 s for the 6.2 us run at the same load. With ``range_ends=0`` it stops at 3 us. ota_ac at
   tt and ff_cold still takes 88 and 118 CPU s, because its solves fall back to source stepping
   at tt and to a transient operating point at ff_cold. The other corners take about 10 s.
+
+Conversion cost
+---------------
+
+The figures below are from one conversion at +0.45 V (the supply deck, extracted OTA of commit
+3c0071a) run by hand with ``rusage all``, alone or beside one to seven other ngspice runs on an
+8-core machine. CPU seconds moved by up to 30 % with the load, so settings were compared by their
+Newton iterations and time points, and accuracy by CODE, k[65] and the residue reading.
+
+- **Where the time goes.** At tt the conversion took 12,781 time points (2,222 rejected) and
+  61,397 Newton iterations on 3,372 equations, 329 CPU s, of which 257 s was loading the devices.
+  At ff_cold it took 14,681 points and 104,154 iterations, 518 CPU s. About 4 ms a Newton
+  iteration goes into some 600 MOS evaluations, and a 200 ns cycle holds about 145 points, most of
+  them within a few ns of the clock and latch edges.
+- **Device bypass moved the ff_cold reading.** ``.option bypass=1`` saved about 16 % at tt and
+  moved y[64] by 1.1 mV, but at ff_cold it moved y[64] by 11 mV (0.34 mV at the input, 0.08 LSB)
+  and CODE by one, against a limit of 0.05 LSB, and saved 8 %. Not kept.
+- **Looser tolerances took out time points, not iterations.** Over the first 6 us at ff_cold,
+  reltol = 3e-3 cut the points by 27 % and the iterations by 8 %, chgtol = 1e-13 the points by
+  29 % and the iterations by 7 %, and a 20 ns largest step the points by 10 % and the iterations
+  by 4 %. abstol = 1e-10 with vntol = 1e-5, and rshunt = 1e12, changed nothing. Gear integration
+  added 57 % of points. The Newton iterations gather at the switching edges, so the step control
+  reaches only a small part of the cost. Only the 20 ns largest step is kept, whose reading at tt
+  moved by 0.01 mV at the input.
+- **The ff_cold iterations are not the co-simulation and not the short devices.** With the
+  controller replaced by fixed sources the iteration count was the same to 0.01 %. Every NMOS at
+  L = 0.15 um drawn at 0.18 um cut the iterations by 3.5 %, and every pfet_01v8 at 0.18 um added
+  4 %.
+- **The extracted OTA carried every finger as its own device.** Magic's netlist of the OTA holds
+  126 transistors where the schematic has 40 with m. The converter's benches now simulate that
+  netlist with the parallel fingers joined (``binnacle/fingers.py``, ``make layout``), 36 devices
+  with m and mult, which gave ota_ac's figures at tt to 0.001 dB and 0.001 deg. The joined OTA
+  with the 20 ns step took 57,991 iterations and 11,355 points at tt against 61,397 and 12,781.
+- **The DAC bench missed the OTA's new bias line.** It was written beside the change that gave the
+  OTA's top sources a gate line of their own, kept the old port list, and stopped with an empty
+  netlist in the model's block runs at ff_cold. Its bias and OTA instances now carry VBPO.
