@@ -181,3 +181,77 @@ its margin for any bias that meets the start-up row.
        absolute mean plus 3 sigma over 10 seeds at tt and ss_cold; the comparator bench prints
        the nominal offsets at every corner.
      - covered
+
+Review of the built converter
+-----------------------------
+
+The converter as built (OTA drawn and extracted, model, controller, datasheet) was reviewed by
+reading its netlists, benches, model and layout script, and by clean-clone CI runs on eight and
+on two cores. Its findings R1 to R5 are below. R6 (the reference and input impedances that the
+datasheet must state) is taken up with the drawn sampler.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - CI took 321 CPU minutes and 55 minutes on eight cores, and held to two cores it did not end
+       within CI's two hours. A conversion took 254 to 350 CPU s under load, 434 to 525 s at
+       ff_cold, and the model's block runs about 250 s a corner, each run twice.
+     - serious
+     - The converter's benches simulate the OTA's extraction with its parallel fingers joined (126
+       devices become 36); a 20 ns largest step in the conversions; ota_settle's phase 2 halved
+       with a 2 ns step ceiling outside the step itself; a narrow threshold search first; the
+       model skips the comparator's decision rows and the OTA's range ends; mismatch samples of
+       the comparator run the threshold search alone. Solver settings that moved the residue
+       reading by more than 0.05 LSB (device bypass at ff_cold) were refused
+       (``doc/failures.rst``, Conversion cost).
+     - The CI run held to two cores, with its CPU minutes and wall time in the README.
+     - measured
+   * - R2
+     - Gain error, offset and line error came from integer codes, which an ideal loop reproduces
+       exactly, so they said nothing of the circuit.
+     - serious
+     - ``dc_transfer`` reads each DC point as u = Vref (CODE - k[65] - 224)/224 + y[64]/(64 g),
+       with g from the DAC run at the corner, and prints the gain error, offset and line error of
+       the five readings. The integer-code rows stay, with their half-LSB resolution stated.
+     - ``tests/test_measure.py``: readings with known gain errors and offsets of both signs, a
+       0.1 % gain error that the codes cannot see, a residue scaled by 2, a missing residue and
+       a garbled gain.
+     - covered
+   * - R3
+     - The model's DAC units came from w and l and carried no mismatch, so the model gave the ideal
+       SNDR at every corner and no circuit fault could reach it.
+     - serious
+     - A DAC bench (``benches/dac.sp``) flips each thermometer bit alone and prints each unit's
+       charge against the mean and the integrator gain g; the model takes both from it at every
+       corner.
+     - Fault ``dac_unit_size`` (one P-side unit drawn at the comparator's 50 fF) must fail
+       ``model_sndr``; 32.5 to 32.7 dB at the five corners by hand (``doc/model.rst``).
+     - covered
+   * - R4
+     - At ss_hot the extracted OTA's PMOS cascode fell to 58 to 65 mV of Vsd at the range ends of
+       a conversion, and no bench looked at the OTA away from its balanced point.
+     - minor
+     - The OTA's top sources take a gate line of their own (VBPO) from a diode at a quarter of
+       the tail's density, VCP is the OTA's own cascode level, and RN is 50.5 k. The margins at
+       y = +-0.57 V are now 65 to 76 mV, against -90.7 mV at ss_hot before.
+     - Project row ``cascode_headroom`` (``ota_op``, at least 50 mV at every corner); ``ota_ac``
+       prints the DC gain at the ends.
+     - covered
+   * - R5
+     - ``conversion.inc`` read CODE's bits into one vector without clearing it, so a failed
+       measure reused the previous bit, and read them at EOC's fall, 50 ns before the run ended.
+     - minor
+     - Every measure starts from a sentinel and a missing one stops the conversion with no
+       figure; the bits are read 100 ns after EOC rises, 150 ns inside the run. The powerup deck
+       reads its code the same way.
+     - A copy of the measure block on fixed sources gave the code and k[65] it was set to, and
+       the same block on a run cut at 15.05 us reported nine missing bits and printed no code.
+     - covered
