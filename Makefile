@@ -65,8 +65,10 @@ schematic: venv rtl layout
 	signoff sim signoff/binnacle.toml $(BENCHES) --schematic --out build/signoff/schematic
 
 # Each table names its run, for example: make tables CI_RUN="CI run of commit 1234abc" SCHEMATIC_RUN="make schematic of commit 1234abc"
+# Without SCHEMATIC_RUN only the sign-off run's table is written.
 tables: venv
-	$(PYTHON) -m binnacle.tables build/signoff/binnacle/spec/values.csv build/signoff/schematic/spec/values.csv doc/figures.rst "$(CI_RUN)" "$(SCHEMATIC_RUN)"
+	$(PYTHON) -m binnacle.tables build/signoff/binnacle/spec/values.csv doc/figures.rst "$(CI_RUN)" \
+		$(if $(SCHEMATIC_RUN),build/signoff/schematic/spec/values.csv "$(SCHEMATIC_RUN)")
 
 # Starting guesses of the conversion benches, from the operating points of the five corners
 guesses: venv rtl

@@ -49,8 +49,9 @@ def write_rst(runs, out):
         "=================",
         "",
         "The offset and the comparator offset are given as mean minus and plus 3 sigma over 10",
-        "mismatch seeds. Only the OTA differs between the two runs. Every other block is simulated",
-        "from its schematic with junction areas and estimated wire loads in both.",
+        "mismatch seeds. A drawn block is simulated from its extraction in a sign-off run and from its",
+        "schematic in a schematic run. Every other block is simulated from its schematic with junction",
+        "areas and estimated wire loads.",
         "",
     ]
     for title, command, run, path in runs:
@@ -61,8 +62,10 @@ def write_rst(runs, out):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 6:
-        sys.exit("usage: tables.py EXTRACTED_CSV SCHEMATIC_CSV OUT EXTRACTED_RUN SCHEMATIC_RUN")
-    extracted, schematic, out, extracted_run, schematic_run = sys.argv[1:6]
-    write_rst([("Extracted OTA", "signoff run signoff/binnacle.toml", extracted_run, extracted),
-               ("Schematic", "signoff sim signoff/binnacle.toml BENCHES --schematic", schematic_run, schematic)], out)
+    if len(sys.argv) not in (4, 6):
+        sys.exit("usage: tables.py EXTRACTED_CSV OUT EXTRACTED_RUN [SCHEMATIC_CSV SCHEMATIC_RUN]")
+    extracted, out, extracted_run = sys.argv[1:4]
+    runs = [("Extracted OTA", "signoff run signoff/binnacle.toml", extracted_run, extracted)]
+    if len(sys.argv) == 6:
+        runs.append(("Schematic", "signoff sim signoff/binnacle.toml BENCHES --schematic", sys.argv[5], sys.argv[4]))
+    write_rst(runs, out)
