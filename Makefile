@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # The sign-off command starts the project's own scripts as python3, so the environment comes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl layout layout-plot gmid convert test signoff check plots tables schematic guesses crossed ota-offset controller-bench flow linearity clean
+.PHONY: all venv rtl layout extracted layout-plot gmid convert test signoff check plots tables schematic guesses crossed ota-offset controller-bench flow linearity clean
 
 all: venv rtl gmid
 
@@ -27,11 +27,14 @@ build/rtl/controller.vvp: rtl/controller.sv
 	iverilog -g2012 -o $@ $<
 
 # The script is cheap, so the layout is always drawn again, also after a patch that keeps its date.
-# The converter's benches simulate Magic's extraction with the parallel fingers joined, which gives
-# the same figures with a third of the OTA's device evaluations.
 layout: venv
 	mkdir -p build/gds
 	$(PYTHON) layout/ota.py build/gds/ota.gds
+
+# The converter's benches simulate Magic's extraction with the parallel fingers joined, which gives
+# the same figures with a third of the OTA's device evaluations. The extraction checks the layout
+# against the schematic, so a layout fault stops here and is built by the layout target alone.
+extracted: layout
 	signoff extract signoff/ota.toml ota
 	$(PYTHON) -m binnacle.fingers build/extracted/ota.spice build/extracted/ota_fingers_joined.spice
 
@@ -48,7 +51,7 @@ convert: venv rtl
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv rtl layout
+signoff: venv rtl extracted
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 check: all test signoff
@@ -61,7 +64,7 @@ plots: venv
 
 # Every bench of the converter with the OTA's schematic, for the documents' comparison with the extracted OTA
 BENCHES = ota_ac ota_settle startup dc_transfer offset supply powerup ota_op comparator switches phases dac model
-schematic: venv rtl layout
+schematic: venv rtl extracted
 	signoff sim signoff/binnacle.toml $(BENCHES) --schematic --out build/signoff/schematic
 
 # Each table names its run, for example: make tables CI_RUN="CI run of commit 1234abc" SCHEMATIC_RUN="make schematic of commit 1234abc"

@@ -77,8 +77,8 @@ its margin for any bias that meets the start-up row.
        checks), ``open_startup`` failed ``startup_current`` at every corner, ``tail_on_vcp``
        failed ``settling`` at four corners (602 mV at ss_cold) and moved the model's SNDR from
        53.86 to 53.30 dB at ss_cold, and ``chopper_phase_line`` failed LVS.
-     - covered; the OTA fault is caught by ``settling``, not by the model (see
-       ``signoff/pending``)
+     - covered; the OTA fault is caught by ``settling``, and the DAC fault ``dac_unit_size`` by
+       the model's SNDR (finding R3)
    * - 7
      - With outputs of about 20 Mohm the OTA's CM gain is 1e4, so an AC bench that copies the
        CMFB control voltage puts the outputs at a rail.

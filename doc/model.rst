@@ -222,6 +222,69 @@ above, and the SNDR was 53.86 dB at both corners.
      - 30.4
      - 27.2
 
+In the CI run of commit ebe4671 (``signoff run signoff/binnacle.toml`` held to two cores,
+extracted OTA with its top sources on their own gate line, the DAC run in place) the model bench
+gave these parameters and SNDRs. The CPU column adds the six block runs and the tone, one thread
+with one other simulation beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - SNDR (dB)
+     - g
+     - OTA gain (dB)
+     - slew (V/ns)
+     - tau (ns)
+     - noise (uV rms)
+     - worst unit
+     - CPU (s)
+   * - tt
+     - 53.85
+     - 0.49911
+     - 69.5
+     - 0.0462
+     - 3.30
+     - 165
+     - 1.00000
+     - 127
+   * - ss_hot
+     - 53.85
+     - 0.49899
+     - 69.0
+     - 0.0414
+     - 4.09
+     - 184
+     - 0.99997
+     - 81
+   * - ss_cold
+     - 53.85
+     - 0.49916
+     - 69.7
+     - 0.0313
+     - 3.57
+     - 135
+     - 1.00001
+     - 99
+   * - ff_cold
+     - 53.85
+     - 0.49938
+     - 69.7
+     - 0.0512
+     - 2.48
+     - 116
+     - 1.00009
+     - 144
+   * - ff_hot
+     - 53.85
+     - 0.49844
+     - 67.5
+     - 0.0650
+     - 2.96
+     - 197
+     - 0.99983
+     - 97
+
 The SNDR is that of the quantization (53.8 dB for an ideal loop), since the noise of about
 0.17 mV a sample averages to about 20 uV over a conversion and every step settles.
 

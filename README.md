@@ -28,8 +28,8 @@ cancel in the accumulated code.
 | block | file | contents |
 |---|---|---|
 | sampler | `cells/sampler.spice` | two bootstrapped input switches, 7 + 7 units of 100 fF cap_mim_m3_1, DAC switches and drivers, Cf = 14 units per side, integrator reset |
-| ota | `cells/ota.spice`, drawn by `layout/ota.py` | folded cascode with a pfet_01v8_lvt pair, SC-CMFB, input chopper at the gates, output chopper at the fold and PMOS-source nodes |
-| bias | `cells/bias.spice` | weak-inversion beta multiplier with res_high_po, cascode levels and start-up |
+| ota | `cells/ota.spice`, drawn by `layout/ota.py` | folded cascode with a pfet_01v8_lvt pair, top sources on a gate line of their own (VBPO), SC-CMFB, input chopper at the gates, output chopper at the fold and PMOS-source nodes |
+| bias | `cells/bias.spice` | weak-inversion beta multiplier with res_high_po, the OTA's top-source and cascode levels, and start-up |
 | comparator | `cells/comparator.spice` | switched-capacitor input, two preamplifier stages with offset storage, latch, set-reset latch with preset |
 | ladder | `cells/ladder.spice` | 14 res_high_po units from VREFN to VREFP, decoupled taps |
 | phases | `cells/phases.spice` | non-overlapping phases and drivers |
@@ -37,75 +37,83 @@ cancel in the accumulated code.
 | core | `cells/binnacle_core.spice` | joins the analog blocks |
 | controller | `rtl/controller.sv` | 66-cycle sequence, accumulator of k[1] to k[65], CODE and EOC |
 
-The whole converter holds 505 transistor instances (635 counting parallel fingers). The OTA is
-drawn and extracted, and every other block is simulated from its schematic.
+The whole converter holds 511 transistor instances (668 counting parallel fingers). The OTA is
+drawn and extracted, and every other block is simulated from its schematic. The converter's
+benches simulate Magic's extraction of the OTA with its parallel fingers joined into one device
+each (`binnacle/fingers.py`, run by `make layout`), 36 devices with m and mult in place of 150,
+which gives the same figures for a third of the OTA's device evaluations.
 
 ## Results
 
 The OTA is drawn (`layout/ota.py`), passes DRC and LVS, and is simulated from Magic's
-extraction with its wiring capacitance. Every other block is simulated from its schematic with
-junction areas and estimated wire loads, in ngspice 45 with the SKY130 models. The real-number
-model (`model/frontend.sv`, `doc/model.rst`) takes its parameters from block runs at each corner
-and runs with the controller's RTL in Icarus. The controller goes through the stock OpenROAD
-flow on sky130hd (`flow/`).
+extraction with its wiring capacitance and its parallel fingers joined. Every other block is
+simulated from its schematic with junction areas and estimated wire loads, in ngspice 45 with the
+SKY130 models. The real-number model (`model/frontend.sv`, `doc/model.rst`) takes its parameters
+from block runs at each corner, the DAC's unit charges and integrator gain among them, and runs
+with the controller's RTL in Icarus. The controller goes through the stock OpenROAD flow on
+sky130hd (`flow/`).
 
-The table gives the worst figure of each row over its corners. The extracted column comes from
-the CI run of commit 5ae6dcf (`bash .ci/run` in a clean clone with an empty HOME, `signoff run`
-of both configurations, each ending in SIGNOFF PASS). The schematic column comes from
-`make schematic` of commit 230b52d (the same circuits), which simulates the OTA's schematic with
-its estimated wire loads. `doc/figures.rst` gives every corner of both runs, and
+The table gives the worst figure of each row over its corners, from the CI run of commit
+ebe4671 (`bash .ci/run` in a clean clone with an empty HOME, held to two cores, `signoff run` of
+every configuration). The converter's and the OTA's configurations end in SIGNOFF PASS. The
+sampler's ends in SIGNOFF OPEN, because the sampler is not drawn yet and its rows that need the
+layout stand in `signoff/pending`. Since that run the OTA's top sources have a gate line of their
+own, so the earlier schematic comparison (`make schematic` of commit 230b52d) no longer matches
+the circuit and is not repeated here. `doc/figures.rst` gives every corner of the CI run, and
 `doc/datasheet.rst` every figure with its source and run.
 
-Every locked row is met. `signoff/pending` holds one open item: the planted OTA fault
-(`tail_on_vcp`) is caught by the settling row, not by the model's SNDR, because none of the
-three OTA slips we ran through the model bench moved it below 48 dB (53.30 dB at worst,
-`doc/failures.rst`).
+Every locked row and every project row is met.
 
-| row | limit | extracted OTA | schematic OTA | bench |
-|---|---|---|---|---|
-| OTA DC gain | at least 66 dB | 70.4 dB, ff_hot | 70.4 dB, ff_hot | ota_ac |
-| OTA phase margin, differential loop | at least 55 deg | 74.5 deg, ff_hot | 74.6 deg, ff_hot | ota_ac |
-| OTA phase margin, common-mode loop | at least 55 deg | 87.5 deg, ss_cold | 81.1 deg, ff_cold | ota_ac |
-| largest step, error at 90 ns | at most 2 mV | 0.082 mV, ff_hot | 0.045 mV, ff_hot | ota_settle |
-| bias start-up time | at most 20 us | 10.0 us, ss_cold | 10.0 us, ss_cold | startup |
-| bias reference current | at least 2 uA | 3.69 uA, ss_cold | 3.69 uA, ss_cold | startup |
-| conversion at typical, distance from ideal | at most 9 codes | 0.5 codes, tt | 0.5 codes, tt | dc_transfer |
-| conversion, distance from ideal | at most 9 codes | 0.5 codes, every corner | 0.5 codes, every corner | dc_transfer |
-| DC linearity, distance from best-fit line | at most 3 codes | 0.4 codes, every corner | 0.4 codes, every corner | dc_transfer |
-| offset, absolute mean plus 3 sigma | within 4 mV | 0.30 mV, ss_hot, 10 seeds | 0.30 mV, ss_hot, 10 seeds | offset |
-| supply current | at most 1.0 mA | 0.427 mA, tt | 0.427 mA, tt | supply |
-| first conversion after power-up | at most 9 codes | 0.3 codes, tt | 0.3 codes, tt | powerup |
-| OTA headroom, least Vsd - Vdsat | at least 50 mV | 121.6 mV, ss_cold | 121.6 mV, ss_cold | ota_op |
-| output common mode of the AC operating point | within 10 mV | 2.2 mV, ff_hot | 2.2 mV, ff_hot | ota_ac |
-| output common mode at the end of reset | within 10 mV | -6.5 mV, ff_cold | -1.6 mV, ss_hot | dc_transfer |
-| comparator decisions at each threshold +-2 mV | no wrong decision | 0 | 0 | comparator |
-| worst comparator threshold offset, absolute mean plus 3 sigma | within 20 mV | 13.1 mV, tt, 10 seeds | 13.1 mV, tt, 10 seeds | comparator |
-| native switch on-resistance | at most 50 kohm | 10.6 kohm, ss_cold | 10.6 kohm, ss_cold | switches |
-| phase non-overlap | at least 3 ns | 3.67 ns, ff_hot | 3.67 ns, ff_hot | phases |
-| phase non-overlap, both supply ends | at least 3 ns | 3.65 ns, ff_hot at 1.62 V | 3.65 ns, ff_hot at 1.62 V | phases |
-| model SNDR, 1 kHz at -1 dBFS | at least 48 dB (51 dB stretch) | 53.85 dB, ss_hot (model) | 53.86 dB, ss_hot (model) | model |
-| model against transistors, five DC inputs | at most 2 codes | 0 codes, every corner | 1 code, tt, ss_hot, ff_cold | dc_transfer |
-| controller testbench around the model | 0 failures | 0 of 46 conversions | | controller_bench |
-| controller reset test | 0 unknown outputs | 0 | | controller_bench |
-| controller slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.29 ns, hold at ff_n40C_1v95 | | controller_flow |
-| controller routing violations | 0 | 0 | | controller_flow |
+| row | limit | figure (extracted OTA) | bench |
+|---|---|---|---|
+| OTA DC gain | at least 66 dB | 67.5 dB, ff_hot | ota_ac |
+| OTA phase margin, differential loop | at least 55 deg | 74.8 deg, ff_hot | ota_ac |
+| OTA phase margin, common-mode loop | at least 55 deg | 88.3 deg, ss_cold | ota_ac |
+| largest step, error at 90 ns | at most 2 mV | 0.017 mV, ss_hot | ota_settle |
+| bias start-up time | at most 20 us | 9.9 us, ss_cold | startup |
+| bias reference current | at least 2 uA | 3.74 uA, ss_cold | startup |
+| conversion at typical, distance from ideal | at most 9 codes | 0.5 codes, tt | dc_transfer |
+| conversion, distance from ideal | at most 9 codes | 0.5 codes, every corner | dc_transfer |
+| DC linearity, distance from best-fit line | at most 3 codes | 0.4 codes, every corner | dc_transfer |
+| offset, absolute mean plus 3 sigma | within 4 mV | 0.33 mV, ss_hot, 10 seeds | offset |
+| supply current | at most 1.0 mA | 0.443 mA, tt | supply |
+| first conversion after power-up | at most 9 codes | 0.3 codes, tt | powerup |
+| OTA headroom at the balanced point, least Vsd - Vdsat | at least 50 mV | 68.1 mV, ff_hot | ota_op |
+| OTA headroom with y at +-0.57 V, least Vds - Vdsat | at least 50 mV | 64.9 mV, ff_hot | ota_op |
+| output common mode of the AC operating point | within 10 mV | 2.3 mV, ff_hot | ota_ac |
+| output common mode at the end of reset | within 10 mV | -6.6 mV, ff_cold | dc_transfer |
+| comparator decisions at each threshold +-2 mV | no wrong decision | 0 | comparator |
+| worst comparator threshold offset, absolute mean plus 3 sigma | within 20 mV | 13.1 mV, tt, 10 seeds | comparator |
+| native switch on-resistance | at most 50 kohm | 10.6 kohm, ss_cold | switches |
+| phase non-overlap | at least 3 ns | 3.67 ns, ff_hot | phases |
+| phase non-overlap, both supply ends | at least 3 ns | 3.65 ns, ff_hot at 1.62 V | phases |
+| model SNDR, 1 kHz at -1 dBFS | at least 48 dB (51 dB stretch) | 53.85 dB, ss_hot (model) | model |
+| model against transistors, five DC inputs | at most 2 codes | 1 code, ss_cold | dc_transfer |
+| controller testbench around the model | 0 failures | 0 of 46 conversions | controller_bench |
+| controller reset test | 0 unknown outputs | 0 | controller_bench |
+| controller slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.29 ns, hold at ff_n40C_1v95 | controller_flow |
+| controller routing violations | 0 | 0 | controller_flow |
 
 The five DC inputs (-0.9, -0.45, 0, +0.45, +0.9 V) give codes 26, 127, 228, 328 and 429 at every
-corner in the CI run, against 25.9, 126.7, 227.5, 328.3 and 429.1 ideal. The supply current
-excludes the ladder's current from the reference and the controller, which runs as RTL and draws
-nothing in these runs.
+corner but ss_cold, where 0 V gives 227, against 25.9, 126.7, 227.5, 328.3 and 429.1 ideal. Read
+from code plus residue with the integrator gain of the DAC bench, the same conversions give a gain
+error of -0.262 % (ff_hot) to +0.163 % (ff_cold), an offset of +0.000 to +0.012 mV and a worst
+distance from the line of 0.330 mV (ff_hot, 0.07 LSB). The integer-code figures resolve only half
+an LSB. The supply current excludes the ladder's current from the reference and the controller,
+which runs as RTL and draws nothing in these runs.
 
-The drawn OTA alone (`signoff run signoff/ota.toml` in the same CI run) ends with SIGNOFF PASS:
-no DRC error in the kit's KLayout deck or Magic's rules, an LVS match, 7,874 um2 (71.3 by
-110.4 um, `doc/ota_layout.png`), 807 fF of extracted wiring, and a DC gain of 73.7, 71.3, 73.7,
-74.1 and 70.4 dB at tt, ss_hot, ss_cold, ff_cold and ff_hot. Its planted layout fault (one source
-chopper switch gated from the wrong line) fails LVS as it must.
+The DAC bench finds the seven units within 1.7e-4 of their mean and the integrator gain at 0.4984
+to 0.4994 over the corners. The planted DAC fault (one P-side unit drawn at the comparator's 50 fF
+size) takes the model's SNDR to DAC_FAULT_SNDR and fails `model_sndr` at every corner.
 
-Over 10 mismatch seeds at ss_hot the OTA's own input-referred offset is -0.20 mV mean and
-1.80 mV sigma (`make ota-offset`, schematic), against 0.30 mV for the whole converter after
-one-step chopping. The comparators' nominal worst threshold offset is 0.25 mV at tt, ss_hot and
-ss_cold and 1.25 mV at ff_cold and ff_hot (comparator bench, schematic). Every short bench meets
-its rows at the ten crossed corners (`doc/crossed.rst`).
+OTA_TOML_PARAGRAPH
+
+Over 10 mismatch seeds at ss_hot the OTA's own input-referred offset was -0.20 mV mean and
+1.80 mV sigma (`make ota-offset`, schematic, before the top sources moved to their own gate
+line), against 0.33 mV for the whole converter after one-step chopping. The comparators' nominal
+worst threshold offset is 0.25 mV at tt, ss_hot and ss_cold and 1.25 mV at ff_cold and ff_hot
+(comparator bench, schematic). The short benches met their rows at the ten crossed corners
+(`doc/crossed.rst`) before the OTA's bias change, and have not been run there since.
 
 ## Run time
 
