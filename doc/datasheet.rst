@@ -116,16 +116,16 @@ Figures
 Each figure names its source:
 
 - extracted: the converter's benches with the OTA extracted from its layout by Magic, wiring
-  capacitance included, and every other block from its schematic with junction areas and
-  estimated wire loads;
+  capacitance included and parallel fingers joined, and every other block from its schematic
+  with junction areas and estimated wire loads;
 - schematic: every block from its schematic;
 - model: ``model/frontend.sv`` with the controller's RTL in Icarus, its parameters taken from
   block runs (extracted OTA) at the same corner by the ``model`` bench.
 
-Unless stated, a figure comes from the CI run of commit 5ae6dcf (``bash .ci/run`` in a clean
-clone, ``signoff run`` of both configurations) and is the worst over the five corners (tt,
-ss_hot, ss_cold, ff_cold, ff_hot). ``figures.rst`` gives every corner of this run and of a
-``make schematic`` run of the same circuits with the OTA's schematic (commit 230b52d).
+Unless stated, a figure comes from the CI run of commit ebe4671 (``bash .ci/run`` in a clean
+clone held to two cores, ``signoff run`` of the converter's configuration) and is the worst over
+the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot). ``figures.rst`` gives every corner of
+this run.
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +136,7 @@ ss_hot, ss_cold, ff_cold, ff_hot). ``figures.rst`` gives every corner of this ru
      - Source
    * - Codes at -0.9, -0.45, 0, +0.45, +0.9 V
      - every corner
-     - 26, 127, 228, 328, 429
+     - 26, 127, 228, 328, 429 (227 at 0 V at ss_cold)
      - extracted
    * - Distance from the ideal transfer
      - five DC inputs, every corner, untrimmed
@@ -146,17 +146,21 @@ ss_hot, ss_cold, ff_cold, ff_hot). ``figures.rst`` gives every corner of this ru
      - five DC inputs, every corner
      - 0.4 codes
      - extracted
-   * - Gain error, best-fit slope against 224 codes per volt
+   * - Gain error, from code plus residue
      - five DC inputs, every corner, untrimmed
-     - -0.10 %
+     - -0.262 % (ff_hot) to +0.163 % (ff_cold)
      - extracted
-   * - Offset of the best-fit line at 0 V
+   * - Offset, from code plus residue
      - five DC inputs, every corner, untrimmed
-     - +0.10 codes (0.45 mV)
+     - +0.000 to +0.012 mV
+     - extracted
+   * - Distance from the line through the readings
+     - five DC inputs, every corner
+     - 0.330 mV (ff_hot)
      - extracted
    * - Offset after one-step chopping, absolute mean plus 3 sigma
      - ss_hot, 1.62 V, 105 C, 10 mismatch seeds, untrimmed
-     - 0.30 mV
+     - 0.33 mV
      - extracted
    * - OTA input-referred offset, no chopping
      - ss_hot, 10 mismatch seeds (``make ota-offset``, earlier run)
@@ -166,9 +170,13 @@ ss_hot, ss_cold, ff_cold, ff_hot). ``figures.rst`` gives every corner of this ru
      - every corner
      - 53.85 dB (ss_hot)
      - model
+   * - DAC units against their mean, integrator gain
+     - every corner, DAC bench
+     - within 1.7e-4, g 0.4984 to 0.4994
+     - extracted
    * - Code difference between the model and the transistors
      - five DC inputs, every corner
-     - 0 codes
+     - 1 code (ss_cold)
      - model and extracted
    * - DNL and INL
      - every corner, 8192-point ramp (``make linearity``, commit f57f257)
@@ -180,19 +188,27 @@ ss_hot, ss_cold, ff_cold, ff_hot). ``figures.rst`` gives every corner of this ru
      - schematic
    * - OTA DC gain
      - integration-phase network, every corner
-     - 70.4 dB (ff_hot)
+     - 67.5 dB (ff_hot)
+     - extracted
+   * - OTA DC gain with y at +-0.57 V
+     - every corner
+     - 58.5 dB (ff_hot, ``signoff sim`` of commit 31596ae)
+     - extracted
+   * - OTA headroom with y at +-0.57 V, least Vds - Vdsat
+     - every corner
+     - 64.9 mV (ff_hot)
      - extracted
    * - OTA phase margin, differential and common-mode loops
      - integration-phase network, every corner
-     - 74.5 and 87.5 degrees
+     - 74.8 and 88.3 degrees
      - extracted
    * - Error of the largest integrator step at 90 ns
      - every corner
-     - 0.082 mV (ff_hot)
+     - 0.017 mV (ss_hot)
      - extracted
    * - Bias start-up time and reference current
      - 10 us supply ramp and a start at full VDD, every corner
-     - 10.0 us, 3.69 uA (ss_cold)
+     - 9.9 us, 3.74 uA (ss_cold)
      - schematic
    * - First conversion after power-up, distance from ideal
      - tt, 10 us ramp, reset rule above
@@ -200,7 +216,7 @@ ss_hot, ss_cold, ff_cold, ff_hot). ``figures.rst`` gives every corner of this ru
      - extracted
    * - Analog supply current
      - tt, 1.8 V, 27 C, one conversion at +0.45 V
-     - 0.427 mA
+     - 0.443 mA
      - extracted
    * - Controller power, routed
      - 5 MHz, sky130_fd_sc_hd tt Liberty at 1.8 V, 0.5 toggles a cycle on each input
@@ -212,7 +228,7 @@ ss_hot, ss_cold, ff_cold, ff_hot). ``figures.rst`` gives every corner of this ru
      - .noise and kT/C, extracted
    * - OTA area
      - drawn core with guard rings
-     - 7,874 um2 (71.3 by 110.4 um)
+     - 9,428 um2 (84.9 by 111.1 um)
      - layout
 
 DC transfer
@@ -264,9 +280,9 @@ readings at +-0.45 V lie 0.33 mV inside the line through the others (0.07 LSB), 
 other corners do not show. The integer-code figures of the same run are a gain error of -0.099 %,
 an offset of +-0.1 codes and a line error of 0.4 codes, each at the resolution of half an LSB.
 
-The offset bench reads a grounded-input conversion the same way, and gives OFFSET_FIGURE as
+The offset bench reads a grounded-input conversion the same way, and gives 0.33 mV as
 absolute mean plus 3 sigma over 10 seeds at ss_hot, against 1.80 mV sigma of the OTA's own
-offset. In the model with the OTA offset of one mismatch seed (0.48 mV at tt), a chopper held in
+offset (``make ota-offset``, before the top sources moved to their own gate line). In the model with the OTA offset of one mismatch seed (0.48 mV at tt), a chopper held in
 either state leaves -0.48 or +0.47 mV, and one-step chopping leaves -0.01 mV (``make
 linearity``, a model-only comparison).
 
@@ -284,8 +300,8 @@ drawn.
 Dynamic performance
 ~~~~~~~~~~~~~~~~~~~
 
-The model bench runs ota_ac, ota_settle, ota_op, the comparator's threshold search and a .noise
-run at the corner, then converts the tone. Its parameters and SNDR in the CI run:
+The model bench runs ota_ac, ota_settle, ota_op, the comparator's threshold search, a .noise
+run and the DAC bench at the corner, then converts the tone. Its parameters and SNDR in the CI run:
 
 .. list-table::
    :header-rows: 1
@@ -297,38 +313,38 @@ run at the corner, then converts the tone. Its parameters and SNDR in the CI run
      - Noise (uV rms)
      - SNDR (dB)
    * - tt
-     - 73.7
-     - 0.045
-     - 3.29
+     - 69.5
+     - 0.046
+     - 3.30
      - 165
-     - 53.86
+     - 53.85
    * - ss_hot
-     - 71.3
-     - 0.040
-     - 5.16
+     - 69.0
+     - 0.041
+     - 4.09
      - 184
      - 53.85
    * - ss_cold
-     - 73.7
+     - 69.7
      - 0.031
-     - 3.56
-     - 136
-     - 53.86
+     - 3.57
+     - 135
+     - 53.85
    * - ff_cold
-     - 74.1
-     - 0.050
-     - 2.46
+     - 69.7
+     - 0.051
+     - 2.48
      - 116
-     - 53.86
+     - 53.85
    * - ff_hot
-     - 70.4
+     - 67.5
      - 0.065
-     - 2.54
+     - 2.96
      - 197
-     - 53.86
+     - 53.85
 
 The SNDR is that of quantization, 53.8 dB for an ideal loop. Every step settles well inside
-phase 2, the leak of 70 dB of gain is small over 64 cycles, and the noise averages to about
+phase 2, the leak of 67.5 to 69.7 dB of gain is small over 64 cycles, and the noise averages to about
 21 uV over a conversion against 1.29 mV of quantization noise. The stretch target of 51 dB is
 met at every corner. The nominal runs hold no mismatch, so the comparators' offsets enter the
 model at their nominal values (0.25 mV at tt).
@@ -357,7 +373,7 @@ Gain and phase margins are read with the loops broken in the integration-phase n
 ``ota_ac``). Below about 100 Hz the bench's DC-only closure of the common-mode loop shapes the
 curves, so the plot starts at 1 kHz. The table comes from ``signoff sim`` of ``ota_ac`` with the
 extracted OTA at commit 31596ae, after the top sources moved to their own gate line (VBPO). The
-plot is still that of the CI run of commit 5ae6dcf, about 2 dB higher in gain.
+plot is that of the CI run of commit ebe4671.
 
 .. list-table::
    :header-rows: 1
@@ -450,11 +466,11 @@ At the balanced operating point the least Vsd - Vdsat of the tail, top sources a
 Supply current
 ~~~~~~~~~~~~~~
 
-The analog current is taken from VDD alone in the supply bench, 0.427 mA at tt. Each comparator
+The analog current is taken from VDD alone in the supply bench, 0.443 mA at tt. Each comparator
 draws about 40 uA of it. Over the conversions of dc_transfer the mean current is highest at
-ff_hot (0.604 mA). The controller runs as RTL in these simulations and draws nothing, so its
+ff_hot (0.625 mA). The controller runs as RTL in these simulations and draws nothing, so its
 power comes from the routed layout: 25.4 uW at 5 MHz, or 14 uA from 1.8 V, which gives about
-0.441 mA at tt in all. The ladder's current (about 30 uA) comes from the reference and is not
+0.457 mA at tt in all. The ladder's current (about 30 uA) comes from the reference and is not
 included.
 
 Controller

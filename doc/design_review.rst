@@ -212,8 +212,10 @@ datasheet must state) is taken up with the drawn sampler.
        the comparator run the threshold search alone. Solver settings that moved the residue
        reading by more than 0.05 LSB (device bypass at ff_cold) were refused
        (``doc/failures.rst``, Conversion cost).
-     - The CI run held to two cores, with its CPU minutes and wall time in the README.
-     - measured
+     - The CI run of commit ebe4671 held to two cores: 246 CPU minutes and 2 h 8.5 min of wall
+       time, against 160 CPU minutes and 100 minutes. A conversion still takes 214 to 300 CPU s
+       (321 to 438 s at ff_cold).
+     - open
    * - R2
      - Gain error, offset and line error came from integer codes, which an ideal loop reproduces
        exactly, so they said nothing of the circuit.

@@ -542,3 +542,9 @@ Newton iterations and time points, and accuracy by CODE, k[65] and the residue r
 - **The DAC bench missed the OTA's new bias line.** It was written beside the change that gave the
   OTA's top sources a gate line of their own, kept the old port list, and stopped with an empty
   netlist in the model's block runs at ff_cold. Its bias and OTA instances now carry VBPO.
+- **The OTA's layout fault no longer reached LVS.** Once ``make layout`` also ran ``signoff
+  extract``, whose match of layout against schematic stops on a mismatch, the planted
+  ``chopper_phase_line`` fault stopped its own build, and the OTA's configuration reported the
+  fault as not caught (CI run of commit ebe4671). The extraction and the finger joining moved to a
+  target of their own, ``make extracted``, which the sign-off and the OTA's circuit fault
+  (``tail_on_vcp``) build, while the layout fault builds ``make layout`` alone.

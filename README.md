@@ -104,9 +104,15 @@ which runs as RTL and draws nothing in these runs.
 
 The DAC bench finds the seven units within 1.7e-4 of their mean and the integrator gain at 0.4984
 to 0.4994 over the corners. The planted DAC fault (one P-side unit drawn at the comparator's 50 fF
-size) takes the model's SNDR to DAC_FAULT_SNDR and fails `model_sndr` at every corner.
+size) takes the model's SNDR to 32.5 to 32.7 dB and fails `model_sndr` at every corner.
 
-OTA_TOML_PARAGRAPH
+The drawn OTA alone (`signoff run signoff/ota.toml` in the same run) passed DRC in the kit's
+KLayout deck and Magic's rules, LVS and its gain row on 9,428 um2 (84.9 by 111.1 um,
+`doc/ota_layout.png`). Its planted layout fault (one source chopper switch gated from the wrong
+line) could not be judged in that run: `make layout` then also ran the extraction, whose own
+layout-against-schematic check stopped the fault's build before LVS could fail it. The
+extraction now has a target of its own (`make extracted`), and a rerun of that configuration
+alone in a clean clone of the fix is given below.
 
 Over 10 mismatch seeds at ss_hot the OTA's own input-referred offset was -0.20 mV mean and
 1.80 mV sigma (`make ota-offset`, schematic, before the top sources moved to their own gate
@@ -117,31 +123,35 @@ worst threshold offset is 0.25 mV at tt, ss_hot and ss_cold and 1.25 mV at ff_co
 
 ## Run time
 
-In the CI run of commit 5ae6dcf, with eight simulations on eight cores, the 25 conversions of
-dc_transfer took these CPU seconds in one ngspice thread each:
+The CI run of commit ebe4671 was held to two cores (`HOME=$(mktemp -d) taskset -c 0,1
+/usr/bin/time -v bash .ci/run` in a clean clone with `shared/` beside it, nothing else running on
+those cores). It took 2 h 8.5 min (7,713 s) of wall time and 14,778 CPU s (246 CPU minutes, user
+plus system over the process tree). The converter's configuration took 6,773 s for its rows and
+778 s for its four planted faults and ended in SIGNOFF PASS. That is over the budget of this
+step, which allows 160 CPU minutes and 100 minutes on two cores. A run on eight cores was not
+made for this tree. The longest chain in it is dc_transfer at ff_cold, about 35 minutes of
+conversions and block runs in one process, so such a run cannot end in less.
+
+Conversions took these CPU seconds in one ngspice thread each, with one other simulation beside
+them:
 
 | corner | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| one conversion, CPU seconds | 280 to 313 | 278 to 350 | 299 to 351 | 449 to 522 | 230 to 311 |
+| one conversion, CPU seconds | 224 to 300 | 229 to 293 | 227 to 296 | 321 to 438 | 214 to 268 |
+| block runs of the model, CPU seconds | 127 | 81 | 99 | 144 | 97 |
 
-That is about twice the CPU time of the CI run of commit 44b4cae (131 to 173 s at tt, 210 to
-270 s at ff_cold), whose conversions are the same circuits and decks, on a machine of the same
-kind. A conversion alone took 142 s at tt and 178 s at ff_cold on that machine (`make convert`).
+Against the CI run of commit 5ae6dcf (eight runs on eight cores) a conversion is 10 to 25 %
+cheaper, from the OTA's joined fingers and the 20 ns largest step, and the block runs about half
+as dear. By count the conversions were 38.5 of the run (25 in dc_transfer, 10 in offset, 2.5 in
+powerup, one in supply), about 175 CPU minutes, the block runs of the model and of dc_transfer
+about 20, the comparator bench with its 20 seeds about 20, and the planted faults 13. The
+Newton iterations of a conversion gather at the switching edges of the phases, the latches and
+the DAC, so step control reaches only a small part of the cost (`doc/failures.rst`, Conversion
+cost). What remains is device count: the seven comparators hold about half the transistors that
+a conversion evaluates, and the DAC drivers another sixth.
 
 Every whole-converter bench holds one ngspice process, and the sign-off run starts as many
-benches as there are cores, so no run holds more simulations than cores (at most 8 were seen on
-8 cores). The model bench adds about 5 CPU minutes a corner for its block runs (ota_settle
-about 2 minutes, the comparator's threshold search about 1.5) and 12 to 16 s for its 2048
-conversions in Icarus, and dc_transfer runs the same block runs once more. controller_flow takes
-about 4 minutes on one core.
-
-CI (`bash .ci/run` in a clean clone with an empty HOME, 8 cores, nothing else running) took
-3,136 s (52 minutes) of wall time, against an aim of 30 minutes. The rows took 2,783 s, bound by
-dc_transfer at ff_cold (2,385 CPU s of conversions and the block runs, one after another), and
-the four planted faults 286 s. On the faster machine of the earlier run the same rows would take
-about half as long. A second CI run, of commit def693e (the same circuits and benches, with
-later documents and the figure-table generator), gave every figure of the table to the digit,
-exit 0 and 2,882 s (48 minutes) of wall time: 2,492 s for the rows and 330 s for the faults.
+benches as there are cores, so no run holds more simulations than cores.
 
 ## Set-up
 
@@ -167,6 +177,7 @@ Other targets:
 | target | what it does |
 |---|---|
 | `make layout` | draws the OTA into `build/gds/ota.gds` (`make layout-plot` redraws `doc/ota_layout.png`) |
+| `make extracted` | extracts the drawn OTA (`signoff extract`) and joins its parallel fingers into `build/extracted/ota_fingers_joined.spice`, the netlist that the converter's benches simulate |
 | `make gmid` | sweeps the gm/ID tables into `build/gmid` and redraws `doc/gmid.png` |
 | `make crossed` | runs the short benches at the ten crossed corners and rewrites `doc/crossed.rst` |
 | `make ota-offset` | the OTA's input-referred offset over 10 mismatch seeds at ss_hot |
@@ -175,7 +186,7 @@ Other targets:
 | `make schematic` | every converter bench and the model bench with the OTA's schematic, for the comparison above (the controller's rows have no value in it) |
 | `make controller-bench` | the controller's testbench around the model and its reset test in Icarus |
 | `make flow` | runs the controller through the stock OpenROAD flow (sky130hd) into `build/flow` and prints its slack, routing violations, power and cells |
-| `make tables` | `doc/figures.rst` from the last sign-off run and the schematic run, each named by `CI_RUN` and `SCHEMATIC_RUN` |
+| `make tables` | `doc/figures.rst` from the last sign-off run, named by `CI_RUN`, and the schematic run if `SCHEMATIC_RUN` names it |
 | `make plots` | `doc/dc_transfer.png`, `doc/ota_loop.png` and `doc/model_spectrum.png` from the last sign-off run |
 
 A single bench at one corner runs with `signoff sim signoff/binnacle.toml BENCH --corner tt`,
