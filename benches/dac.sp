@@ -45,7 +45,7 @@ XPHASES CLK INTEN P1 P1B P1E P1EB P2 P2B P2I P2IB LAT LATB VDD 0 phases
 * phase 1. Units 0, 2, 4 and 6 start high and 1, 3 and 5 low, and unit j flips in cycle j + 2,
 * so each cycle has four units on one side and three on the other, and y moves by one unit step
 * up or down in turn. Cycles j + 1 and j + 2 differ in unit j alone. Unit 0 is also low in the
-* lead-in cycle 0, which sets y at the end of a phase 2 for the first difference, and high in
+* opening cycle 0, which sets y at the end of a phase 2 for the first difference, and high in
 * the settling cycle before it.
 VD0 D0SRC 0 PWL(0n {vdd} 550n {vdd} 551n 0 750n 0 751n {vdd} 950n {vdd} 951n 0)
 VDB0 DB0SRC 0 PWL(0n 0 550n 0 551n {vdd} 750n {vdd} 751n 0 950n 0 951n {vdd})

@@ -435,9 +435,9 @@ five to seven other simulations on the 8-core machine.
   "no such variable", because the ``$&`` expansion ends at the loop variable, and
   ``"y_end_$cycle""_v"`` kept its quotes. The value now goes through a plain vector, and the
   name is written ``y_end_{$cycle}_v``.
-- **Unit 0 read 0.9995 at ff_hot** (model bench, extracted, commit 9bf278e). The lead-in cycle
+- **Unit 0 read 0.9995 at ff_hot** (model bench, extracted, commit 9bf278e). The opening cycle
   followed the reset directly, and y at its end was 85 uV from where the later cycles put it, so
-  the first step came out short. A settling cycle now comes between the reset and the lead-in,
+  the first step came out short. A settling cycle now comes between the reset and the opening cycle,
   and unit 0 reads 1.00007. Unit 6, which flips in the last cycle, then read 0.99975 at ff_hot,
   with the last step 37 uV short of the others' trend. A longer transient gave the same, and
   the cause is still open. The other four corners stay within 4e-5.

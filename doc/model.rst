@@ -104,7 +104,7 @@ edges, halfway through phase 1, at u = 0. One reset cycle, one integration cycle
 output settle after the reset, and nine measured cycles take 2.3 us.
 
 Units 0, 2, 4 and 6 start high and unit j flips in cycle j + 2, with unit 0 also low in the
-lead-in cycle 0. Cycles j + 1 and j + 2 therefore differ in unit j alone, while the other six
+opening cycle 0. Cycles j + 1 and j + 2 therefore differ in unit j alone, while the other six
 stay three high and three low. y moves one unit step up and down in turn and stays within
 72 mV of its reset level. With y_c read 1 ns before phase 2 of cycle c ends, unit j's step is
 the second difference
@@ -378,8 +378,8 @@ model_sndr. Note that the drawn sizes would show this slip as well. A slip that 
 capacitor as drawn, such as a reference switch too weak to settle, reaches the model only through
 the DAC run. We have not run one.
 
-In these runs the lead-in cycle directly followed the reset. At ff_hot y had not settled by its
-end, and unit 0 read 0.9995. The bench now has a settling cycle before the lead-in. We ran it
+In these runs the opening cycle directly followed the reset. At ff_hot y had not settled by its
+end, and unit 0 read 0.9995. The bench now has a settling cycle before the opening cycle. We ran it
 alone at the five corners (``signoff sim signoff/binnacle.toml dac --corner CORNER``, extracted
 OTA), with five to seven other simulations on the machine.
 

@@ -111,8 +111,10 @@ KLayout deck and Magic's rules, LVS and its gain row on 9,428 um2 (84.9 by 111.1
 `doc/ota_layout.png`). Its planted layout fault (one source chopper switch gated from the wrong
 line) could not be judged in that run: `make layout` then also ran the extraction, whose own
 layout-against-schematic check stopped the fault's build before LVS could fail it. The
-extraction now has a target of its own (`make extracted`), and a rerun of that configuration
-alone in a clean clone of the fix is given below.
+extraction now has a target of its own (`make extracted`). In a clean clone of that fix (commit
+6215480) `signoff run signoff/ota.toml` ended in SIGNOFF PASS with the layout fault failing LVS,
+and `signoff run signoff/sampler.toml` in SIGNOFF OPEN, its settling row met on the schematic
+and pending for the layout. The whole CI run was not repeated after the fix.
 
 Over 10 mismatch seeds at ss_hot the OTA's own input-referred offset was -0.20 mV mean and
 1.80 mV sigma (`make ota-offset`, schematic, before the top sources moved to their own gate
