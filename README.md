@@ -40,7 +40,7 @@ cancel in the accumulated code.
 The whole converter holds 511 transistor instances (668 counting parallel fingers). The OTA is
 drawn and extracted, and every other block is simulated from its schematic. The converter's
 benches simulate Magic's extraction of the OTA with its parallel fingers joined into one device
-each (`binnacle/fingers.py`, run by `make layout`), 36 devices with m and mult in place of 150,
+each (`binnacle/fingers.py`, run by `make extracted`), 36 devices with m and mult in place of 150,
 which gives the same figures for a third of the OTA's device evaluations.
 
 ## Results
@@ -55,11 +55,11 @@ sky130hd (`flow/`).
 
 The table gives the worst figure of each row over its corners, from the CI run of commit
 ebe4671 (`bash .ci/run` in a clean clone with an empty HOME, held to two cores, `signoff run` of
-every configuration). The converter's and the OTA's configurations end in SIGNOFF PASS. The
-sampler's ends in SIGNOFF OPEN, because the sampler is not drawn yet and its rows that need the
-layout stand in `signoff/pending`. Since that run the OTA's top sources have a gate line of their
-own, so the earlier schematic comparison (`make schematic` of commit 230b52d) no longer matches
-the circuit and is not repeated here. `doc/figures.rst` gives every corner of the CI run, and
+every configuration). The converter's configuration ended in SIGNOFF PASS there, and the OTA's
+and the sampler's results follow the table. The sampler is not drawn yet, so its rows that need
+the layout stand in `signoff/pending`. The earlier schematic comparison (`make schematic` of
+commit 230b52d) predates the OTA's own top-source gate line, so it no longer matches the circuit
+and is not repeated here. `doc/figures.rst` gives every corner of the CI run, and
 `doc/datasheet.rst` every figure with its source and run.
 
 Every locked row and every project row is met.
@@ -119,8 +119,8 @@ and pending for the layout. The whole CI run was not repeated after the fix.
 Over 10 mismatch seeds at ss_hot the OTA's own input-referred offset was -0.20 mV mean and
 1.80 mV sigma (`make ota-offset`, schematic, before the top sources moved to their own gate
 line), against 0.33 mV for the whole converter after one-step chopping. The comparators' nominal
-worst threshold offset is 0.25 mV at tt, ss_hot and ss_cold and 1.25 mV at ff_cold and ff_hot
-(comparator bench, schematic). The short benches met their rows at the ten crossed corners
+worst threshold offset is 0.25 mV at tt, ss_hot and ss_cold, 0.75 mV at ff_cold and 1.25 mV at
+ff_hot (comparator bench, schematic, same run). The short benches met their rows at the ten crossed corners
 (`doc/crossed.rst`) before the OTA's bias change, and have not been run there since.
 
 ## Run time
