@@ -63,8 +63,8 @@ CWk KICK VSS 2f   $ wire-load estimate
 
 * DECOUPLING
 XCBP VBP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF holds VBP through the current steps of the OTA and comparator tails
-XCBPO VBPO VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XCCPB VCPB VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCBPO VBPO VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF holds VBPO through the top sources' chopper steps, as XCBP does VBP
+XCCPB VCPB VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ as XCCP, for the bias cell's own cascodes
 XCCP VCP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCCN VCN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCBN VBN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
