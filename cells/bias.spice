@@ -44,10 +44,11 @@ XMNC6 VBPO VCN NO VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 p
 XMN6 NO NGD VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58             $ 5 uA
 
 * VCP
-* Cascode level of the OTA. The source drain level is 5 uA into RPO: 0.21 V at ss_cold, 0.27 V at
-* tt and 0.34 V at ff_hot. It rises with temperature as the top sources' VDSAT does, and leaves the
-* top sources and the cascodes 70 mV or more each at the top end of the output range.
-XRPO VDD PCO VSS sky130_fd_pr__res_high_po w=0.69 l=99                                           $ 47 k
+* Cascode level of the OTA. The source drain level is 5 uA into RPO: 0.20 V at ss_cold, 0.26 V at
+* tt and 0.32 V at ff_hot. It rises with temperature as the top sources' VDSAT does. At ff, 1.62 V,
+* 105 C with low passives the top end of the output range leaves about 170 mV for the margins of
+* the top sources and the cascodes together, and this level splits it about 114 to 55 mV.
+XRPO VDD PCO VSS sky130_fd_pr__res_high_po w=0.69 l=94                                           $ 44.6 k, the top sources' shorter VSD costs 0.2 to 0.5 dB of gain
 XMPC7 VCP VCP PCO VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58       $ at the OTA cascodes' density
 XMN7 VCP NGD VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58            $ 5 uA
 

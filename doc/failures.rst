@@ -139,6 +139,25 @@ Crossed corners
   7.50 ns at the five locked corners at 1.62 and 1.98 V (signoff sim). The phases bench has a
   second row that holds the gap at both supply ends of every corner, which covers the crossed
   supply but not the fs process.
+- **Cascode margin of 39.7 mV at ff, 1.62 V, 105 C with low passives**, against the 50 mV of
+  cascode_headroom (``make crossed`` on commit 3375726, schematic OTA). With y at the top end of
+  its range (1.114 V) the PMOS stack has about 170 mV left over its two saturation voltages, and
+  the cascode level VCP gave 128 mV of it to the top sources and 40 mV to the PMOS cascodes. The
+  low passives raise every bias current, so both VDSATs grow, while the level is a ratio of
+  resistors and does not move. The figures below are from ota_op and ota_ac by the hand runner
+  (schematic OTA) on that commit with RPO changed.
+
+  - Attempt 1, RPO from 47 k to 43 k (l = 90 um). The cascode margin at the crossing rose to
+    59.8 mV (then set by the sinks) and the top sources kept 103 mV, but the top sources' shorter
+    VSD cost gain: 65.98 dB at the crossing against the 66 dB row, and 67.12 dB at ff_hot. Not
+    kept.
+  - Attempt 2, RPO 44.6 k (l = 94 um). The crossing gives 54.6 mV of cascode margin, 114 mV for
+    the top sources and 66.24 dB of gain, and fs, 1.98 V, 105 C with low passives 66.52 dB. At the
+    locked corners every margin holds (cascode_headroom unchanged, least 65.4 mV at ff_hot, set
+    by the NMOS cascodes) and the gain falls by 0.2 to 0.5 dB, to 67.32 dB at ff_hot. Kept.
+
+  A larger margin on both rows needs a lower VDSAT in the PMOS stack, that is wider or more top
+  source or cascode fingers in the drawn OTA. We have not redrawn it for this.
 - **No operating point in the AC bench at ss, 1.62 V, -40 C with low passives and at sf,
   1.62 V, -40 C with high passives.** Gmin and source stepping failed, and the transient
   operating point that ngspice falls back on left SUM at 1.1 to 1.3 V with the 1e9 H bias
