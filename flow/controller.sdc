@@ -14,9 +14,10 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs]
 set_load 0.01 [all_outputs]
 
 # INPUTS
-# The set-reset latches follow the comparators' latch at the end of phase 1 (falling CLK) within 10 ns.
+# The comparators decide at the end of phase 1 (falling CLK) within 10 ns and hold the decision until
+# phase 1 starts again and clears them, at least the 3 ns non-overlap after the rising edge.
 set_input_delay -clock clk -clock_fall -max 10 [get_ports {thermo[*]}]
-set_input_delay -clock clk -clock_fall -min 0 [get_ports {thermo[*]}]
+set_input_delay -clock clk -min 3 -add_delay [get_ports {thermo[*]}]
 # RST_N is released by an SoC register on the rising edge, with 20 ns for its wiring.
 set_input_delay -clock clk -max 20 [get_ports rst_n]
 set_input_delay -clock clk -min 0 [get_ports rst_n]
