@@ -34,7 +34,7 @@ CWng Gn VSS 15f   $ wire-load estimate, gate line to seven switches
 * The reference gates open after the top-plate switches, PMOS first and NMOS second, as the
 * gated drivers did before. With P2IB of the phase generator, which leads P2I, on the PMOS and P2I
 * on the NMOS, both opened while XMI still conducted and their charge moved g by -0.8 % at tt.
-XMLBp P2IBL P2I VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 14 PMOS gates and 25 fF, 0.2 ns edges at tt
+XMLBp P2IBL P2I VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 14 PMOS gates and 25 fF, 0.3 ns edges at tt
 XMLBn P2IBL P2I VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMLDp P2ID P2IBL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLDn P2ID P2IBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

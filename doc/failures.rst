@@ -442,6 +442,33 @@ five to seven other simulations on the 8-core machine.
   with the last step 37 uV short of the others' trend. A longer transient gave the same, and
   the cause is still open. The other four corners stay within 4e-5.
 
+DAC drivers
+-----------
+
+Each unit side is now a reference inverter on VREFP and VREFN, driven by its decision, and a
+transmission gate from the inverter to the bottom plate. The figures are from ``benches/dac.sp``
+at tt by the hand runner (schematic OTA), or from copies of it in a scratch folder where the entry
+says so.
+
+- **Gates on the phase generator's P2IB and on P2I moved g by -0.8 %.** P2IB leads P2I by one
+  stage, so the PMOS half opened at the end of phase 2 while the top-plate switch still
+  conducted. The NMOS half on P2I opened before it as well, because it needs about 1 V on its gate
+  to pass VREFN, while the native top-plate switch conducts down to about 0.5 V. The channel
+  charge of both reached Cf, and g read 0.49554 against 0.49997 for the old drivers. A local
+  inverter on the PMOS alone gave 0.49822. Two local inverters in series, P2IBL for the PMOS and
+  P2ID for the NMOS, restore the old order (top plate, then PMOS, then NMOS) and give 0.49966,
+  or 0.49980 with the wire loads of the cell as committed. The units stayed within 3e-5 of their
+  mean in every case.
+- **Decisions released before P2I fell.** In a copy of the bench whose decisions sit both low in
+  phase 1 and arrive 3 ns after P2I rises, as the comparators' reset state will, the window first
+  ended 0.2 ns before P2I fell, because its width used the bench's own ``hold`` parameter, which the
+  second solve sets to zero. Every plate then headed for VREFP while the gates were still on, and g
+  read 0.49775 against 0.49980 with held decisions (0.49767 with a 0.2 ns step, so not numerical).
+  The NAND drivers had left a plate floating when both decisions were low, while the gates pass
+  whatever the inverter drives. With the window ending 0.4 ns after P2I's mid-fall, g read 0.49988,
+  and with 2 ns, 0.49987. D and DB must therefore hold until P2ID has fallen, 0.47 to 0.73 ns after
+  P2I's mid-fall at ff_hot and ss_cold.
+
 Output range ends
 -----------------
 
