@@ -34,7 +34,7 @@ Vrstn rstn 0 pwl(0 0 1.85u 0 1.8505u {vdd})
 * MEASURE
 .control
 save v(eoc) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
-+ v(xcore.outp) v(xcore.outn) v(xcore.vcmo) i(vdd)
++ v(xcore.outp) v(xcore.outn) v(xcore.vcmo) i(vdd) i(vddsampler) i(vddota) i(vddbias) i(vddcomparators)
 * XSPICE devices cut trtol to 1 for the whole circuit; the default of 7 saves 40% of the CPU time and
 * leaves CODE and y[64] as they were.
 set xtrtol=7
@@ -82,6 +82,16 @@ meas tran idd_avg avg i(vdd) from=2u to=15u
 if y64 gt 98 or ycm_reset gt 98 or idd_avg gt 98
   let missing = missing + 1
 end
+
+* Supply of each block over the same window, positive into the core
+foreach block sampler ota bias comparators
+  let idd_block = -99
+  meas tran idd_block avg i(vdd$block) from=2u to=15u
+  if idd_block lt -98
+    let missing = missing + 1
+  end
+  let idd_{$block}_ma = 1e3 * idd_block
+end
 if teoc lt 14.99u or teoc gt 15.01u
   echo conversion_failed = no end of conversion near 15 us
 else
@@ -91,7 +101,7 @@ else
     let y64_mv = 1e3 * y64
     let cm_error_mv = 1e3 * ycm_reset
     let idd_ma = -1e3 * idd_avg
-    print code k65 y64_mv cm_error_mv idd_ma
+    print code k65 y64_mv cm_error_mv idd_ma idd_ota_ma idd_bias_ma idd_comparators_ma idd_sampler_ma
   end
 end
 .endc

@@ -32,6 +32,15 @@ Atologic [clk rstn d6 d5 d4 d3 d2 d1 d0] [lclk lrstn lt6 lt5 lt4 lt3 lt2 lt1 lt0
 Actl [lclk lrstn lt6 lt5 lt4 lt3 lt2 lt1 lt0] [lrsti lpreset linten lchop lc8 lc7 lc6 lc5 lc4 lc3 lc2 lc1 lc0 leoc] controller
 Atovolts [lrsti lpreset linten lchop lc8 lc7 lc6 lc5 lc4 lc3 lc2 lc1 lc0 leoc] [rsti_d preset_d inten_d chop_d c8 c7 c6 c5 c4 c3 c2 c1 c0 eoc] to_volts
 
+* SUPPLY SPLIT
+* The core's four supply pins are joined at the top level of the chip, as they are here. Each group
+* takes its own zero-volt source so that its current can be read, and i(vdd) stays their sum.
+Vddsampler vdd vdd_sampler 0           $ sampler, phases and control buffers
+Vddota vdd vdd_ota 0                   $ OTA with its CMFB
+Vddbias vdd vdd_bias 0
+Vddcomparators vdd vdd_comparators 0   $ seven comparators
+
 * CONVERTER
-Xcore vinp vinn vrefp vrefn clk rsti_d preset_d inten_d chop_d d0 d1 d2 d3 d4 d5 d6 vdd 0 binnacle_core
+Xcore vinp vinn vrefp vrefn clk rsti_d preset_d inten_d chop_d d0 d1 d2 d3 d4 d5 d6
++ vdd_sampler vdd_ota vdd_bias vdd_comparators 0 binnacle_core
 
