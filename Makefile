@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # The sign-off command starts the project's own scripts as python3, so the environment comes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl layout extracted layout-plot gmid convert test signoff check plots tables schematic guesses crossed ota-offset controller-bench flow linearity clean
+.PHONY: all venv rtl layout extracted layout-plot gmid convert test signoff check plots tables schematic guesses cost crossed ota-offset controller-bench flow linearity clean
 
 all: venv rtl gmid
 
@@ -76,6 +76,13 @@ tables: venv
 # Starting guesses of the conversion benches, from the operating points of the five corners
 guesses: venv rtl
 	$(PYTHON) -m binnacle.guesses benches/guesses.inc
+
+# One conversion at tt and at ff_cold on the extracted OTA (make extracted), with ngspice's resource
+# counts, two at once unless COST_JOBS=1. CPU seconds move by up to 30 % with the load beside them,
+# so compare iterations and time points.
+COST_JOBS ?= 2
+cost: venv rtl
+	$(PYTHON) -m binnacle.cost --vin $(VIN) --corners tt ff_cold --jobs $(COST_JOBS) --out build/cost
 
 # Short benches at the crossed corners, three ngspice runs at a time, outside CI
 crossed: venv
