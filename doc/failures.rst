@@ -548,3 +548,20 @@ Newton iterations and time points, and accuracy by CODE, k[65] and the residue r
   fault as not caught (CI run of commit ebe4671). The extraction and the finger joining moved to a
   target of their own, ``make extracted``, which the sign-off and the OTA's circuit fault
   (``tail_on_vcp``) build, while the layout fault builds ``make layout`` alone.
+- **Fewer reset cycles moved the output common mode.** Reset-only transients of the conversion
+  at -0.9 V (extracted OTA, commit 4fa7825, hand runs to 10 ns before cycle 1) left the output
+  common mode at -4.9 mV at tt and -6.6 mV at ff_cold after eight cycles. Five cycles gave -5.3
+  and -6.9 mV, three cycles -7.4 and -8.5 mV, which leaves 1.5 mV to the reset_cm_point row, and
+  two cycles -10.6 mV at tt. The conversion benches now release RST_N after five cycles. The
+  power-up bench keeps the eight cycles of the reset rule.
+- **A CODE that moved with the lead-in came from the input noise.** With five reset cycles the
+  conversion at 0 V gave CODE 227 and k[65] = 3 against 228 and 4 after eight, at tt and at
+  ff_cold, while its residue reading moved by 0.02 mV. y[64] lies within 0.6 mV of comparator 3's
+  threshold there, and the seeded input noise steps at fixed times, so an earlier conversion
+  draws other samples. An eight-cycle run at ff_cold with the noise delayed by the same three
+  cycles gave 227 and 3 as well. A lead-in is therefore compared with the noise moved along.
+- **CPU seconds did not show the lead-in's saving.** Five reset cycles took 2 to 5 % fewer Newton
+  iterations and time points than eight, but the CPU seconds of the two runs, made side by side,
+  differed by -5 to +3 %. The same conversion at tt with two noise alignments took 69.7 and
+  144.6 CPU s at different times, with 55,143 and 56,119 iterations. ``make cost`` prints the
+  counts beside the seconds for that reason.
