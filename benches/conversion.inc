@@ -4,12 +4,11 @@
 Vdd vdd 0 {vdd}
 
 * CLOCK AND RESET
-* The first rising edge is at 200 ns. RST_N is low for five cycles, so cycle 1 starts at 1.4 us and
-* EOC rises at 14.4 us, when cycle 65 ends. Five cycles suffice here because the floating nodes start
-* from their held-phase values. The power-up bench keeps the eight cycles of the reset rule.
+* The first rising edge is at 200 ns. RST_N is low for eight cycles, so cycle 1 starts at 2.0 us and
+* EOC rises at 15.0 us, when cycle 65 ends.
 Vclk clk_s 0 pulse(0 {vdd} {1/fclk} 0.5n 0.5n {0.5/fclk - 0.5n} {1/fclk})
 Rclk clk_s clk 50
-Vrstn rstn 0 pwl(0 0 1.25u 0 1.2505u {vdd})
+Vrstn rstn 0 pwl(0 0 1.85u 0 1.8505u {vdd})
 
 * STARTING GUESSES
 * Every node that Newton needs near its corner's operating point, taken from the operating points
@@ -41,7 +40,7 @@ save v(eoc) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(d0) v(d1) v(
 set xtrtol=7
 * A 20 ns largest step takes a tenth of the time points out of the quiet parts of each phase and
 * moves y[64] by 0.3 mV at tt, 0.01 mV at the input.
-tran 5n 14.65u 0 20n
+tran 5n 15.25u 0 20n
 
 * Every measure starts from a sentinel, because a failed .meas keeps the value it had. CODE is
 * registered at the edge that raises EOC, so its bits are read 100 ns later, well inside the run.
@@ -52,7 +51,7 @@ let code = 0
 let weight = 1
 foreach bit c0 c1 c2 c3 c4 c5 c6 c7 c8
   let level = -1
-  meas tran level find v($bit) at=14.5u
+  meas tran level find v($bit) at=15.1u
   if level lt -0.5
     let missing = missing + 1
   end
@@ -64,7 +63,7 @@ end
 let k65 = 0
 foreach bit d0 d1 d2 d3 d4 d5 d6
   let level = -1
-  meas tran level find v($bit) at=14.39u
+  meas tran level find v($bit) at=14.99u
   if level lt -0.5
     let missing = missing + 1
   end
@@ -74,12 +73,12 @@ foreach bit d0 d1 d2 d3 d4 d5 d6
 end
 let ydiff = v(xcore.outp) - v(xcore.outn)
 let y64 = 99
-meas tran y64 find ydiff at=14.29u
+meas tran y64 find ydiff at=14.89u
 let ycm = (v(xcore.outp) + v(xcore.outn))/2 - v(xcore.vcmo)
 let ycm_reset = 99
-meas tran ycm_reset find ycm at=1.39u
+meas tran ycm_reset find ycm at=1.99u
 let idd_avg = 99
-meas tran idd_avg avg i(vdd) from=1.4u to=14.4u
+meas tran idd_avg avg i(vdd) from=2u to=15u
 if y64 gt 98 or ycm_reset gt 98 or idd_avg gt 98
   let missing = missing + 1
 end
@@ -87,14 +86,14 @@ end
 * Supply of each block over the same window, positive into the core
 foreach block sampler ota bias comparators
   let idd_block = -99
-  meas tran idd_block avg i(vdd$block) from=1.4u to=14.4u
+  meas tran idd_block avg i(vdd$block) from=2u to=15u
   if idd_block lt -98
     let missing = missing + 1
   end
   let idd_{$block}_ma = 1e3 * idd_block
 end
-if teoc lt 14.39u or teoc gt 14.41u
-  echo conversion_failed = no end of conversion near 14.4 us
+if teoc lt 14.99u or teoc gt 15.01u
+  echo conversion_failed = no end of conversion near 15 us
 else
   if missing gt 0
     echo conversion_failed = $&missing measures missing
