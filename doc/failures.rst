@@ -598,8 +598,9 @@ Newton iterations and time points, and accuracy by CODE, k[65] and the residue r
   at -0.9 V (extracted OTA, commit 4fa7825, hand runs to 10 ns before cycle 1) left the output
   common mode at -4.9 mV at tt and -6.6 mV at ff_cold after eight cycles. Five cycles gave -5.3
   and -6.9 mV, three cycles -7.4 and -8.5 mV, which leaves 1.5 mV to the reset_cm_point row, and
-  two cycles -10.6 mV at tt. The conversion benches now release RST_N after five cycles. The
-  power-up bench keeps the eight cycles of the reset rule.
+  two cycles -10.6 mV at tt. Five cycles held CODE, k[65] and the residue readings at +-0.9 V
+  (readings within 0.044 mV) but saved only about 6 CPU s a conversion, and at 0 V they changed
+  CODE through the input noise (next entry). The conversion benches keep the eight cycles.
 - **A CODE that moved with the lead-in came from the input noise.** With five reset cycles the
   conversion at 0 V gave CODE 227 and k[65] = 3 against 228 and 4 after eight, at tt and at
   ff_cold, while its residue reading moved by 0.02 mV. y[64] lies within 0.6 mV of comparator 3's
