@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 import sys
@@ -118,7 +119,8 @@ def guess(name, points):
 
 
 def write(out, folder="build/guesses"):
-    with ThreadPoolExecutor(len(CORNERS)) as pool:
+    # One ngspice run a core at most, so a two-core machine runs two corners at a time
+    with ThreadPoolExecutor(min(len(CORNERS), len(os.sched_getaffinity(0)))) as pool:
         found = dict(zip(CORNERS, pool.map(lambda corner: operating_point(corner, folder), CORNERS)))
     names = set.intersection(*(set(points) for points in found.values())) - _initial_conditions()
     groups = {}

@@ -235,8 +235,10 @@ datasheet must state) is taken up with the drawn sampler.
        charge against the mean and the integrator gain g; the model takes both from it at every
        corner.
      - Fault ``dac_unit_size`` (one P-side unit drawn at the comparator's 50 fF) must fail
-       ``model_sndr``; 32.5 to 32.7 dB at the five corners by hand (``doc/model.rst``).
-     - covered
+       ``model_sndr``; 32.5 to 32.7 dB at the five corners by hand (``doc/model.rst``). No run
+       gives the model mismatched units yet, so its SNDR is still the ideal 53.85 dB; the
+       mismatch runs over 10 seeds (``make model-mismatch``) come with the drawn sampler.
+     - covered for the DAC bench and the DAC fault; open for the model's mismatch
    * - R4
      - At ss_hot the extracted OTA's PMOS cascode fell to 58 to 65 mV of Vsd at the range ends of
        a conversion, and no bench looked at the OTA away from its balanced point.
@@ -257,3 +259,59 @@ datasheet must state) is taken up with the drawn sampler.
      - A copy of the measure block on fixed sources gave the code and k[65] it was set to, and
        the same block on a run cut at 15.05 us reported nine missing bits and printed no code.
      - covered
+
+Review of the cost step
+-----------------------
+
+The landing that read the DC figures from code plus residue and put the DAC bench into the model
+was reviewed by a clean-clone CI run held to two cores, a trial of device bypass, a cost test
+with the comparators copied, the short benches at the ten crossings, and a reading of the change.
+Its findings R7 to R10 are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 20 10
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R7
+     - Held to two cores, CI ended 6.6 minutes inside its 120-minute limit with 216 CPU minutes
+       (246 in another run). Seven more comparators copied onto the same nodes raised a
+       conversion's CPU time by about three quarters, and solver settings are spent.
+     - serious
+     - Dynamic comparators of 20 transistors in place of 35, and DAC drivers of 32 transistors
+       in place of 84 (with 28 reference devices in place of 28 switches), which take the
+       converter from 511 to @@ transistors.
+     - The CI run held to two cores in the README: @@ CPU minutes and @@ minutes of wall time;
+       conversion CPU per corner there and from ``make cost``.
+     - @@
+   * - R8
+     - The review table marked R3 covered while no run gave the model mismatched units, and the
+       README quoted the DAC fault's SNDR under a run that did not make it.
+     - serious
+     - R3 reads open for the model's mismatch; every figure names the run that made it.
+     - This table and the README.
+     - covered
+   * - R9
+     - The comparators' static preamplifiers drew about 0.28 mA of the converter's 0.443 mA at tt,
+       for one decision a cycle.
+     - serious
+     - A double-tail comparator whose first stage draws current only while it integrates, and
+       whose latch holds the decision through phase 2.
+     - Project row ``supply_current_budget`` (at most 0.20 mA at tt), the supply bench's split by
+       block, the comparator rows over 10 seeds, and the planted comparator slip
+       ``open_precharge``, which must fail ``comparator_thresholds``.
+     - @@
+   * - R10
+     - At ff, 1.62 V, 105 C with low passives the PMOS cascodes kept 39.7 mV of margin with y at
+       the top of its range, against 50 mV, while the top sources below them kept 128 mV.
+     - serious
+     - The OTA's cascode level moved up by a smaller RPO (44.6 k in place of 47 k), which shares
+       the room between the two. The top sources' shorter VSD costs 0.2 to 0.5 dB of DC gain.
+     - ``make crossed`` (``doc/crossed.rst``); doc/failures.rst, Crossed corners, gives the two
+       attempts.
+     - @@
