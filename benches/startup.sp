@@ -20,7 +20,9 @@ XFULL vbpf vbpof vcpf vcnf vbnf vddf 0 bias
 
 * LOADS
 * Four top-source units of the OTA (16 fingers on VBPO) and four unit sinks per copy stand in for
-* part of the OTA and comparator current sources. The capacitors carry the rest of their gate capacitance and the line wiring.
+* part of the OTA's current sources. The capacitors carry the rest of their gate capacitance and the
+* line wiring. VBP feeds only the OTA's tail (12 units, about 0.15 pF of gate) since the comparators
+* went dynamic.
 XLPR1 lspr vbpor vsrcr vsrcr sky130_fd_pr__pfet_01v8 w=2 l=1 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLPR2 vmid vcpr lspr vsrcr sky130_fd_pr__pfet_01v8_lvt w=20 l=1 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XLNR1 lsnr vbnr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -29,12 +31,12 @@ XLPF1 lspf vbpof vsrcf vsrcf sky130_fd_pr__pfet_01v8 w=2 l=1 m=16 ad=0.58 as=0.5
 XLPF2 vmid vcpf lspf vsrcf sky130_fd_pr__pfet_01v8_lvt w=20 l=1 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XLNF1 lsnf vbnf 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLNF2 vmid vcnf lsnf 0 sky130_fd_pr__nfet_01v8 w=8 l=2 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-CBPR vbpr vddr 1p
+CBPR vbpr vddr 0.3p
 CBPOR vbpor vddr 0.6p
 CCPR vcpr vddr 0.2p
 CCNR vcnr 0 0.2p
 CBNR vbnr 0 0.2p
-CBPF vbpf vddf 1p
+CBPF vbpf vddf 0.3p
 CBPOF vbpof vddf 0.6p
 CCPF vcpf vddf 0.2p
 CCNF vcnf 0 0.2p

@@ -63,7 +63,7 @@ XMS4 KICK VBN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps
 CWk KICK VSS 2f   $ wire-load estimate
 
 * DECOUPLING
-XCBP VBP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF holds VBP through the current steps of the OTA and comparator tails
+XCBP VBP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF holds VBP through the current steps of the OTA's tail
 XCBPO VBPO VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ 0.8 pF holds VBPO through the top sources' chopper steps, as XCBP does VBP
 XCCPB VCPB VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20   $ as XCCP, for the bias cell's own cascodes
 XCCP VCP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
