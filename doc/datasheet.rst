@@ -17,7 +17,11 @@ Pins
      - Description
    * - VDD, VSS
      - supply
-     - 1.62 to 1.98 V
+     - 1.62 to 1.98 V; VDD feeds the sampler, the phase generator and the control buffers
+   * - VDDOTA, VDDBIAS, VDDCMP
+     - supply
+     - the OTA's, the bias network's and the comparators' own supply pins, joined to VDD at the
+       chip's top level, so that each block's current can be read
    * - VINP, VINN
      - analog input
      - 0.4 to 1.4 V per pin, 0.9 V common mode, +-1.0 V differential full scale

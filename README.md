@@ -27,18 +27,22 @@ cancel in the accumulated code.
 
 | block | file | contents |
 |---|---|---|
-| sampler | `cells/sampler.spice` | two bootstrapped input switches, 7 + 7 units of 100 fF cap_mim_m3_1, DAC switches and drivers, Cf = 14 units per side, integrator reset |
+| sampler | `cells/sampler.spice` | two bootstrapped input switches, 7 + 7 units of 100 fF cap_mim_m3_1, each unit driven by a reference inverter on VREFP and VREFN through a transmission gate on P2I, Cf = 14 units per side, integrator reset |
 | ota | `cells/ota.spice`, drawn by `layout/ota.py` | folded cascode with a pfet_01v8_lvt pair, top sources on a gate line of their own (VBPO), SC-CMFB, input chopper at the gates, output chopper at the fold and PMOS-source nodes |
 | bias | `cells/bias.spice` | weak-inversion beta multiplier with res_high_po, the OTA's top-source and cascode levels, and start-up |
-| comparator | `cells/comparator.spice` | switched-capacitor input, two preamplifier stages with offset storage, latch, set-reset latch with preset |
+| comparator | `cells/comparator.spice` | switched-capacitor input, double-tail latch (a dynamic integrating first stage ahead of a regenerative latch that holds the decision through phase 2), preset |
 | ladder | `cells/ladder.spice` | 14 res_high_po units from VREFN to VREFP, decoupled taps |
 | phases | `cells/phases.spice` | non-overlapping phases and drivers |
 | ctlbuf | `cells/ctlbuf.spice` | transistor buffers on the controller's outputs |
 | core | `cells/binnacle_core.spice` | joins the analog blocks |
 | controller | `rtl/controller.sv` | 66-cycle sequence, accumulator of k[1] to k[65], CODE and EOC |
 
-The whole converter holds 511 transistor instances (668 counting parallel fingers). The OTA is
-drawn and extracted, and every other block is simulated from its schematic. The converter's
+The whole converter holds 354 transistor instances (469 counting parallel fingers): 140 in the
+seven comparators (20 each), 97 in the sampler, 35 in the OTA and the rest in the bias, phases and
+control buffers. The OTA is drawn and extracted, and every other block is simulated from its
+schematic. The core has its own supply pins for the OTA (VDDOTA), the bias (VDDBIAS) and the
+comparators (VDDCMP) beside VDD for the sampler, phases and buffers, so the supply bench reads each
+block's current. They are joined at the chip's top level. The converter's
 benches simulate Magic's extraction of the OTA with its parallel fingers joined into one device
 each (`binnacle/fingers.py`, run by `make extracted`), 36 devices with m and mult in place of 150,
 which gives the same figures for a third of the OTA's device evaluations.
@@ -187,6 +191,7 @@ Other targets:
 | `make guesses` | regenerates the conversion's starting guesses (`benches/guesses.inc`) after a change of a cell |
 | `make schematic` | every converter bench and the model bench with the OTA's schematic, for the comparison above (the controller's rows have no value in it) |
 | `make controller-bench` | the controller's testbench around the model and its reset test in Icarus |
+| `make cost` | one conversion at tt and at ff_cold (`VIN`, default 0.3 V) with ngspice's counts of time points, Newton iterations and CPU time, two runs at a time |
 | `make flow` | runs the controller through the stock OpenROAD flow (sky130hd) into `build/flow` and prints its slack, routing violations, power and cells |
 | `make tables` | `doc/figures.rst` from the last sign-off run, named by `CI_RUN`, and the schematic run if `SCHEMATIC_RUN` names it |
 | `make plots` | `doc/dc_transfer.png`, `doc/ota_loop.png` and `doc/model_spectrum.png` from the last sign-off run |
