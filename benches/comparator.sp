@@ -13,20 +13,16 @@ RREFN REFNSOURCE VREFN 10
 * LADDER
 XLADDER VREFP VREFN T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 0 ladder
 
-* BIAS
-* One diode-connected unit stands in for the bias cell's VBP output.
-IBIAS VBP 0 5u
-XMBIAS VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-CWVBP VBP 0 20f
-
 * STIMULUS
 * Phase 1 from 0 to 97.5 ns, LAT rising at 98 ns, phase 2 from 100.5 to 197 ns.
 VP1 P1SOURCE 0 PULSE(0 {vdd} 0 0.5n 0.5n 96.5n 200n)
 VP2 P2SOURCE 0 PULSE(0 {vdd} 100.5n 0.5n 0.5n 95.5n 200n)
+VP2B P2BSOURCE 0 PULSE({vdd} 0 100.3n 0.5n 0.5n 95.5n 200n)
 VLAT LATSOURCE 0 PULSE(0 {vdd} 98n 0.5n 0.5n 101.5n 200n)
 VLATB LATBSOURCE 0 PULSE({vdd} 0 98n 0.5n 0.5n 101.5n 200n)
 RP1 P1SOURCE P1 100
 RP2 P2SOURCE P2 100
+RP2B P2BSOURCE P2B 100
 RLAT LATSOURCE LAT 100
 RLATB LATBSOURCE LATB 100
 
@@ -156,13 +152,13 @@ CYP6 YP6 0 114.3f
 CYN6 YN6 0 114.3f
 
 * COMPARATORS
-XC0 YP0 YN0 T3 T9 T1 P1 P2 LAT LATB PS PR D0 DB0 VBP VDDCOMP 0 comparator
-XC1 YP1 YN1 T4 T8 T1 P1 P2 LAT LATB PS PR D1 DB1 VBP VDDCOMP 0 comparator
-XC2 YP2 YN2 T5 T7 T1 P1 P2 LAT LATB PS PR D2 DB2 VBP VDDCOMP 0 comparator
-XC3 YP3 YN3 T6 T6 T1 P1 P2 LAT LATB PS PR D3 DB3 VBP VDDCOMP 0 comparator
-XC4 YP4 YN4 T7 T5 T1 P1 P2 LAT LATB PS PR D4 DB4 VBP VDDCOMP 0 comparator
-XC5 YP5 YN5 T8 T4 T1 P1 P2 LAT LATB PS PR D5 DB5 VBP VDDCOMP 0 comparator
-XC6 YP6 YN6 T9 T3 T1 P1 P2 LAT LATB PS PR D6 DB6 VBP VDDCOMP 0 comparator
+XC0 YP0 YN0 T3 T9 T6 P1 P2 LAT LATB PS PR D0 DB0 VDDCOMP 0 comparator
+XC1 YP1 YN1 T4 T8 T6 P1 P2 LAT LATB PS PR D1 DB1 VDDCOMP 0 comparator
+XC2 YP2 YN2 T5 T7 T6 P1 P2 LAT LATB PS PR D2 DB2 VDDCOMP 0 comparator
+XC3 YP3 YN3 T6 T6 T6 P1 P2 LAT LATB PS PR D3 DB3 VDDCOMP 0 comparator
+XC4 YP4 YN4 T7 T5 T6 P1 P2 LAT LATB PS PR D4 DB4 VDDCOMP 0 comparator
+XC5 YP5 YN5 T8 T4 T6 P1 P2 LAT LATB PS PR D5 DB5 VDDCOMP 0 comparator
+XC6 YP6 YN6 T9 T3 T6 P1 P2 LAT LATB PS PR D6 DB6 VDDCOMP 0 comparator
 
 * LOADS
 * Each output drives a gate of the DAC switch drivers and its wire.
@@ -218,10 +214,11 @@ CWDB6 DB6 0 10f
 * threshold offsets are read.
 .param decisions={1 - MC_MM_SWITCH}
 .csparam decisions={decisions}
+.csparam supply={vdd}
 
 .control
 if decisions > 0
-save v(vdd) v(lat) v(ypsource) v(ynsource) v(outp) v(outn) i(vddcomp) v(t1) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(xc0.inp) v(xc0.inn) v(xc0.tail) v(xc0.tail2) v(xc1.inp) v(xc1.inn) v(xc1.tail) v(xc1.tail2) v(xc2.inp) v(xc2.inn) v(xc2.tail) v(xc2.tail2) v(xc3.inp) v(xc3.inn) v(xc3.tail) v(xc3.tail2) v(xc4.inp) v(xc4.inn) v(xc4.tail) v(xc4.tail2) v(xc5.inp) v(xc5.inn) v(xc5.tail) v(xc5.tail2) v(xc6.inp) v(xc6.inn) v(xc6.tail) v(xc6.tail2)
+save v(vdd) v(lat) v(ypsource) v(ynsource) v(outp) v(outn) i(vddcomp) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(db0) v(db1) v(db2) v(db3) v(db4) v(db5) v(db6) v(xc0.inp) v(xc0.inn) v(xc1.inp) v(xc1.inn) v(xc2.inp) v(xc2.inn) v(xc3.inp) v(xc3.inn) v(xc4.inp) v(xc4.inn) v(xc5.inp) v(xc5.inn) v(xc6.inp) v(xc6.inn)
 tran 0.05n 3.5u 0 0.5n
 linearize
 let dt = time[1] - time[0]
@@ -229,18 +226,18 @@ let half = v(vdd)[0] / 2
 let cycle = 200e-9
 set inp = ".inp"
 set inn = ".inn"
-set tail = ".tail"
-set tail2 = ".tail2"
 compose ydiff values (-0.571429) (-0.426571) (-0.430571) (-0.283714) (-0.287714) (-0.140857) (-0.144857) 0.002000 (-0.002000) 0.144857 0.140857 0.287714 0.283714 0.430571 0.426571 (-0.571429) 0.571429
 
-* Expected decisions come from the nominal differential input, never from the waveforms.
+* Decisions
+* Expected decisions come from the nominal differential input, never from the waveforms. Each
+* decision is read 20 ns after the latch and at the end of phase 2, where the controller reads it.
+* Both outputs must agree, because the latch clears both to VSS in phase 1.
 let errors = 0
 let preset_errors = 0
-let cm_worst = v(t1)[0]
-let tail_worst = v(vdd)[0]
+let cm_worst = v(t6)[0]
 foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   let after = floor(($n*cycle + 118e-9) / dt)
-  let held = floor((($n + 1)*cycle + 97e-9) / dt)
+  let held = floor(($n*cycle + 197e-9) / dt)
   let before = floor(($n*cycle + 97e-9) / dt)
   foreach i 0 1 2 3 4 5 6
     let expected = ydiff[$n] gt (($i - 3)/7)
@@ -250,30 +247,26 @@ foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     if $n eq 16
       let expected = 0
     end
-    let early = v(d$i)[after] gt half
-    let late = v(d$i)[held] gt half
-    let wrong = (early ne expected) + (late ne expected)
+    let early = (v(d$i)[after] gt half) * (v(db$i)[after] lt half)
+    let earlyb = (v(d$i)[after] lt half) * (v(db$i)[after] gt half)
+    let late = (v(d$i)[held] gt half) * (v(db$i)[held] lt half)
+    let lateb = (v(d$i)[held] lt half) * (v(db$i)[held] gt half)
+    let wrong = (1 - expected*early - (1 - expected)*earlyb) + (1 - expected*late - (1 - expected)*lateb)
     if $n gt 14
       let preset_errors = preset_errors + wrong
     else
       let errors = errors + wrong
     end
     let cm = (v(xc$i$inp)[before] + v(xc$i$inn)[before]) / 2
-    if abs(cm - v(t1)[before]) gt abs(cm_worst - v(t1)[before])
+    if abs(cm - v(t6)[before]) gt abs(cm_worst - v(t6)[before])
       let cm_worst = cm
-    end
-    let vsd = v(vdd)[before] - v(xc$i$tail)[before]
-    if vsd lt tail_worst
-      let tail_worst = vsd
-    end
-    let vsd = v(vdd)[before] - v(xc$i$tail2)[before]
-    if vsd lt tail_worst
-      let tail_worst = vsd
     end
   end
 end
 
-* The comparator on the threshold flips at every test point, so its delay is read there.
+* Decision delay
+* The comparator on the threshold decides 2 mV at every test point, so its delay is read there:
+* from LAT at half VDD to the winning output at half VDD.
 let delay_worst = 0
 foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   let critical = floor(($n - 1)/2)
@@ -281,18 +274,20 @@ foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   let stop = floor(($n*cycle + 106e-9) / dt)
   let lat_low = mean(v(lat)[start,stop] lt half) * (stop - start + 1)
   let target = ydiff[$n] gt ((critical - 3)/7)
-  let d_old = 0
+  let out_low = 0
   foreach i 0 1 2 3 4 5 6
     if critical eq $i
-      let d_old = mean((v(d$i)[start,stop] gt half) ne target) * (stop - start + 1)
+      let winner = target*v(d$i)[start,stop] + (1 - target)*v(db$i)[start,stop]
+      let out_low = mean(winner lt half) * (stop - start + 1)
     end
   end
-  let delay = (d_old - lat_low) * dt
+  let delay = (out_low - lat_low) * dt
   if delay gt delay_worst
     let delay_worst = delay
   end
 end
 
+* Phase-1 kick
 * Charge that the seven plates draw from one y node in the first 60 ns of phase 1
 let kick_worst = 0
 foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
@@ -309,12 +304,29 @@ foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   end
 end
 
+* Decision kick
+* Largest move of either y node from the latch to the start of phase 2 against its level 1 ns
+* before the latch, and what is left of it when P2 rises
+let decision_worst = 0
+let decision_left = 0
+foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  let before = floor(($n*cycle + 97e-9) / dt)
+  let start = floor(($n*cycle + 98e-9) / dt)
+  let stop = floor(($n*cycle + 100.5e-9) / dt)
+  let move_p = vecmax(abs(v(outp)[start,stop] - v(outp)[before]))
+  let move_n = vecmax(abs(v(outn)[start,stop] - v(outn)[before]))
+  let left_p = abs(v(outp)[stop] - v(outp)[before])
+  let left_n = abs(v(outn)[stop] - v(outn)[before])
+  let decision_worst = max(decision_worst, max(move_p, move_n))
+  let decision_left = max(decision_left, max(left_p, left_n))
+end
+
 * Taps at the end of phase 2 against their values before the plates arrive
 let tap_worst = 0
 foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   let quiet = floor(($n*cycle + 96e-9) / dt)
   let sampled = floor(($n*cycle + 196e-9) / dt)
-  foreach k 1 3 4 5 6 7 8 9
+  foreach k 3 4 5 6 7 8 9
     let shift = abs(v(t$k)[sampled] - v(t$k)[quiet])
     if shift gt tap_worst
       let tap_worst = shift
@@ -328,17 +340,20 @@ let threshold_errors = errors
 let preamp_cm_v = cm_worst
 let latch_delay_ns = delay_worst * 1e9
 let idd_comp_ua = -mean(i(vddcomp)[first,last]) / 7 * 1e6
-let tail_vsd_v = tail_worst
 let kick_fc = kick_worst * 1e15
+let decision_kick_mv = decision_worst * 1e3
+let decision_left_mv = decision_left * 1e3
 let tap_settle_mv = tap_worst * 1e3
 echo "threshold_errors = $&threshold_errors"
 echo "preset_errors = $&preset_errors"
 echo "preamp_cm_v = $&preamp_cm_v"
 echo "latch_delay_ns = $&latch_delay_ns"
 echo "idd_comp_ua = $&idd_comp_ua"
-echo "tail_vsd_v = $&tail_vsd_v"
 echo "kick_fc = $&kick_fc"
+echo "decision_kick_mv = $&decision_kick_mv"
+echo "decision_left_mv = $&decision_left_mv"
 echo "tap_settle_mv = $&tap_settle_mv"
+
 end
 
 * THRESHOLD SEARCH
@@ -403,6 +418,29 @@ if $search_failed eq 0
   echo "threshold_offset_4_mv = $&threshold_offset_4_mv"
   echo "threshold_offset_5_mv = $&threshold_offset_5_mv"
   echo "threshold_offset_6_mv = $&threshold_offset_6_mv"
+end
+if decisions > 0
+* IDLE CURRENT
+* The clock stops for 500 ns in phase 2, with every decision held, and then in phase 1. The
+* current of all seven is read late in each stop, where y stands still.
+destroy all
+alter vsearch = 0
+let high = supply
+alter @vp1[pulse] = [ $&high 0 97.5e-9 0.5e-9 0.5e-9 502e-9 2e-6 ]
+alter @vlat[pulse] = [ 0 $&high 98e-9 0.5e-9 0.5e-9 501.5e-9 2e-6 ]
+alter @vlatb[pulse] = [ $&high 0 98e-9 0.5e-9 0.5e-9 501.5e-9 2e-6 ]
+alter @vp2[pulse] = [ 0 $&high 100.5e-9 0.5e-9 0.5e-9 495.5e-9 2e-6 ]
+alter @vp2b[pulse] = [ $&high 0 100.3e-9 0.5e-9 0.5e-9 495.5e-9 2e-6 ]
+save i(vddcomp) v(p1) v(lat) v(p2)
+tran 0.5n 0.95u 0 5n
+let idle_held = 1
+let idle_reset = 1
+meas tran idle_held avg i(vddcomp) from=400n to=590n
+meas tran idle_reset avg i(vddcomp) from=750n to=920n
+if idle_held < 0 & idle_reset < 0
+  let idd_idle_ua = -1e6 * min(idle_held, idle_reset)
+  echo "idd_idle_ua = $&idd_idle_ua"
+end
 end
 .endc
 .end
