@@ -21,15 +21,15 @@ Vrstn rstn 0 pwl(0 0 1.85u 0 1.8505u {vdd})
 .option klu
 
 * FLOATING NODES
-* Held-phase values: SUM and the preamplifier inputs at VCMI, the outputs at VCMO, the CMFB control at VBN.
+* Held-phase values: SUM at VCMI, the outputs and the comparator gates at VCMO, the CMFB control at VBN.
 .ic v(xcore.sump)=0.471 v(xcore.sumn)=0.471 v(xcore.outp)=0.829 v(xcore.outn)=0.829 v(xcore.xota.cmc)=0.80
-.ic v(xcore.xcmp0.inp)=0.471 v(xcore.xcmp0.inn)=0.471
-.ic v(xcore.xcmp1.inp)=0.471 v(xcore.xcmp1.inn)=0.471
-.ic v(xcore.xcmp2.inp)=0.471 v(xcore.xcmp2.inn)=0.471
-.ic v(xcore.xcmp3.inp)=0.471 v(xcore.xcmp3.inn)=0.471
-.ic v(xcore.xcmp4.inp)=0.471 v(xcore.xcmp4.inn)=0.471
-.ic v(xcore.xcmp5.inp)=0.471 v(xcore.xcmp5.inn)=0.471
-.ic v(xcore.xcmp6.inp)=0.471 v(xcore.xcmp6.inn)=0.471
+.ic v(xcore.xcmp0.inp)=0.829 v(xcore.xcmp0.inn)=0.829
+.ic v(xcore.xcmp1.inp)=0.829 v(xcore.xcmp1.inn)=0.829
+.ic v(xcore.xcmp2.inp)=0.829 v(xcore.xcmp2.inn)=0.829
+.ic v(xcore.xcmp3.inp)=0.829 v(xcore.xcmp3.inn)=0.829
+.ic v(xcore.xcmp4.inp)=0.829 v(xcore.xcmp4.inn)=0.829
+.ic v(xcore.xcmp5.inp)=0.829 v(xcore.xcmp5.inn)=0.829
+.ic v(xcore.xcmp6.inp)=0.829 v(xcore.xcmp6.inn)=0.829
 
 * MEASURE
 .control

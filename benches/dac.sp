@@ -84,30 +84,32 @@ XOTA SUMP SUMN OUTP OUTN CHOP CHOPB VCMO P1 P1B P2 P2B VBP VBPO VCP VCN VBN VDD 
 * LOADS
 * The flash loads y through its input network alone, because the comparators' latches nearly
 * double the CPU time and y is read only at the ends of phase 2, when the flash is off y.
-.subckt flashinput OUTP OUTN TAPP TAPN VCMI P1 P2 VSS
+.subckt flashinput OUTP OUTN TAPP TAPN VCMO P1 P2 VSS
 * Devices and wire loads as in the comparator cell
 XMTAPP TAPP P2 BOTTOMP VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMTAPN TAPN P2 BOTTOMN VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMOUTP OUTP P1 BOTTOMP VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMOUTN OUTN P1 BOTTOMN VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMRSTP INP P2 VCMI VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMRSTN INN P2 VCMI VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRSTP INP P2 VCMO VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRSTN INN P2 VCMO VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCP BOTTOMP INP sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 XCN BOTTOMN INN sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCBP BOTTOMP VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCBN BOTTOMN VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 CWBP BOTTOMP VSS 3f
 CWBN BOTTOMN VSS 3f
 CWIP INP VSS 1f
 CWIN INN VSS 1f
-CGP INP VSS 10f   $ the preamplifier's gate, the comparator cell's estimate
-CGN INN VSS 10f
+CGP INP VSS 30f   $ the first stage's input gate, w=4 l=1
+CGN INN VSS 30f
 .ends
-XFLASH0 OUTP OUTN T3 T9 VCMI P1 P2 0 flashinput
-XFLASH1 OUTP OUTN T4 T8 VCMI P1 P2 0 flashinput
-XFLASH2 OUTP OUTN T5 T7 VCMI P1 P2 0 flashinput
-XFLASH3 OUTP OUTN VCMO VCMO VCMI P1 P2 0 flashinput
-XFLASH4 OUTP OUTN T7 T5 VCMI P1 P2 0 flashinput
-XFLASH5 OUTP OUTN T8 T4 VCMI P1 P2 0 flashinput
-XFLASH6 OUTP OUTN T9 T3 VCMI P1 P2 0 flashinput
+XFLASH0 OUTP OUTN T3 T9 VCMO P1 P2 0 flashinput
+XFLASH1 OUTP OUTN T4 T8 VCMO P1 P2 0 flashinput
+XFLASH2 OUTP OUTN T5 T7 VCMO P1 P2 0 flashinput
+XFLASH3 OUTP OUTN VCMO VCMO VCMO P1 P2 0 flashinput
+XFLASH4 OUTP OUTN T7 T5 VCMO P1 P2 0 flashinput
+XFLASH5 OUTP OUTN T8 T4 VCMO P1 P2 0 flashinput
+XFLASH6 OUTP OUTN T9 T3 VCMO P1 P2 0 flashinput
 CWY1 OUTP 0 30f $ wire-load estimate, y runs past seven comparators
 CWY2 OUTN 0 30f $ wire-load estimate
 

@@ -63,13 +63,13 @@ CFORCE FORCE 0 1p
 
 * LOADS
 * The flash as wired in the core, with the real kickback and the latched code for the DAC
-XCMP0 OUTP OUTN T3 T9 VCMI P1 P2 LAT LATB PRESET 0 D0 DB0 VBP VDD 0 comparator
-XCMP1 OUTP OUTN T4 T8 VCMI P1 P2 LAT LATB PRESET 0 D1 DB1 VBP VDD 0 comparator
-XCMP2 OUTP OUTN T5 T7 VCMI P1 P2 LAT LATB PRESET 0 D2 DB2 VBP VDD 0 comparator
-XCMP3 OUTP OUTN VCMO VCMO VCMI P1 P2 LAT LATB PRESET 0 D3 DB3 VBP VDD 0 comparator
-XCMP4 OUTP OUTN T7 T5 VCMI P1 P2 LAT LATB 0 PRESET D4 DB4 VBP VDD 0 comparator
-XCMP5 OUTP OUTN T8 T4 VCMI P1 P2 LAT LATB 0 PRESET D5 DB5 VBP VDD 0 comparator
-XCMP6 OUTP OUTN T9 T3 VCMI P1 P2 LAT LATB 0 PRESET D6 DB6 VBP VDD 0 comparator
+XCMP0 OUTP OUTN T3 T9 VCMO P1 P2 LAT LATB PRESET 0 D0 DB0 VDD 0 comparator
+XCMP1 OUTP OUTN T4 T8 VCMO P1 P2 LAT LATB PRESET 0 D1 DB1 VDD 0 comparator
+XCMP2 OUTP OUTN T5 T7 VCMO P1 P2 LAT LATB PRESET 0 D2 DB2 VDD 0 comparator
+XCMP3 OUTP OUTN VCMO VCMO VCMO P1 P2 LAT LATB PRESET 0 D3 DB3 VDD 0 comparator
+XCMP4 OUTP OUTN T7 T5 VCMO P1 P2 LAT LATB 0 PRESET D4 DB4 VDD 0 comparator
+XCMP5 OUTP OUTN T8 T4 VCMO P1 P2 LAT LATB 0 PRESET D5 DB5 VDD 0 comparator
+XCMP6 OUTP OUTN T9 T3 VCMO P1 P2 LAT LATB 0 PRESET D6 DB6 VDD 0 comparator
 CWY1 OUTP 0 30f $ wire-load estimate, y runs past seven comparators
 CWY2 OUTN 0 30f $ wire-load estimate
 
@@ -88,20 +88,20 @@ GFIRSTSN 0 SUMN STARTSUM SUMN {hold}
 GFIRSTOP 0 OUTP STARTOUT OUTP {hold}
 GFIRSTON 0 OUTN STARTOUT OUTN {hold}
 GFIRSTCMC 0 xota.cmc STARTCMC xota.cmc {hold}
-GFIRSTCP0 0 xcmp0.inp STARTSUM xcmp0.inp {hold}
-GFIRSTCN0 0 xcmp0.inn STARTSUM xcmp0.inn {hold}
-GFIRSTCP1 0 xcmp1.inp STARTSUM xcmp1.inp {hold}
-GFIRSTCN1 0 xcmp1.inn STARTSUM xcmp1.inn {hold}
-GFIRSTCP2 0 xcmp2.inp STARTSUM xcmp2.inp {hold}
-GFIRSTCN2 0 xcmp2.inn STARTSUM xcmp2.inn {hold}
-GFIRSTCP3 0 xcmp3.inp STARTSUM xcmp3.inp {hold}
-GFIRSTCN3 0 xcmp3.inn STARTSUM xcmp3.inn {hold}
-GFIRSTCP4 0 xcmp4.inp STARTSUM xcmp4.inp {hold}
-GFIRSTCN4 0 xcmp4.inn STARTSUM xcmp4.inn {hold}
-GFIRSTCP5 0 xcmp5.inp STARTSUM xcmp5.inp {hold}
-GFIRSTCN5 0 xcmp5.inn STARTSUM xcmp5.inn {hold}
-GFIRSTCP6 0 xcmp6.inp STARTSUM xcmp6.inp {hold}
-GFIRSTCN6 0 xcmp6.inn STARTSUM xcmp6.inn {hold}
+GFIRSTCP0 0 xcmp0.inp STARTOUT xcmp0.inp {hold}
+GFIRSTCN0 0 xcmp0.inn STARTOUT xcmp0.inn {hold}
+GFIRSTCP1 0 xcmp1.inp STARTOUT xcmp1.inp {hold}
+GFIRSTCN1 0 xcmp1.inn STARTOUT xcmp1.inn {hold}
+GFIRSTCP2 0 xcmp2.inp STARTOUT xcmp2.inp {hold}
+GFIRSTCN2 0 xcmp2.inn STARTOUT xcmp2.inn {hold}
+GFIRSTCP3 0 xcmp3.inp STARTOUT xcmp3.inp {hold}
+GFIRSTCN3 0 xcmp3.inn STARTOUT xcmp3.inn {hold}
+GFIRSTCP4 0 xcmp4.inp STARTOUT xcmp4.inp {hold}
+GFIRSTCN4 0 xcmp4.inn STARTOUT xcmp4.inn {hold}
+GFIRSTCP5 0 xcmp5.inp STARTOUT xcmp5.inp {hold}
+GFIRSTCN5 0 xcmp5.inn STARTOUT xcmp5.inn {hold}
+GFIRSTCP6 0 xcmp6.inp STARTOUT xcmp6.inp {hold}
+GFIRSTCN6 0 xcmp6.inn STARTOUT xcmp6.inn {hold}
 
 * Before the first solve the latches, the phase generator and the bootstrap switches are guessed at
 * the levels that PRESET and a low CLK give them. Inner nodes of the comparators, the phase generator
@@ -123,13 +123,13 @@ GFIRSTCN6 0 xcmp6.inn STARTSUM xcmp6.inn {hold}
 .param guess_ota_drainb=0.35 guess_ota_folda=0.35 guess_ota_foldb=0.35 guess_ota_topa={vdd-0.4}
 .param guess_ota_topb={vdd-0.4} guess_ota_sourcea={vdd-0.4} guess_ota_sourceb={vdd-0.4} guess_ota_sensep={vcmo}
 .param guess_ota_sensen={vcmo} guess_ota_basep=0.77 guess_ota_basen=0.77
-.param guess_cmp_tail0={vcmi+0.58} guess_cmp_ampn0=0.35 guess_cmp_ampp0=0.35 guess_cmp_bottomp0={vcmo} guess_cmp_bottomn0={vcmo} guess_cmp_source0={vdd} guess_cmp_xset0={vdd} guess_cmp_xreset0={vdd} guess_cmp_set0={vdd} guess_cmp_reset0=0 guess_cmp_tail20={vcmi+0.66} guess_cmp_amp2n0=0.45 guess_cmp_amp2p0=0.45 guess_cmp_midn0={vcmi} guess_cmp_midp0={vcmi} guess_cmp_gaten0=0 guess_cmp_gatep0=0
-.param guess_cmp_tail1={vcmi+0.58} guess_cmp_ampn1=0.35 guess_cmp_ampp1=0.35 guess_cmp_bottomp1={vcmo} guess_cmp_bottomn1={vcmo} guess_cmp_source1={vdd} guess_cmp_xset1={vdd} guess_cmp_xreset1={vdd} guess_cmp_set1={vdd} guess_cmp_reset1=0 guess_cmp_tail21={vcmi+0.66} guess_cmp_amp2n1=0.45 guess_cmp_amp2p1=0.45 guess_cmp_midn1={vcmi} guess_cmp_midp1={vcmi} guess_cmp_gaten1=0 guess_cmp_gatep1=0
-.param guess_cmp_tail2={vcmi+0.58} guess_cmp_ampn2=0.35 guess_cmp_ampp2=0.35 guess_cmp_bottomp2={vcmo} guess_cmp_bottomn2={vcmo} guess_cmp_source2={vdd} guess_cmp_xset2={vdd} guess_cmp_xreset2={vdd} guess_cmp_set2={vdd} guess_cmp_reset2=0 guess_cmp_tail22={vcmi+0.66} guess_cmp_amp2n2=0.45 guess_cmp_amp2p2=0.45 guess_cmp_midn2={vcmi} guess_cmp_midp2={vcmi} guess_cmp_gaten2=0 guess_cmp_gatep2=0
-.param guess_cmp_tail3={vcmi+0.58} guess_cmp_ampn3=0.35 guess_cmp_ampp3=0.35 guess_cmp_bottomp3={vcmo} guess_cmp_bottomn3={vcmo} guess_cmp_source3={vdd} guess_cmp_xset3={vdd} guess_cmp_xreset3={vdd} guess_cmp_set3={vdd} guess_cmp_reset3=0 guess_cmp_tail23={vcmi+0.66} guess_cmp_amp2n3=0.45 guess_cmp_amp2p3=0.45 guess_cmp_midn3={vcmi} guess_cmp_midp3={vcmi} guess_cmp_gaten3=0 guess_cmp_gatep3=0
-.param guess_cmp_tail4={vcmi+0.58} guess_cmp_ampn4=0.35 guess_cmp_ampp4=0.35 guess_cmp_bottomp4={vcmo} guess_cmp_bottomn4={vcmo} guess_cmp_source4={vdd} guess_cmp_xset4={vdd} guess_cmp_xreset4={vdd} guess_cmp_set4=0 guess_cmp_reset4={vdd} guess_cmp_tail24={vcmi+0.66} guess_cmp_amp2n4=0.45 guess_cmp_amp2p4=0.45 guess_cmp_midn4={vcmi} guess_cmp_midp4={vcmi} guess_cmp_gaten4=0 guess_cmp_gatep4=0
-.param guess_cmp_tail5={vcmi+0.58} guess_cmp_ampn5=0.35 guess_cmp_ampp5=0.35 guess_cmp_bottomp5={vcmo} guess_cmp_bottomn5={vcmo} guess_cmp_source5={vdd} guess_cmp_xset5={vdd} guess_cmp_xreset5={vdd} guess_cmp_set5=0 guess_cmp_reset5={vdd} guess_cmp_tail25={vcmi+0.66} guess_cmp_amp2n5=0.45 guess_cmp_amp2p5=0.45 guess_cmp_midn5={vcmi} guess_cmp_midp5={vcmi} guess_cmp_gaten5=0 guess_cmp_gatep5=0
-.param guess_cmp_tail6={vcmi+0.58} guess_cmp_ampn6=0.35 guess_cmp_ampp6=0.35 guess_cmp_bottomp6={vcmo} guess_cmp_bottomn6={vcmo} guess_cmp_source6={vdd} guess_cmp_xset6={vdd} guess_cmp_xreset6={vdd} guess_cmp_set6=0 guess_cmp_reset6={vdd} guess_cmp_tail26={vcmi+0.66} guess_cmp_amp2n6=0.45 guess_cmp_amp2p6=0.45 guess_cmp_midn6={vcmi} guess_cmp_midp6={vcmi} guess_cmp_gaten6=0 guess_cmp_gatep6=0
+.param guess_cmp_tail0=0 guess_cmp_dip0=0 guess_cmp_din0=0 guess_cmp_top0={vdd} guess_cmp_bottomp0={vcmo} guess_cmp_bottomn0={vcmo}
+.param guess_cmp_tail1=0 guess_cmp_dip1=0 guess_cmp_din1=0 guess_cmp_top1={vdd} guess_cmp_bottomp1={vcmo} guess_cmp_bottomn1={vcmo}
+.param guess_cmp_tail2=0 guess_cmp_dip2=0 guess_cmp_din2=0 guess_cmp_top2={vdd} guess_cmp_bottomp2={vcmo} guess_cmp_bottomn2={vcmo}
+.param guess_cmp_tail3=0 guess_cmp_dip3=0 guess_cmp_din3=0 guess_cmp_top3={vdd} guess_cmp_bottomp3={vcmo} guess_cmp_bottomn3={vcmo}
+.param guess_cmp_tail4=0 guess_cmp_dip4=0 guess_cmp_din4=0 guess_cmp_top4={vdd} guess_cmp_bottomp4={vcmo} guess_cmp_bottomn4={vcmo}
+.param guess_cmp_tail5=0 guess_cmp_dip5=0 guess_cmp_din5=0 guess_cmp_top5={vdd} guess_cmp_bottomp5={vcmo} guess_cmp_bottomn5={vcmo}
+.param guess_cmp_tail6=0 guess_cmp_dip6=0 guess_cmp_din6=0 guess_cmp_top6={vdd} guess_cmp_bottomp6={vcmo} guess_cmp_bottomn6={vcmo}
 
 .nodeset v(vbp)={guess_vbp} v(vcp)={guess_vcp} v(vcn)={guess_vcn} v(vbn)={guess_vbn}
 .nodeset v(d0)={guess_d0} v(d1)={guess_d1} v(d2)={guess_d2} v(d3)={guess_d3} v(d4)={guess_d4} v(d5)={guess_d5} v(d6)={guess_d6}
@@ -151,20 +151,20 @@ GFIRSTCN6 0 xcmp6.inn STARTSUM xcmp6.inn {hold}
 .nodeset v(xota.drainb)={guess_ota_drainb} v(xota.folda)={guess_ota_folda} v(xota.foldb)={guess_ota_foldb} v(xota.topa)={guess_ota_topa}
 .nodeset v(xota.topb)={guess_ota_topb} v(xota.sourcea)={guess_ota_sourcea} v(xota.sourceb)={guess_ota_sourceb} v(xota.sensep)={guess_ota_sensep}
 .nodeset v(xota.sensen)={guess_ota_sensen} v(xota.basep)={guess_ota_basep} v(xota.basen)={guess_ota_basen}
-.nodeset v(xcmp0.tail)={guess_cmp_tail0} v(xcmp0.ampn)={guess_cmp_ampn0} v(xcmp0.ampp)={guess_cmp_ampp0} v(xcmp0.bottomp)={guess_cmp_bottomp0} v(xcmp0.bottomn)={guess_cmp_bottomn0} v(xcmp0.source)={guess_cmp_source0} v(xcmp0.xset)={guess_cmp_xset0} v(xcmp0.xreset)={guess_cmp_xreset0} v(xcmp0.set)={guess_cmp_set0} v(xcmp0.reset)={guess_cmp_reset0} v(xcmp0.tail2)={guess_cmp_tail20} v(xcmp0.amp2n)={guess_cmp_amp2n0} v(xcmp0.amp2p)={guess_cmp_amp2p0} v(xcmp0.midn)={guess_cmp_midn0} v(xcmp0.midp)={guess_cmp_midp0} v(xcmp0.gaten)={guess_cmp_gaten0} v(xcmp0.gatep)={guess_cmp_gatep0}
-.nodeset v(xcmp1.tail)={guess_cmp_tail1} v(xcmp1.ampn)={guess_cmp_ampn1} v(xcmp1.ampp)={guess_cmp_ampp1} v(xcmp1.bottomp)={guess_cmp_bottomp1} v(xcmp1.bottomn)={guess_cmp_bottomn1} v(xcmp1.source)={guess_cmp_source1} v(xcmp1.xset)={guess_cmp_xset1} v(xcmp1.xreset)={guess_cmp_xreset1} v(xcmp1.set)={guess_cmp_set1} v(xcmp1.reset)={guess_cmp_reset1} v(xcmp1.tail2)={guess_cmp_tail21} v(xcmp1.amp2n)={guess_cmp_amp2n1} v(xcmp1.amp2p)={guess_cmp_amp2p1} v(xcmp1.midn)={guess_cmp_midn1} v(xcmp1.midp)={guess_cmp_midp1} v(xcmp1.gaten)={guess_cmp_gaten1} v(xcmp1.gatep)={guess_cmp_gatep1}
-.nodeset v(xcmp2.tail)={guess_cmp_tail2} v(xcmp2.ampn)={guess_cmp_ampn2} v(xcmp2.ampp)={guess_cmp_ampp2} v(xcmp2.bottomp)={guess_cmp_bottomp2} v(xcmp2.bottomn)={guess_cmp_bottomn2} v(xcmp2.source)={guess_cmp_source2} v(xcmp2.xset)={guess_cmp_xset2} v(xcmp2.xreset)={guess_cmp_xreset2} v(xcmp2.set)={guess_cmp_set2} v(xcmp2.reset)={guess_cmp_reset2} v(xcmp2.tail2)={guess_cmp_tail22} v(xcmp2.amp2n)={guess_cmp_amp2n2} v(xcmp2.amp2p)={guess_cmp_amp2p2} v(xcmp2.midn)={guess_cmp_midn2} v(xcmp2.midp)={guess_cmp_midp2} v(xcmp2.gaten)={guess_cmp_gaten2} v(xcmp2.gatep)={guess_cmp_gatep2}
-.nodeset v(xcmp3.tail)={guess_cmp_tail3} v(xcmp3.ampn)={guess_cmp_ampn3} v(xcmp3.ampp)={guess_cmp_ampp3} v(xcmp3.bottomp)={guess_cmp_bottomp3} v(xcmp3.bottomn)={guess_cmp_bottomn3} v(xcmp3.source)={guess_cmp_source3} v(xcmp3.xset)={guess_cmp_xset3} v(xcmp3.xreset)={guess_cmp_xreset3} v(xcmp3.set)={guess_cmp_set3} v(xcmp3.reset)={guess_cmp_reset3} v(xcmp3.tail2)={guess_cmp_tail23} v(xcmp3.amp2n)={guess_cmp_amp2n3} v(xcmp3.amp2p)={guess_cmp_amp2p3} v(xcmp3.midn)={guess_cmp_midn3} v(xcmp3.midp)={guess_cmp_midp3} v(xcmp3.gaten)={guess_cmp_gaten3} v(xcmp3.gatep)={guess_cmp_gatep3}
-.nodeset v(xcmp4.tail)={guess_cmp_tail4} v(xcmp4.ampn)={guess_cmp_ampn4} v(xcmp4.ampp)={guess_cmp_ampp4} v(xcmp4.bottomp)={guess_cmp_bottomp4} v(xcmp4.bottomn)={guess_cmp_bottomn4} v(xcmp4.source)={guess_cmp_source4} v(xcmp4.xset)={guess_cmp_xset4} v(xcmp4.xreset)={guess_cmp_xreset4} v(xcmp4.set)={guess_cmp_set4} v(xcmp4.reset)={guess_cmp_reset4} v(xcmp4.tail2)={guess_cmp_tail24} v(xcmp4.amp2n)={guess_cmp_amp2n4} v(xcmp4.amp2p)={guess_cmp_amp2p4} v(xcmp4.midn)={guess_cmp_midn4} v(xcmp4.midp)={guess_cmp_midp4} v(xcmp4.gaten)={guess_cmp_gaten4} v(xcmp4.gatep)={guess_cmp_gatep4}
-.nodeset v(xcmp5.tail)={guess_cmp_tail5} v(xcmp5.ampn)={guess_cmp_ampn5} v(xcmp5.ampp)={guess_cmp_ampp5} v(xcmp5.bottomp)={guess_cmp_bottomp5} v(xcmp5.bottomn)={guess_cmp_bottomn5} v(xcmp5.source)={guess_cmp_source5} v(xcmp5.xset)={guess_cmp_xset5} v(xcmp5.xreset)={guess_cmp_xreset5} v(xcmp5.set)={guess_cmp_set5} v(xcmp5.reset)={guess_cmp_reset5} v(xcmp5.tail2)={guess_cmp_tail25} v(xcmp5.amp2n)={guess_cmp_amp2n5} v(xcmp5.amp2p)={guess_cmp_amp2p5} v(xcmp5.midn)={guess_cmp_midn5} v(xcmp5.midp)={guess_cmp_midp5} v(xcmp5.gaten)={guess_cmp_gaten5} v(xcmp5.gatep)={guess_cmp_gatep5}
-.nodeset v(xcmp6.tail)={guess_cmp_tail6} v(xcmp6.ampn)={guess_cmp_ampn6} v(xcmp6.ampp)={guess_cmp_ampp6} v(xcmp6.bottomp)={guess_cmp_bottomp6} v(xcmp6.bottomn)={guess_cmp_bottomn6} v(xcmp6.source)={guess_cmp_source6} v(xcmp6.xset)={guess_cmp_xset6} v(xcmp6.xreset)={guess_cmp_xreset6} v(xcmp6.set)={guess_cmp_set6} v(xcmp6.reset)={guess_cmp_reset6} v(xcmp6.tail2)={guess_cmp_tail26} v(xcmp6.amp2n)={guess_cmp_amp2n6} v(xcmp6.amp2p)={guess_cmp_amp2p6} v(xcmp6.midn)={guess_cmp_midn6} v(xcmp6.midp)={guess_cmp_midp6} v(xcmp6.gaten)={guess_cmp_gaten6} v(xcmp6.gatep)={guess_cmp_gatep6}
+.nodeset v(xcmp0.tail)={guess_cmp_tail0} v(xcmp0.dip)={guess_cmp_dip0} v(xcmp0.din)={guess_cmp_din0} v(xcmp0.top)={guess_cmp_top0} v(xcmp0.bottomp)={guess_cmp_bottomp0} v(xcmp0.bottomn)={guess_cmp_bottomn0}
+.nodeset v(xcmp1.tail)={guess_cmp_tail1} v(xcmp1.dip)={guess_cmp_dip1} v(xcmp1.din)={guess_cmp_din1} v(xcmp1.top)={guess_cmp_top1} v(xcmp1.bottomp)={guess_cmp_bottomp1} v(xcmp1.bottomn)={guess_cmp_bottomn1}
+.nodeset v(xcmp2.tail)={guess_cmp_tail2} v(xcmp2.dip)={guess_cmp_dip2} v(xcmp2.din)={guess_cmp_din2} v(xcmp2.top)={guess_cmp_top2} v(xcmp2.bottomp)={guess_cmp_bottomp2} v(xcmp2.bottomn)={guess_cmp_bottomn2}
+.nodeset v(xcmp3.tail)={guess_cmp_tail3} v(xcmp3.dip)={guess_cmp_dip3} v(xcmp3.din)={guess_cmp_din3} v(xcmp3.top)={guess_cmp_top3} v(xcmp3.bottomp)={guess_cmp_bottomp3} v(xcmp3.bottomn)={guess_cmp_bottomn3}
+.nodeset v(xcmp4.tail)={guess_cmp_tail4} v(xcmp4.dip)={guess_cmp_dip4} v(xcmp4.din)={guess_cmp_din4} v(xcmp4.top)={guess_cmp_top4} v(xcmp4.bottomp)={guess_cmp_bottomp4} v(xcmp4.bottomn)={guess_cmp_bottomn4}
+.nodeset v(xcmp5.tail)={guess_cmp_tail5} v(xcmp5.dip)={guess_cmp_dip5} v(xcmp5.din)={guess_cmp_din5} v(xcmp5.top)={guess_cmp_top5} v(xcmp5.bottomp)={guess_cmp_bottomp5} v(xcmp5.bottomn)={guess_cmp_bottomn5}
+.nodeset v(xcmp6.tail)={guess_cmp_tail6} v(xcmp6.dip)={guess_cmp_dip6} v(xcmp6.din)={guess_cmp_din6} v(xcmp6.top)={guess_cmp_top6} v(xcmp6.bottomp)={guess_cmp_bottomp6} v(xcmp6.bottomn)={guess_cmp_bottomn6}
 
 * FLOATING NODES
 .ic v(xota.cmc)={cmc_start} v(sump)={vcmi} v(sumn)={vcmi} v(outp)={vcmo} v(outn)={vcmo}
-.ic v(xcmp0.inp)=0.471 v(xcmp0.inn)=0.471 v(xcmp1.inp)=0.471 v(xcmp1.inn)=0.471
-.ic v(xcmp2.inp)=0.471 v(xcmp2.inn)=0.471 v(xcmp3.inp)=0.471 v(xcmp3.inn)=0.471
-.ic v(xcmp4.inp)=0.471 v(xcmp4.inn)=0.471 v(xcmp5.inp)=0.471 v(xcmp5.inn)=0.471
-.ic v(xcmp6.inp)=0.471 v(xcmp6.inn)=0.471
+.ic v(xcmp0.inp)={vcmo} v(xcmp0.inn)={vcmo} v(xcmp1.inp)={vcmo} v(xcmp1.inn)={vcmo}
+.ic v(xcmp2.inp)={vcmo} v(xcmp2.inn)={vcmo} v(xcmp3.inp)={vcmo} v(xcmp3.inn)={vcmo}
+.ic v(xcmp4.inp)={vcmo} v(xcmp4.inn)={vcmo} v(xcmp5.inp)={vcmo} v(xcmp5.inn)={vcmo}
+.ic v(xcmp6.inp)={vcmo} v(xcmp6.inn)={vcmo}
 
 * More DC iterations and 200 fixed source steps with KLU help the first solve at ff_cold. The
 * first measure below checks that the floating nodes start at their .ic values. With the default
@@ -196,7 +196,7 @@ foreach node tail gatep gaten draina drainb folda foldb topa topb sourcea source
   alterparam guess_ota_$node = $&level
 end
 foreach unit 0 1 2 3 4 5 6
-  foreach node tail ampn ampp bottomp bottomn source xset xreset set reset tail2 amp2n amp2p midn midp gaten gatep
+  foreach node tail dip din top bottomp bottomn
     let level = v(xcmp{$unit}.$node)
     alterparam guess_cmp_$node$unit = $&level
   end
