@@ -108,6 +108,34 @@ Comparator
   the present comparator at tt (hand runner, nominal and seeds 1 and 2) the two forms agree
   within 0.5 mV except one threshold of seed 2 (1.0 mV), which is the size of a decision that
   depends on the previous cycle's input or on the 1e-4 tolerance near the last steps.
+- **Dynamic comparator: the gates follow the first stage's source.** The double-tail comparator
+  decides after P1 has opened, so each gate and its plate float together. When LAT starts the
+  first stage, its source falls by about half a volt and both gates follow it, and the plates with
+  them. The plate on the lower tap went down to 0.1 to 0.3 V, where its native switches (gates at
+  VSS) conduct. The outer thresholds moved by 6.75 mV at tt with the gates reset to VCMO and by
+  20.75 mV at ss_cold with the gates reset to tap 9 (hand runner). With the switches' gates taken
+  to -0.4 V in a copy of the bench every nominal offset fell within 0.25 mV at tt, which
+  confirmed the cause. A 76 fF MIM capacitor on each bottom plate now holds the plates up, and the
+  outer thresholds lie within 1.75 mV at tt, ss_cold, ff_cold and ff_hot (commit b80ca00).
+- **A first stage switched at its drains lost its signal by charge sharing.** With the input pair's
+  sources on VSS and the clocked switches between the pair and DIP and DIN, the gates no longer
+  move, but the pair's channel in triode loads its drain with about half its gate capacitance.
+  As LAT rose, DIP and DIN fell from 1.62 to 0.43 V at once, before any difference built up, and
+  the latch resolved slowly from almost nothing. At ss_cold every threshold search ended at its
+  range end (hand runner). Not kept.
+- **A weak first-stage tail decided too late.** A tail of w=0.42 l=2 keeps the source from moving
+  much, but at tt the first stage had not finished when P2 reset the gates 2.5 ns after LAT, and
+  the outer thresholds moved by 25 mV (hand runner). The tail is w=2 l=0.18.
+- **Plates held on y through the decision.** Gating the y switches from P2B keeps the plates on
+  y until phase 2, but the gates' fast common-mode step then flows through switches of unequal
+  on-resistance (y near 0.61 and 1.04 V at the outer thresholds), and the outer thresholds moved
+  by 19 to 22 mV at tt and ss_cold, with a 74 mV step on y (hand runner). Not kept.
+- **Threshold offsets far above the budget under mismatch (open).** The first cut of the dynamic
+  comparator gives 65.6 mV at tt for the worst of the seven threshold offsets (signoff sim, seeds
+  1 to 10, commit b80ca00), with 7.6 to 15 mV sigma for each comparator against the 2.5 mV aimed
+  at. The input pair (w=4 l=1) accounts for about 4 mV of that at y, so the second stage, whose
+  devices are near minimum size, and the source-following gates are the likely rest. The
+  per-source split has not been run.
 
 Whole converter
 ---------------

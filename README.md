@@ -30,7 +30,7 @@ cancel in the accumulated code.
 | sampler | `cells/sampler.spice` | two bootstrapped input switches, 7 + 7 units of 100 fF cap_mim_m3_1, DAC switches and drivers, Cf = 14 units per side, integrator reset |
 | ota | `cells/ota.spice`, drawn by `layout/ota.py` | folded cascode with a pfet_01v8_lvt pair, top sources on a gate line of their own (VBPO), SC-CMFB, input chopper at the gates, output chopper at the fold and PMOS-source nodes |
 | bias | `cells/bias.spice` | weak-inversion beta multiplier with res_high_po, the OTA's top-source and cascode levels, and start-up |
-| comparator | `cells/comparator.spice` | switched-capacitor input, two preamplifier stages with offset storage, latch, set-reset latch with preset |
+| comparator | `cells/comparator.spice` | switched-capacitor input, double-tail dynamic comparator whose latch holds D and DB through phase 2, preset |
 | ladder | `cells/ladder.spice` | 14 res_high_po units from VREFN to VREFP, decoupled taps |
 | phases | `cells/phases.spice` | non-overlapping phases and drivers |
 | ctlbuf | `cells/ctlbuf.spice` | transistor buffers on the controller's outputs |
