@@ -1,19 +1,19 @@
 .subckt ladder VREFP VREFN T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 VSS
 * UNITS
-XR1 VREFN T1 VSS sky130_fd_pr__res_high_po w=0.69 l=4   $ 2.4 k with its heads, 30 uA from the reference
-XR2 T1 T2 VSS sky130_fd_pr__res_high_po w=0.69 l=4
-XR3 T2 T3 VSS sky130_fd_pr__res_high_po w=0.69 l=4
-XR4 T3 T4 VSS sky130_fd_pr__res_high_po w=0.69 l=4
-XR5 T4 T5 VSS sky130_fd_pr__res_high_po w=0.69 l=4
-XR6 T5 T6 VSS sky130_fd_pr__res_high_po w=0.69 l=4
-XR7 T6 T7 VSS sky130_fd_pr__res_high_po w=0.69 l=4
-XR8 T7 T8 VSS sky130_fd_pr__res_high_po w=0.69 l=4
-XR9 T8 T9 VSS sky130_fd_pr__res_high_po w=0.69 l=4
-XR10 T9 T10 VSS sky130_fd_pr__res_high_po w=0.69 l=4
-XR11 T10 T11 VSS sky130_fd_pr__res_high_po w=0.69 l=4
-XR12 T11 T12 VSS sky130_fd_pr__res_high_po w=0.69 l=4
-XR13 T12 T13 VSS sky130_fd_pr__res_high_po w=0.69 l=4
-XR14 T13 VREFP VSS sky130_fd_pr__res_high_po w=0.69 l=4
+XR1 VREFN T1 VSS sky130_fd_pr__res_high_po w=1.38 l=8   $ 2.16 k with its heads, 33 uA from the reference, 0.77 % sigma per unit
+XR2 T1 T2 VSS sky130_fd_pr__res_high_po w=1.38 l=8
+XR3 T2 T3 VSS sky130_fd_pr__res_high_po w=1.38 l=8
+XR4 T3 T4 VSS sky130_fd_pr__res_high_po w=1.38 l=8
+XR5 T4 T5 VSS sky130_fd_pr__res_high_po w=1.38 l=8
+XR6 T5 T6 VSS sky130_fd_pr__res_high_po w=1.38 l=8
+XR7 T6 T7 VSS sky130_fd_pr__res_high_po w=1.38 l=8
+XR8 T7 T8 VSS sky130_fd_pr__res_high_po w=1.38 l=8
+XR9 T8 T9 VSS sky130_fd_pr__res_high_po w=1.38 l=8
+XR10 T9 T10 VSS sky130_fd_pr__res_high_po w=1.38 l=8
+XR11 T10 T11 VSS sky130_fd_pr__res_high_po w=1.38 l=8
+XR12 T11 T12 VSS sky130_fd_pr__res_high_po w=1.38 l=8
+XR13 T12 T13 VSS sky130_fd_pr__res_high_po w=1.38 l=8
+XR14 T13 VREFP VSS sky130_fd_pr__res_high_po w=1.38 l=8
 
 * DECOUPLING
 XC1 T1 VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   $ 2 pF holds VCMI through the phase-1 kick
