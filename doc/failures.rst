@@ -130,12 +130,37 @@ Comparator
   y until phase 2, but the gates' fast common-mode step then flows through switches of unequal
   on-resistance (y near 0.61 and 1.04 V at the outer thresholds), and the outer thresholds moved
   by 19 to 22 mV at tt and ss_cold, with a 74 mV step on y (hand runner). Not kept.
-- **Threshold offsets far above the budget under mismatch (open).** The first cut of the dynamic
-  comparator gives 65.6 mV at tt for the worst of the seven threshold offsets (signoff sim, seeds
-  1 to 10, commit b80ca00), with 7.6 to 15 mV sigma for each comparator against the 2.5 mV aimed
-  at. The input pair (w=4 l=1) accounts for about 4 mV of that at y, so the second stage, whose
-  devices are near minimum size, and the source-following gates are the likely rest. The
-  per-source split has not been run.
+- **Threshold offsets far above the budget under mismatch.** The first cut of the dynamic
+  comparator gave 65.6 mV at tt for the worst of the seven threshold offsets (signoff sim, seeds
+  1 to 10, commit b80ca00), with 7.6 to 15 mV sigma for each comparator. We split it with hand
+  runs at tt (seeds 1 to 4) in which every device but one group carried ``mult=1e8``, which
+  removes its mismatch term and nothing else. The rms offsets at y were 9.4 mV for the latch
+  PMOS pair (w=1 l=0.15), 3.9 mV for the input pair, 3.5 mV for the clearing pair, 1.5 mV for the
+  ladder (2.2 mV at the outer thresholds), 1.2 mV for the latch NMOS pair and 1.2 mV for every
+  other device together. The latch PMOS pair, at full overdrive and stronger than the clearing
+  pair, released D while DIP was still high, where the first stage has little gain.
+- **A slow latch and a larger input network (attempt 1).** Latch PMOS of w=2 l=0.5, latch NMOS of
+  w=1 l=0.5, a clearing pair of w=6 l=0.5, an input pair of w=8 l=1 on 75 fF plates and ladder
+  units of w=1.38 l=8 gave 24.3 mV at tt (signoff sim, seeds 1 to 10). The split then gave 2.8 mV
+  for the input pair, 2.2 mV for the latch PMOS, 0.9 mV for the ladder and 0.8 mV for the
+  clearing pair. The long latch devices decided 2 mV only 4 to 7 ns after LAT at ss_cold, and
+  comparator 0 decided wrong in cycle 1 of the ramp at tt and ss_cold.
+- **The larger input pair disturbs the taps (attempt 2).** With the latch at l=0.25 the ss_cold
+  decisions took 2.0 to 2.7 ns again, but the cycle-1 error stayed. The taps then ended phase 2
+  2.9 to 3.1 mV away from their quiet level, against 1.3 mV before (tap_settle_mv, hand runner),
+  with the same result for a w=8 l=1 pair on 50 fF plates. The larger pair pulls its gates further
+  down as the first stage starts, and the gate reset in phase 2 takes that charge from tap 6:
+  at tt it fell by 30 mV and had not recovered by the end of phase 2. The outer thresholds keep
+  their nominal 1.75 mV, so 0.25 mV of the ramp's 2 mV is left and the disturbance takes it.
+- **Second stage and ladder alone (attempt 3, present design).** The input network of the first
+  cut (w=4 l=1 pair, 50 fF plates) with the new second stage (latch PMOS w=2 l=0.25, latch NMOS
+  w=1 l=0.25, clearing pair w=6 l=0.5) and the w=1.38 l=8 ladder units gives 26.8 mV at tt and
+  26.5 mV at ss_cold (signoff sim, seeds 1 to 10, commit 0292058, schematic), with 3.5 to 6.3 mV
+  sigma for each comparator. That still misses the 20 mV budget. The split at tt (seeds 1 to 4)
+  gives 3.8 mV for the input pair, 1.7 mV for the latch PMOS, 0.9 mV for the clearing pair and
+  0.3 mV for the latch NMOS, so the input pair now sets the offset. It can only grow once its
+  gates no longer follow the first stage's source, because that movement both lets the plates
+  drift and disturbs tap 6.
 
 Whole converter
 ---------------
