@@ -23,7 +23,7 @@ Pins
      - 0.4 to 1.4 V per pin, 0.9 V common mode, +-1.0 V differential full scale
    * - VREFP, VREFN
      - analog input
-     - 1.4 V and 0.4 V from the system's reference; the threshold ladder draws about 30 uA
+     - 1.4 V and 0.4 V from the system's reference; the threshold ladder draws about 33 uA
    * - CLK
      - digital input
      - 5 MHz; high is phase 1 (sampling), low is phase 2 (integration)
@@ -470,7 +470,7 @@ The analog current is taken from VDD alone in the supply bench, 0.443 mA at tt. 
 draws about 40 uA of it. Over the conversions of dc_transfer the mean current is highest at
 ff_hot (0.625 mA). The controller runs as RTL in these simulations and draws nothing, so its
 power comes from the routed layout: 25.4 uW at 5 MHz, or 14 uA from 1.8 V, which gives about
-0.457 mA at tt in all. The ladder's current (about 30 uA) comes from the reference and is not
+0.457 mA at tt in all. The ladder's current (about 33 uA) comes from the reference and is not
 included.
 
 Controller
