@@ -22,8 +22,8 @@ CWIN INN VSS 1f   $ wire load estimate
 
 * FIRST STAGE
 XMTAIL TAIL LAT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 2 mV decided 2.4 to 3.6 ns after LAT at ss_cold
-XMINP DIP INP TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 4 um2, 1.7 mV Vth sigma each at 3.36 mV um
-XMINN DIN INN TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMINP DIP INP TAIL VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 6 um2, 1.4 mV Vth sigma each at 3.36 mV um
+XMINN DIN INN TAIL VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMPREP DIP LAT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPREN DIN LAT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 CWTAIL TAIL VSS 1f   $ wire load estimate
@@ -33,13 +33,13 @@ CWDIN DIN VSS 2f   $ wire load estimate
 * SECOND STAGE
 * LAT starts both stages. Once DIP and DIN have fallen the first stage draws nothing, and the
 * latch holds D and DB statically through phase 2 until LAT falls.
-XMTOP TOP LATB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMUPD D DB TOP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 8.3 mV Vth sigma each, 1.7 mV at y
-XMUPDB DB D TOP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTOP TOP LATB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMUPD D DB TOP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 5.9 mV Vth sigma each
+XMUPDB DB D TOP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDND D DB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 0.3 mV at y
 XMDNDB DB D VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCLRD D DIP VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ strong against XMUPD, so D is released late in the fall of DIP, where the first stage has the most gain
-XMCLRDB DB DIN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMCLRD D DIP VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ strong against XMUPD, so D is released late in the fall of DIP, where the first stage has the most gain
+XMCLRDB DB DIN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 CWTOP TOP VSS 1f   $ wire load estimate
 CWD D VSS 5f   $ wire load estimate, route to the DAC drivers
 CWDB DB VSS 5f   $ wire load estimate
@@ -47,6 +47,6 @@ CWDB DB VSS 5f   $ wire load estimate
 * PRESET
 * The preset device holds one output low through the decision, so the other side wins. It sits
 * beside that output's clearing device and meets no fight in reset.
-XMPS DB PS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ D decides 1
-XMPR D PR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ D decides 0
+XMPS DB PS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ D decides 1
+XMPR D PR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ D decides 0
 .ends
