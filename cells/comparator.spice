@@ -8,8 +8,8 @@ XMRSTP INP P2 VRESET VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.1218 as=0
 XMRSTN INN P2 VRESET VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SAMPLING CAPACITORS
-XCP BOTTOMP INP sky130_fd_pr__cap_mim_m3_1 w=8.46 l=8.46   $ 150 fF, bottom plate on the driven side
-XCN BOTTOMN INN sky130_fd_pr__cap_mim_m3_1 w=8.46 l=8.46
+XCP BOTTOMP INP sky130_fd_pr__cap_mim_m3_1 w=10.95 l=10.95   $ 250 fF, bottom plate on the driven side
+XCN BOTTOMN INN sky130_fd_pr__cap_mim_m3_1 w=10.95 l=10.95
 * The plates float while the first stage decides, and the gates follow its source down by a few
 * hundred millivolts. The bottom-plate capacitors hold the plates above the point where the native
 * switches (gates at VSS) start to conduct, which moved the outer thresholds by 6.75 mV at tt.
