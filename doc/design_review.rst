@@ -234,7 +234,7 @@ datasheet must state) is taken up with the drawn sampler.
      - A DAC bench (``benches/dac.sp``) flips each thermometer bit alone and prints each unit's
        charge against the mean and the integrator gain g; the model takes both from it at every
        corner.
-     - Fault ``dac_unit_size`` (one P-side unit drawn at the comparator's 50 fF) must fail
+     - Fault ``dac_unit_size`` (one P-side unit drawn at 50 fF instead of 100 fF) must fail
        ``model_sndr``; 32.5 to 32.7 dB at the five corners by hand (``doc/model.rst``).
      - covered
    * - R4

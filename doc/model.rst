@@ -97,7 +97,7 @@ DAC run
 The dac bench measures the charge that each unit delivers in phase 2 and the integrator gain
 g = 7 Cu / Cf. It holds the sampler, the OTA, the bias, the ladder and the phase generator as in
 the core, with the flash's input network on y (the comparator cell's switches, capacitors and
-wire loads, and its 10 fF estimate of the preamplifier's gate). The comparators' latches are
+wire loads, and its estimate of the first stage's input gate). The comparators' latches are
 left out because they nearly doubled the CPU time, and y is read only at the ends of phase 2,
 when the flash is off y. The bench drives D0 to D6 and DB0 to DB6 through 1 kohm with 1 ns
 edges, halfway through phase 1, at u = 0. One reset cycle, one integration cycle that lets the

@@ -103,8 +103,8 @@ an LSB. The supply current excludes the ladder's current from the reference and 
 which runs as RTL and draws nothing in these runs.
 
 The DAC bench finds the seven units within 1.7e-4 of their mean and the integrator gain at 0.4984
-to 0.4994 over the corners. The planted DAC fault (one P-side unit drawn at the comparator's 50 fF
-size) takes the model's SNDR to 32.5 to 32.7 dB and fails `model_sndr` at every corner.
+to 0.4994 over the corners. The planted DAC fault (one P-side unit drawn at 50 fF instead of
+100 fF) takes the model's SNDR to 32.5 to 32.7 dB and fails `model_sndr` at every corner.
 
 The drawn OTA alone (`signoff run signoff/ota.toml` in the same run) passed DRC in the kit's
 KLayout deck and Magic's rules, LVS and its gain row on 9,428 um2 (84.9 by 111.1 um,
