@@ -152,7 +152,7 @@ Comparator
   down as the first stage starts, and the gate reset in phase 2 takes that charge from tap 6:
   at tt it fell by 30 mV and had not recovered by the end of phase 2. The outer thresholds keep
   their nominal 1.75 mV, so 0.25 mV of the ramp's 2 mV is left and the disturbance takes it.
-- **Second stage and ladder alone (attempt 3, present design).** The input network of the first
+- **Second stage and ladder alone (attempt 3).** The input network of the first
   cut (w=4 l=1 pair, 50 fF plates) with the new second stage (latch PMOS w=2 l=0.25, latch NMOS
   w=1 l=0.25, clearing pair w=6 l=0.5) and the w=1.38 l=8 ladder units gives 26.8 mV at tt and
   26.5 mV at ss_cold (signoff sim, seeds 1 to 10, commit 0292058, schematic), with 3.5 to 6.3 mV
@@ -161,6 +161,42 @@ Comparator
   0.3 mV for the latch NMOS, so the input pair now sets the offset. It can only grow once its
   gates no longer follow the first stage's source, because that movement both lets the plates
   drift and disturbs tap 6.
+- **Larger plates and a larger second stage (attempt 4).** The pair's share at y is its own
+  offset over the fraction of the plate's step that reaches the gate, Cs / (Cs + Cgate). On the
+  w=4 l=1 pair, plates of 100 fF gave 21.3 mV at tt and plates of 150 fF 19.5 mV at tt and
+  19.8 mV at ss_cold (commit 51cd817). The phase-1 kick barely moved (239 to 247 fC at tt),
+  because the floating gate leaves the plate in series with the small gate capacitance. A w=6 l=1
+  pair then gave 18.1 mV at tt, and a latch PMOS pair of w=4 l=0.25 with a w=12 l=0.5 clearing
+  pair 17.1 mV at tt and 17.0 mV at ss_cold (commit 07cb95b). The preset devices of w=0.42 lost
+  28 decisions to the stronger pull-ups and are now w=1. Plates of 250 fF gave 16.0 mV at tt and
+  16.4 mV at ss_cold (commit 870f32f), and the nominal offsets fell from 1.75 to 0.25 mV. None of
+  the following was kept. Ladder units of w=2.07 l=12 gave 17.0 mV against 17.1 mV, and a
+  w=1 l=0.18 tail 17.9 mV. Plates of 400 fF gave 15.9 mV. A latch PMOS pair of w=4 l=0.5 gave
+  15.5 mV at tt, but two of the ten searches at ss_cold printed no offsets, with a nominal delay
+  of 4.7 ns. A w=8 l=1 pair gave 15.3 mV at tt with two wrong decisions, a 7.75 ns decision and
+  3.0 mV of tap_settle_mv, and 4 pF on tap 6 made tap_settle_mv 4.2 mV without removing the wrong
+  decisions. All figures are signoff sim, seeds 1 to 10, schematic.
+- **Wrong ramp decisions at ss_hot and ff_cold from a slow gate reset.** The nominal run of
+  commit 870f32f at all five corners gave two wrong decisions at ss_hot (comparator 0 in cycle 1,
+  tap_settle_mv 3.8) and eight at ff_cold, where each outer and inner comparator repeated its
+  previous decision 2 mV past its threshold. Commit 07cb95b already failed at ss_hot, and the
+  w=4 pair on 250 fF plates failed at ff_cold with twelve. The w=0.42 native switches reset the
+  gates through the larger plates too slowly, so part of each decision's pull on the gates
+  remained in the next cycle. Reset switches of w=2 l=0.5 remove every wrong decision at the five
+  corners and halve tap_settle_mv (1.30 against 2.35 mV at ss_hot, w=4 pair, hand runner), so the
+  slow recovery of tap 6 in attempt 2 was probably the same slow reset. The w=8 pair still failed
+  at ss_hot with them (4.2 mV, two wrong decisions).
+- **Present design (attempt 5).** The w=6 l=1 pair on 250 fF plates, gate reset switches of
+  w=2 l=0.5, the latch PMOS pair at w=4 l=0.25, the clearing pair at w=12 l=0.5 and the w=1.38 l=8
+  ladder units give 16.7 mV at tt and 17.1 mV at ss_cold (signoff sim, seeds 1 to 10, commit
+  404bdaa, schematic), with 2.2 to 3.9 mV sigma for each comparator. Reset switches of w=1 gave
+  16.3 mV at tt but 3.4 mV of tap_settle_mv at ss_hot, which is close to where decisions fail.
+  The nominal run at the five corners (signoff sim) has no wrong decision, nominal offsets within
+  1.25 mV, decisions within 3.6 ns of LAT (ss_cold), at most 315 fC of kick (ss_hot) and at most
+  2.74 mV of tap_settle_mv (ss_hot). The split at tt (seeds 1 to 4, commit 870f32f, hand runner)
+  gives 2.3 mV rms at y for the input pair, 0.74 mV for the latch PMOS, 0.7 mV for the ladder
+  (0.9 mV at the outer thresholds) and 0.47 mV for the clearing pair. The input pair still sets
+  the offset, and a larger one disturbs the taps at ss_hot.
 
 Whole converter
 ---------------
