@@ -90,8 +90,8 @@ XMTAPP TAPP P2 BOTTOMP VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.1218 as
 XMTAPN TAPN P2 BOTTOMN VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMOUTP OUTP P1 BOTTOMP VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMOUTN OUTN P1 BOTTOMN VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMRSTP INP P2 VCMO VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRSTN INN P2 VCMO VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRSTP INP P2 VCMO VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRSTN INN P2 VCMO VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCP BOTTOMP INP sky130_fd_pr__cap_mim_m3_1 w=10.95 l=10.95
 XCN BOTTOMN INN sky130_fd_pr__cap_mim_m3_1 w=10.95 l=10.95
 XCBP BOTTOMP VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
@@ -100,8 +100,8 @@ CWBP BOTTOMP VSS 3f
 CWBN BOTTOMN VSS 3f
 CWIP INP VSS 1f
 CWIN INN VSS 1f
-CGP INP VSS 45f   $ the first stage's input gate, w=6 l=1
-CGN INN VSS 45f
+CGP INP VSS 60f   $ the first stage's input gate, w=8 l=1
+CGN INN VSS 60f
 .ends
 XFLASH0 OUTP OUTN T3 T9 VCMO P1 P2 0 flashinput
 XFLASH1 OUTP OUTN T4 T8 VCMO P1 P2 0 flashinput

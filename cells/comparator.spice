@@ -4,11 +4,11 @@ XMTAPP TAPP P2 BOTTOMP VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.1218 as
 XMTAPN TAPN P2 BOTTOMN VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMOUTP OUTP P1 BOTTOMP VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size, so the charge it leaves on the plate as P1 opens stays small
 XMOUTN OUTN P1 BOTTOMN VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMRSTP INP P2 VRESET VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ gates reset to VCMO, inside the native band, and fully within phase 2 through the 250 fF plates
-XMRSTN INN P2 VRESET VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRSTP INP P2 VRESET VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ gates reset to VCMO, inside the native band, and fully within phase 2 through the 250 fF plates
+XMRSTN INN P2 VRESET VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * SAMPLING CAPACITORS
-XCP BOTTOMP INP sky130_fd_pr__cap_mim_m3_1 w=10.95 l=10.95   $ 250 fF, bottom plate on the driven side, 0.86 of y at the gate
+XCP BOTTOMP INP sky130_fd_pr__cap_mim_m3_1 w=10.95 l=10.95   $ 250 fF, bottom plate on the driven side, 0.83 of y at the gate
 XCN BOTTOMN INN sky130_fd_pr__cap_mim_m3_1 w=10.95 l=10.95
 * The plates float while the first stage decides, and the gates follow its source down by a few
 * hundred millivolts. The bottom-plate capacitors hold the plates above the point where the native
@@ -22,8 +22,8 @@ CWIN INN VSS 1f   $ wire load estimate
 
 * FIRST STAGE
 XMTAIL TAIL LAT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 2 mV decided within 3.6 ns of LAT at ss_cold
-XMINP DIP INP TAIL VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 6 um2, 1.4 mV Vth sigma each at 3.36 mV um, 2.3 mV at y
-XMINN DIN INN TAIL VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMINP DIP INP TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 8 um2, 1.2 mV Vth sigma each at 3.36 mV um, 2.2 mV at y
+XMINN DIN INN TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPREP DIP LAT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPREN DIN LAT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 CWTAIL TAIL VSS 1f   $ wire load estimate
@@ -34,7 +34,7 @@ CWDIN DIN VSS 2f   $ wire load estimate
 * LAT starts both stages. Once DIP and DIN have fallen the first stage draws nothing, and the
 * latch holds D and DB statically through phase 2 until LAT falls.
 XMTOP TOP LATB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMUPD D DB TOP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 5.9 mV Vth sigma each, 0.7 mV at y
+XMUPD D DB TOP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 5.9 mV Vth sigma each, 1.3 mV at y
 XMUPDB DB D TOP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDND D DB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 0.3 mV at y
 XMDNDB DB D VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
