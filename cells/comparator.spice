@@ -13,7 +13,7 @@ XCN BOTTOMN INN sky130_fd_pr__cap_mim_m3_1 w=10.95 l=10.95
 * The plates float while the first stage decides, and the gates follow its source down by a few
 * hundred millivolts. The bottom-plate capacitors hold the plates above the point where the native
 * switches (gates at VSS) start to conduct, which moved the outer thresholds by 6.75 mV at tt.
-XCBP BOTTOMP VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6   $ 76 fF, outer thresholds within 1.25 mV at all five corners
+XCBP BOTTOMP VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6   $ 76 fF, outer thresholds within 1.75 mV at all five corners
 XCBN BOTTOMN VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 CWBP BOTTOMP VSS 3f   $ wire load estimate
 CWBN BOTTOMN VSS 3f   $ wire load estimate

@@ -184,19 +184,30 @@ Comparator
   gates through the larger plates too slowly, so part of each decision's pull on the gates
   remained in the next cycle. Reset switches of w=2 l=0.5 remove every wrong decision at the five
   corners and halve tap_settle_mv (1.30 against 2.35 mV at ss_hot, w=4 pair, hand runner), so the
-  slow recovery of tap 6 in attempt 2 was probably the same slow reset. The w=8 pair still failed
-  at ss_hot with them (4.2 mV, two wrong decisions).
-- **Present design (attempt 5).** The w=6 l=1 pair on 250 fF plates, gate reset switches of
-  w=2 l=0.5, the latch PMOS pair at w=4 l=0.25, the clearing pair at w=12 l=0.5 and the w=1.38 l=8
-  ladder units give 16.7 mV at tt and 17.1 mV at ss_cold (signoff sim, seeds 1 to 10, commit
-  404bdaa, schematic), with 2.2 to 3.9 mV sigma for each comparator. Reset switches of w=1 gave
-  16.3 mV at tt but 3.4 mV of tap_settle_mv at ss_hot, which is close to where decisions fail.
-  The nominal run at the five corners (signoff sim) has no wrong decision, nominal offsets within
-  1.25 mV, decisions within 3.6 ns of LAT (ss_cold), at most 315 fC of kick (ss_hot) and at most
-  2.74 mV of tap_settle_mv (ss_hot). The split at tt (seeds 1 to 4, commit 870f32f, hand runner)
-  gives 2.3 mV rms at y for the input pair, 0.74 mV for the latch PMOS, 0.7 mV for the ladder
-  (0.9 mV at the outer thresholds) and 0.47 mV for the clearing pair. The input pair still sets
-  the offset, and a larger one disturbs the taps at ss_hot.
+  slow recovery of tap 6 in attempt 2 was probably the same slow reset. With them the w=6 pair
+  gives 16.7 mV at tt and 17.1 mV at ss_cold (commit 404bdaa), and w=1 switches gave 16.3 mV at
+  tt but 3.4 mV of tap_settle_mv at ss_hot. The w=8 pair still failed at ss_hot with w=2
+  switches (4.2 mV, two wrong decisions).
+- **Present design (attempt 5).** A w=8 l=1 pair on 250 fF plates with gate reset switches of
+  w=4 l=0.5, the latch PMOS pair at w=4 l=0.25, the clearing pair at w=12 l=0.5 and the
+  w=1.38 l=8 ladder units give 14.9 mV at tt and 15.0 mV at ss_cold (signoff sim, seeds 1 to 10,
+  commit 1650936, schematic), with 1.8 to 3.4 mV sigma for each comparator. The split at tt
+  (seeds 1 to 4, hand runner) gives 2.25 mV rms at y for the input pair and 1.26 mV for the latch
+  PMOS. On commit 870f32f (w=6 pair) it gave 2.3 mV for the pair, 0.74 mV for the latch PMOS,
+  0.7 mV for the ladder (0.9 mV at the outer thresholds) and 0.47 mV for the clearing pair. Four
+  seeds resolve these figures to about 15 %.
+- **Checks of the present design.** The nominal comparator bench at the five corners (signoff
+  sim) has no wrong decision and no preset error. The nominal offsets lie within 1.25 mV except
+  at ss_hot (1.75 mV at the outer thresholds). Decisions come within 3.55 ns of LAT (ss_cold),
+  the kick is at most 348 fC (ss_hot, 267 fC before) and tap_settle_mv at most 2.81 mV (ss_hot).
+  The seven draw at most 0.59 uA idle (ff_hot, 0.39 uA before). The precharge fault, applied by hand, gives 98
+  wrong decisions at tt and ss_cold. With the extracted OTA, ota_settle gives 0.0103 mV at tt and
+  0.0127 mV at ss_hot, with kick recovery in 31.4 and 38.1 ns (29.4 and 36.1 ns before). The DAC
+  bench, whose copy of the flash input network follows the cell, gives an integrator gain of
+  0.49909 at tt (0.49910 with the old network). One conversion at tt gives CODE 295, y[64] of
+  178.7 mV and 0.176 mA of supply current against 0.161 mA before. Its CPU time moved with the
+  machine's load, 98 s for the old comparator and 101 s for commit 404bdaa in runs one after the
+  other, so the comparator does not change it.
 
 Whole converter
 ---------------
