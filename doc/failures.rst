@@ -196,18 +196,18 @@ Comparator
   PMOS. On commit 870f32f (w=6 pair) it gave 2.3 mV for the pair, 0.74 mV for the latch PMOS,
   0.7 mV for the ladder (0.9 mV at the outer thresholds) and 0.47 mV for the clearing pair. Four
   seeds resolve these figures to about 15 %.
-- **Checks of the present design.** The nominal comparator bench at the five corners (signoff
-  sim) has no wrong decision and no preset error. The nominal offsets lie within 1.25 mV except
-  at ss_hot (1.75 mV at the outer thresholds). Decisions come within 3.55 ns of LAT (ss_cold),
-  the kick is at most 348 fC (ss_hot, 267 fC before) and tap_settle_mv at most 2.81 mV (ss_hot).
-  The seven draw at most 0.59 uA idle (ff_hot, 0.39 uA before). The precharge fault, applied by hand, gives 98
-  wrong decisions at tt and ss_cold. With the extracted OTA, ota_settle gives 0.0103 mV at tt and
-  0.0127 mV at ss_hot, with kick recovery in 31.4 and 38.1 ns (29.4 and 36.1 ns before). The DAC
-  bench, whose copy of the flash input network follows the cell, gives an integrator gain of
-  0.49909 at tt (0.49910 with the old network). One conversion at tt gives CODE 295, y[64] of
-  178.7 mV and 0.176 mA of supply current against 0.161 mA before. Its CPU time moved with the
-  machine's load, 98 s for the old comparator and 101 s for commit 404bdaa in runs one after the
-  other, so the comparator does not change it.
+- **Checks of the present design.** The nominal comparator bench at the five corners (signoff sim)
+  has no wrong decision and no preset error. The nominal offsets lie within 1.25 mV except at
+  ss_hot (1.75 mV at the outer thresholds). Decisions come within 3.55 ns of LAT (ss_cold), the
+  kick is at most 348 fC (ss_hot, 267 fC before) and tap_settle_mv at most 2.81 mV (ss_hot). The
+  seven draw at most 0.59 uA idle (ff_hot, 0.39 uA before). The precharge fault, applied by hand,
+  gives 98 wrong decisions at tt and ss_cold. With the extracted OTA, ota_settle gives 0.0103 mV at
+  tt and 0.0127 mV at ss_hot, with kick recovery in 31.4 and 38.1 ns (29.4 and 36.1 ns before). The
+  DAC bench, whose copy of the flash input network follows the cell, gives an integrator gain of
+  0.49909 at tt (0.49910 with the old network). One conversion at tt gives CODE 295, y[64] of 178.7
+  mV and 0.176 mA of supply current against 0.161 mA before. Its CPU time moved with the machine's
+  load, 98 s for the old comparator and 101 s for commit 404bdaa in runs one after the other, so
+  the comparator does not change it.
 
 Whole converter
 ---------------
