@@ -184,7 +184,7 @@ this run.
      - model, block runs on the schematic
    * - Worst comparator threshold offset, absolute mean plus 3 sigma
      - tt and ss_cold, 10 mismatch seeds
-     - 13.1 mV (tt), 10.6 mV (ss_cold)
+     - 14.9 mV (tt), 15.0 mV (ss_cold)
      - schematic
    * - OTA DC gain
      - integration-phase network, every corner

@@ -83,7 +83,7 @@ Every locked row and every project row is met.
 | output common mode of the AC operating point | within 10 mV | 2.3 mV, ff_hot | ota_ac |
 | output common mode at the end of reset | within 10 mV | -6.6 mV, ff_cold | dc_transfer |
 | comparator decisions at each threshold +-2 mV | no wrong decision | 0 | comparator |
-| worst comparator threshold offset, absolute mean plus 3 sigma | within 20 mV | 13.1 mV, tt, 10 seeds | comparator |
+| worst comparator threshold offset, absolute mean plus 3 sigma | within 20 mV | 15.0 mV, ss_cold, 10 seeds | comparator |
 | native switch on-resistance | at most 50 kohm | 10.6 kohm, ss_cold | switches |
 | phase non-overlap | at least 3 ns | 3.67 ns, ff_hot | phases |
 | phase non-overlap, both supply ends | at least 3 ns | 3.65 ns, ff_hot at 1.62 V | phases |
