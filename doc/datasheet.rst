@@ -27,7 +27,7 @@ Pins
      - 0.4 to 1.4 V per pin, 0.9 V common mode, +-1.0 V differential full scale
    * - VREFP, VREFN
      - analog input
-     - 1.4 V and 0.4 V from the system's reference; the threshold ladder draws about 30 uA
+     - 1.4 V and 0.4 V from the system's reference; the threshold ladder draws about 33 uA
    * - CLK
      - digital input
      - 5 MHz; high is phase 1 (sampling), low is phase 2 (integration)
@@ -188,7 +188,7 @@ this run.
      - model, block runs on the schematic
    * - Worst comparator threshold offset, absolute mean plus 3 sigma
      - tt and ss_cold, 10 mismatch seeds
-     - 13.1 mV (tt), 10.6 mV (ss_cold)
+     - 14.9 mV (tt), 15.0 mV (ss_cold)
      - schematic
    * - OTA DC gain
      - integration-phase network, every corner
@@ -474,7 +474,7 @@ The analog current is taken from VDD alone in the supply bench, 0.443 mA at tt. 
 draws about 40 uA of it. Over the conversions of dc_transfer the mean current is highest at
 ff_hot (0.625 mA). The controller runs as RTL in these simulations and draws nothing, so its
 power comes from the routed layout: 25.4 uW at 5 MHz, or 14 uA from 1.8 V, which gives about
-0.457 mA at tt in all. The ladder's current (about 30 uA) comes from the reference and is not
+0.457 mA at tt in all. The ladder's current (about 33 uA) comes from the reference and is not
 included.
 
 Controller

@@ -108,6 +108,106 @@ Comparator
   the present comparator at tt (hand runner, nominal and seeds 1 and 2) the two forms agree
   within 0.5 mV except one threshold of seed 2 (1.0 mV), which is the size of a decision that
   depends on the previous cycle's input or on the 1e-4 tolerance near the last steps.
+- **Dynamic comparator: the gates follow the first stage's source.** The double-tail comparator
+  decides after P1 has opened, so each gate and its plate float together. When LAT starts the
+  first stage, its source falls by about half a volt and both gates follow it, and the plates with
+  them. The plate on the lower tap went down to 0.1 to 0.3 V, where its native switches (gates at
+  VSS) conduct. The outer thresholds moved by 6.75 mV at tt with the gates reset to VCMO and by
+  20.75 mV at ss_cold with the gates reset to tap 9 (hand runner). With the switches' gates taken
+  to -0.4 V in a copy of the bench every nominal offset fell within 0.25 mV at tt, which
+  confirmed the cause. A 76 fF MIM capacitor on each bottom plate now holds the plates up, and the
+  outer thresholds lie within 1.75 mV at tt, ss_cold, ff_cold and ff_hot (commit b80ca00).
+- **A first stage switched at its drains lost its signal by charge sharing.** With the input pair's
+  sources on VSS and the clocked switches between the pair and DIP and DIN, the gates no longer
+  move, but the pair's channel in triode loads its drain with about half its gate capacitance.
+  As LAT rose, DIP and DIN fell from 1.62 to 0.43 V at once, before any difference built up, and
+  the latch resolved slowly from almost nothing. At ss_cold every threshold search ended at its
+  range end (hand runner). Not kept.
+- **A weak first-stage tail decided too late.** A tail of w=0.42 l=2 keeps the source from moving
+  much, but at tt the first stage had not finished when P2 reset the gates 2.5 ns after LAT, and
+  the outer thresholds moved by 25 mV (hand runner). The tail is w=2 l=0.18.
+- **Plates held on y through the decision.** Gating the y switches from P2B keeps the plates on
+  y until phase 2, but the gates' fast common-mode step then flows through switches of unequal
+  on-resistance (y near 0.61 and 1.04 V at the outer thresholds), and the outer thresholds moved
+  by 19 to 22 mV at tt and ss_cold, with a 74 mV step on y (hand runner). Not kept.
+- **Threshold offsets far above the budget under mismatch.** The first cut of the dynamic
+  comparator gave 65.6 mV at tt for the worst of the seven threshold offsets (signoff sim, seeds
+  1 to 10, commit b80ca00), with 7.6 to 15 mV sigma for each comparator. We split it with hand
+  runs at tt (seeds 1 to 4) in which every device but one group carried ``mult=1e8``, which
+  removes its mismatch term and nothing else. The rms offsets at y were 9.4 mV for the latch
+  PMOS pair (w=1 l=0.15), 3.9 mV for the input pair, 3.5 mV for the clearing pair, 1.5 mV for the
+  ladder (2.2 mV at the outer thresholds), 1.2 mV for the latch NMOS pair and 1.2 mV for every
+  other device together. The latch PMOS pair, at full overdrive and stronger than the clearing
+  pair, released D while DIP was still high, where the first stage has little gain.
+- **A slow latch and a larger input network (attempt 1).** Latch PMOS of w=2 l=0.5, latch NMOS of
+  w=1 l=0.5, a clearing pair of w=6 l=0.5, an input pair of w=8 l=1 on 75 fF plates and ladder
+  units of w=1.38 l=8 gave 24.3 mV at tt (signoff sim, seeds 1 to 10). The split then gave 2.8 mV
+  for the input pair, 2.2 mV for the latch PMOS, 0.9 mV for the ladder and 0.8 mV for the
+  clearing pair. The long latch devices decided 2 mV only 4 to 7 ns after LAT at ss_cold, and
+  comparator 0 decided wrong in cycle 1 of the ramp at tt and ss_cold.
+- **The larger input pair disturbs the taps (attempt 2).** With the latch at l=0.25 the ss_cold
+  decisions took 2.0 to 2.7 ns again, but the cycle-1 error stayed. The taps then ended phase 2
+  2.9 to 3.1 mV away from their quiet level, against 1.3 mV before (tap_settle_mv, hand runner),
+  with the same result for a w=8 l=1 pair on 50 fF plates. The larger pair pulls its gates further
+  down as the first stage starts, and the gate reset in phase 2 takes that charge from tap 6:
+  at tt it fell by 30 mV and had not recovered by the end of phase 2. The outer thresholds keep
+  their nominal 1.75 mV, so 0.25 mV of the ramp's 2 mV is left and the disturbance takes it.
+- **Second stage and ladder alone (attempt 3).** The input network of the first
+  cut (w=4 l=1 pair, 50 fF plates) with the new second stage (latch PMOS w=2 l=0.25, latch NMOS
+  w=1 l=0.25, clearing pair w=6 l=0.5) and the w=1.38 l=8 ladder units gives 26.8 mV at tt and
+  26.5 mV at ss_cold (signoff sim, seeds 1 to 10, commit 0292058, schematic), with 3.5 to 6.3 mV
+  sigma for each comparator. That still misses the 20 mV budget. The split at tt (seeds 1 to 4)
+  gives 3.8 mV for the input pair, 1.7 mV for the latch PMOS, 0.9 mV for the clearing pair and
+  0.3 mV for the latch NMOS, so the input pair now sets the offset. It can only grow once its
+  gates no longer follow the first stage's source, because that movement both lets the plates
+  drift and disturbs tap 6.
+- **Larger plates and a larger second stage (attempt 4).** The pair's share at y is its own
+  offset over the fraction of the plate's step that reaches the gate, Cs / (Cs + Cgate). On the
+  w=4 l=1 pair, plates of 100 fF gave 21.3 mV at tt and plates of 150 fF 19.5 mV at tt and
+  19.8 mV at ss_cold (commit 51cd817). The phase-1 kick barely moved (239 to 247 fC at tt),
+  because the floating gate leaves the plate in series with the small gate capacitance. A w=6 l=1
+  pair then gave 18.1 mV at tt, and a latch PMOS pair of w=4 l=0.25 with a w=12 l=0.5 clearing
+  pair 17.1 mV at tt and 17.0 mV at ss_cold (commit 07cb95b). The preset devices of w=0.42 lost
+  28 decisions to the stronger pull-ups and are now w=1. Plates of 250 fF gave 16.0 mV at tt and
+  16.4 mV at ss_cold (commit 870f32f), and the nominal offsets fell from 1.75 to 0.25 mV. None of
+  the following was kept. Ladder units of w=2.07 l=12 gave 17.0 mV against 17.1 mV, and a
+  w=1 l=0.18 tail 17.9 mV. Plates of 400 fF gave 15.9 mV. A latch PMOS pair of w=4 l=0.5 gave
+  15.5 mV at tt, but two of the ten searches at ss_cold printed no offsets, with a nominal delay
+  of 4.7 ns. A w=8 l=1 pair gave 15.3 mV at tt with two wrong decisions, a 7.75 ns decision and
+  3.0 mV of tap_settle_mv, and 4 pF on tap 6 made tap_settle_mv 4.2 mV without removing the wrong
+  decisions. All figures are signoff sim, seeds 1 to 10, schematic.
+- **Wrong ramp decisions at ss_hot and ff_cold from a slow gate reset.** The nominal run of
+  commit 870f32f at all five corners gave two wrong decisions at ss_hot (comparator 0 in cycle 1,
+  tap_settle_mv 3.8) and eight at ff_cold, where each outer and inner comparator repeated its
+  previous decision 2 mV past its threshold. Commit 07cb95b already failed at ss_hot, and the
+  w=4 pair on 250 fF plates failed at ff_cold with twelve. The w=0.42 native switches reset the
+  gates through the larger plates too slowly, so part of each decision's pull on the gates
+  remained in the next cycle. Reset switches of w=2 l=0.5 remove every wrong decision at the five
+  corners and halve tap_settle_mv (1.30 against 2.35 mV at ss_hot, w=4 pair, hand runner), so the
+  slow recovery of tap 6 in attempt 2 was probably the same slow reset. With them the w=6 pair
+  gives 16.7 mV at tt and 17.1 mV at ss_cold (commit 404bdaa), and w=1 switches gave 16.3 mV at
+  tt but 3.4 mV of tap_settle_mv at ss_hot. The w=8 pair still failed at ss_hot with w=2
+  switches (4.2 mV, two wrong decisions).
+- **Present design (attempt 5).** A w=8 l=1 pair on 250 fF plates with gate reset switches of
+  w=4 l=0.5, the latch PMOS pair at w=4 l=0.25, the clearing pair at w=12 l=0.5 and the
+  w=1.38 l=8 ladder units give 14.9 mV at tt and 15.0 mV at ss_cold (signoff sim, seeds 1 to 10,
+  commit 1650936, schematic), with 1.8 to 3.4 mV sigma for each comparator. The split at tt
+  (seeds 1 to 4, hand runner) gives 2.25 mV rms at y for the input pair and 1.26 mV for the latch
+  PMOS. On commit 870f32f (w=6 pair) it gave 2.3 mV for the pair, 0.74 mV for the latch PMOS,
+  0.7 mV for the ladder (0.9 mV at the outer thresholds) and 0.47 mV for the clearing pair. Four
+  seeds resolve these figures to about 15 %.
+- **Checks of the present design.** The nominal comparator bench at the five corners (signoff sim)
+  has no wrong decision and no preset error. The nominal offsets lie within 1.25 mV except at
+  ss_hot (1.75 mV at the outer thresholds). Decisions come within 3.55 ns of LAT (ss_cold), the
+  kick is at most 348 fC (ss_hot, 267 fC before) and tap_settle_mv at most 2.81 mV (ss_hot). The
+  seven draw at most 0.59 uA idle (ff_hot, 0.39 uA before). The precharge fault, applied by hand,
+  gives 98 wrong decisions at tt and ss_cold. With the extracted OTA, ota_settle gives 0.0103 mV at
+  tt and 0.0127 mV at ss_hot, with kick recovery in 31.4 and 38.1 ns (29.4 and 36.1 ns before). The
+  DAC bench, whose copy of the flash input network follows the cell, gives an integrator gain of
+  0.49909 at tt (0.49910 with the old network). One conversion at tt gives CODE 295, y[64] of 178.7
+  mV and 0.176 mA of supply current against 0.161 mA before. Its CPU time moved with the machine's
+  load, 98 s for the old comparator and 101 s for commit 404bdaa in runs one after the other, so
+  the comparator does not change it.
 
 Whole converter
 ---------------

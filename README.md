@@ -87,7 +87,7 @@ Every locked row and every project row is met.
 | output common mode of the AC operating point | within 10 mV | 2.3 mV, ff_hot | ota_ac |
 | output common mode at the end of reset | within 10 mV | -6.6 mV, ff_cold | dc_transfer |
 | comparator decisions at each threshold +-2 mV | no wrong decision | 0 | comparator |
-| worst comparator threshold offset, absolute mean plus 3 sigma | within 20 mV | 13.1 mV, tt, 10 seeds | comparator |
+| worst comparator threshold offset, absolute mean plus 3 sigma | within 20 mV | 15.0 mV, ss_cold, 10 seeds | comparator |
 | native switch on-resistance | at most 50 kohm | 10.6 kohm, ss_cold | switches |
 | phase non-overlap | at least 3 ns | 3.67 ns, ff_hot | phases |
 | phase non-overlap, both supply ends | at least 3 ns | 3.65 ns, ff_hot at 1.62 V | phases |
@@ -107,8 +107,8 @@ an LSB. The supply current excludes the ladder's current from the reference and 
 which runs as RTL and draws nothing in these runs.
 
 The DAC bench finds the seven units within 1.7e-4 of their mean and the integrator gain at 0.4984
-to 0.4994 over the corners. The planted DAC fault (one P-side unit drawn at the comparator's 50 fF
-size) takes the model's SNDR to 32.5 to 32.7 dB and fails `model_sndr` at every corner.
+to 0.4994 over the corners. The planted DAC fault (one P-side unit drawn at 50 fF instead of
+100 fF) takes the model's SNDR to 32.5 to 32.7 dB and fails `model_sndr` at every corner.
 
 The drawn OTA alone (`signoff run signoff/ota.toml` in the same run) passed DRC in the kit's
 KLayout deck and Magic's rules, LVS and its gain row on 9,428 um2 (84.9 by 111.1 um,
