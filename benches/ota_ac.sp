@@ -108,8 +108,10 @@ XHCIP HTOPP VCMI sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=7
 XHCIN HTOPN VCMI sky130_fd_pr__cap_mim_m3_1 w=7 l=7 m=7
 XHSTP HTOPP LO HNETP 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XHSTN HTOPN LO HNETN 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XHCLP HOUTP VCMI sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=7
-XHCLN HOUTN VCMI sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=7
+* In phase 1 each comparator loads y with its plate's 76 fF and its 250 fF sampling capacitor in
+* series with about 50 fF of gate, some 120 fF in all.
+XHCLP HOUTP VCMI sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 m=7
+XHCLN HOUTN VCMI sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 m=7
 CHWSP HNETP 0 10f $ wire-load estimate
 CHWSN HNETN 0 10f $ wire-load estimate
 CHWOP HOUTP 0 20f $ wire-load estimate
