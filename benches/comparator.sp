@@ -16,11 +16,13 @@ XLADDER VREFP VREFN T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 0 ladder
 * STIMULUS
 * Phase 1 from 0 to 97.5 ns, LAT rising at 98 ns, phase 2 from 100.5 to 197 ns.
 VP1 P1SOURCE 0 PULSE(0 {vdd} 0 0.5n 0.5n 96.5n 200n)
+VP1B P1BSOURCE 0 PULSE({vdd} 0 0 0.5n 0.5n 96.5n 200n)
 VP2 P2SOURCE 0 PULSE(0 {vdd} 100.5n 0.5n 0.5n 95.5n 200n)
 VP2B P2BSOURCE 0 PULSE({vdd} 0 100.3n 0.5n 0.5n 95.5n 200n)
 VLAT LATSOURCE 0 PULSE(0 {vdd} 98n 0.5n 0.5n 101.5n 200n)
 VLATB LATBSOURCE 0 PULSE({vdd} 0 98n 0.5n 0.5n 101.5n 200n)
 RP1 P1SOURCE P1 100
+RP1B P1BSOURCE P1B 100
 RP2 P2SOURCE P2 100
 RP2B P2BSOURCE P2B 100
 RLAT LATSOURCE LAT 100
@@ -152,13 +154,13 @@ CYP6 YP6 0 114.3f
 CYN6 YN6 0 114.3f
 
 * COMPARATORS
-XC0 YP0 YN0 T3 T9 T6 P1 P2 LAT LATB PS PR D0 DB0 VDDCOMP 0 comparator
-XC1 YP1 YN1 T4 T8 T6 P1 P2 LAT LATB PS PR D1 DB1 VDDCOMP 0 comparator
-XC2 YP2 YN2 T5 T7 T6 P1 P2 LAT LATB PS PR D2 DB2 VDDCOMP 0 comparator
-XC3 YP3 YN3 T6 T6 T6 P1 P2 LAT LATB PS PR D3 DB3 VDDCOMP 0 comparator
-XC4 YP4 YN4 T7 T5 T6 P1 P2 LAT LATB PS PR D4 DB4 VDDCOMP 0 comparator
-XC5 YP5 YN5 T8 T4 T6 P1 P2 LAT LATB PS PR D5 DB5 VDDCOMP 0 comparator
-XC6 YP6 YN6 T9 T3 T6 P1 P2 LAT LATB PS PR D6 DB6 VDDCOMP 0 comparator
+XC0 YP0 YN0 T3 T9 T6 P1 P1B P2 LAT LATB PS PR D0 DB0 VDDCOMP 0 comparator
+XC1 YP1 YN1 T4 T8 T6 P1 P1B P2 LAT LATB PS PR D1 DB1 VDDCOMP 0 comparator
+XC2 YP2 YN2 T5 T7 T6 P1 P1B P2 LAT LATB PS PR D2 DB2 VDDCOMP 0 comparator
+XC3 YP3 YN3 T6 T6 T6 P1 P1B P2 LAT LATB PS PR D3 DB3 VDDCOMP 0 comparator
+XC4 YP4 YN4 T7 T5 T6 P1 P1B P2 LAT LATB PS PR D4 DB4 VDDCOMP 0 comparator
+XC5 YP5 YN5 T8 T4 T6 P1 P1B P2 LAT LATB PS PR D5 DB5 VDDCOMP 0 comparator
+XC6 YP6 YN6 T9 T3 T6 P1 P1B P2 LAT LATB PS PR D6 DB6 VDDCOMP 0 comparator
 
 * LOADS
 * Each output drives a gate of the DAC switch drivers and its wire.

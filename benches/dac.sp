@@ -84,12 +84,14 @@ XOTA SUMP SUMN OUTP OUTN CHOP CHOPB VCMO P1 P1B P2 P2B VBP VBPO VCP VCN VBN VDD 
 * LOADS
 * The flash loads y through its input network alone, because the comparators' latches nearly
 * double the CPU time and y is read only at the ends of phase 2, when the flash is off y.
-.subckt flashinput OUTP OUTN TAPP TAPN VCMO P1 P2 VSS
+.subckt flashinput OUTP OUTN TAPP TAPN VCMO P1 P1B P2 VSS
 * Devices and wire loads as in the comparator cell
 XMTAPP TAPP P2 BOTTOMP VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMTAPN TAPN P2 BOTTOMN VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMOUTP OUTP P1 BOTTOMP VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMOUTN OUTN P1 BOTTOMN VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDUMP BOTTOMP P1B BOTTOMP VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDUMN BOTTOMN P1B BOTTOMN VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRSTP INP P2 VCMO VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRSTN INN P2 VCMO VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCP BOTTOMP INP sky130_fd_pr__cap_mim_m3_1 w=10.95 l=10.95
@@ -103,13 +105,13 @@ CWIN INN VSS 1f
 CGP INP VSS 60f   $ the first stage's input gate, w=8 l=1
 CGN INN VSS 60f
 .ends
-XFLASH0 OUTP OUTN T3 T9 VCMO P1 P2 0 flashinput
-XFLASH1 OUTP OUTN T4 T8 VCMO P1 P2 0 flashinput
-XFLASH2 OUTP OUTN T5 T7 VCMO P1 P2 0 flashinput
-XFLASH3 OUTP OUTN VCMO VCMO VCMO P1 P2 0 flashinput
-XFLASH4 OUTP OUTN T7 T5 VCMO P1 P2 0 flashinput
-XFLASH5 OUTP OUTN T8 T4 VCMO P1 P2 0 flashinput
-XFLASH6 OUTP OUTN T9 T3 VCMO P1 P2 0 flashinput
+XFLASH0 OUTP OUTN T3 T9 VCMO P1 P1B P2 0 flashinput
+XFLASH1 OUTP OUTN T4 T8 VCMO P1 P1B P2 0 flashinput
+XFLASH2 OUTP OUTN T5 T7 VCMO P1 P1B P2 0 flashinput
+XFLASH3 OUTP OUTN VCMO VCMO VCMO P1 P1B P2 0 flashinput
+XFLASH4 OUTP OUTN T7 T5 VCMO P1 P1B P2 0 flashinput
+XFLASH5 OUTP OUTN T8 T4 VCMO P1 P1B P2 0 flashinput
+XFLASH6 OUTP OUTN T9 T3 VCMO P1 P1B P2 0 flashinput
 CWY1 OUTP 0 30f $ wire-load estimate, y runs past seven comparators
 CWY2 OUTN 0 30f $ wire-load estimate
 

@@ -63,13 +63,13 @@ CFORCE FORCE 0 1p
 
 * LOADS
 * The flash as wired in the core, with the real kickback and the latched code for the DAC
-XCMP0 OUTP OUTN T3 T9 VCMO P1 P2 LAT LATB PRESET 0 D0 DB0 VDD 0 comparator
-XCMP1 OUTP OUTN T4 T8 VCMO P1 P2 LAT LATB PRESET 0 D1 DB1 VDD 0 comparator
-XCMP2 OUTP OUTN T5 T7 VCMO P1 P2 LAT LATB PRESET 0 D2 DB2 VDD 0 comparator
-XCMP3 OUTP OUTN VCMO VCMO VCMO P1 P2 LAT LATB PRESET 0 D3 DB3 VDD 0 comparator
-XCMP4 OUTP OUTN T7 T5 VCMO P1 P2 LAT LATB 0 PRESET D4 DB4 VDD 0 comparator
-XCMP5 OUTP OUTN T8 T4 VCMO P1 P2 LAT LATB 0 PRESET D5 DB5 VDD 0 comparator
-XCMP6 OUTP OUTN T9 T3 VCMO P1 P2 LAT LATB 0 PRESET D6 DB6 VDD 0 comparator
+XCMP0 OUTP OUTN T3 T9 VCMO P1 P1B P2 LAT LATB PRESET 0 D0 DB0 VDD 0 comparator
+XCMP1 OUTP OUTN T4 T8 VCMO P1 P1B P2 LAT LATB PRESET 0 D1 DB1 VDD 0 comparator
+XCMP2 OUTP OUTN T5 T7 VCMO P1 P1B P2 LAT LATB PRESET 0 D2 DB2 VDD 0 comparator
+XCMP3 OUTP OUTN VCMO VCMO VCMO P1 P1B P2 LAT LATB PRESET 0 D3 DB3 VDD 0 comparator
+XCMP4 OUTP OUTN T7 T5 VCMO P1 P1B P2 LAT LATB 0 PRESET D4 DB4 VDD 0 comparator
+XCMP5 OUTP OUTN T8 T4 VCMO P1 P1B P2 LAT LATB 0 PRESET D5 DB5 VDD 0 comparator
+XCMP6 OUTP OUTN T9 T3 VCMO P1 P1B P2 LAT LATB 0 PRESET D6 DB6 VDD 0 comparator
 CWY1 OUTP 0 30f $ wire-load estimate, y runs past seven comparators
 CWY2 OUTN 0 30f $ wire-load estimate
 

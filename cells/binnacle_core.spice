@@ -22,13 +22,13 @@ Xota SUMP SUMN OUTP OUTN CHOP CHOPB VCMO P1 P1B P2 P2B VBP VBPO VCP VCN VBN VDDO
 
 * FLASH
 * Comparator i holds threshold (i - 3)/7 V from the tap pair centred on tap 6, and presets to k = 4.
-Xcmp0 OUTP OUTN T3 T9 VCMO P1 P2 LAT LATB PRESET VSS D0 DB0 VDDCMP VSS comparator
-Xcmp1 OUTP OUTN T4 T8 VCMO P1 P2 LAT LATB PRESET VSS D1 DB1 VDDCMP VSS comparator
-Xcmp2 OUTP OUTN T5 T7 VCMO P1 P2 LAT LATB PRESET VSS D2 DB2 VDDCMP VSS comparator
-Xcmp3 OUTP OUTN VCMO VCMO VCMO P1 P2 LAT LATB PRESET VSS D3 DB3 VDDCMP VSS comparator
-Xcmp4 OUTP OUTN T7 T5 VCMO P1 P2 LAT LATB VSS PRESET D4 DB4 VDDCMP VSS comparator
-Xcmp5 OUTP OUTN T8 T4 VCMO P1 P2 LAT LATB VSS PRESET D5 DB5 VDDCMP VSS comparator
-Xcmp6 OUTP OUTN T9 T3 VCMO P1 P2 LAT LATB VSS PRESET D6 DB6 VDDCMP VSS comparator
+Xcmp0 OUTP OUTN T3 T9 VCMO P1 P1B P2 LAT LATB PRESET VSS D0 DB0 VDDCMP VSS comparator
+Xcmp1 OUTP OUTN T4 T8 VCMO P1 P1B P2 LAT LATB PRESET VSS D1 DB1 VDDCMP VSS comparator
+Xcmp2 OUTP OUTN T5 T7 VCMO P1 P1B P2 LAT LATB PRESET VSS D2 DB2 VDDCMP VSS comparator
+Xcmp3 OUTP OUTN VCMO VCMO VCMO P1 P1B P2 LAT LATB PRESET VSS D3 DB3 VDDCMP VSS comparator
+Xcmp4 OUTP OUTN T7 T5 VCMO P1 P1B P2 LAT LATB VSS PRESET D4 DB4 VDDCMP VSS comparator
+Xcmp5 OUTP OUTN T8 T4 VCMO P1 P1B P2 LAT LATB VSS PRESET D5 DB5 VDDCMP VSS comparator
+Xcmp6 OUTP OUTN T9 T3 VCMO P1 P1B P2 LAT LATB VSS PRESET D6 DB6 VDDCMP VSS comparator
 CWy1 OUTP VSS 30f   $ wire-load estimate, y runs past seven comparators
 CWy2 OUTN VSS 30f
 .ends

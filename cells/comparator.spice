@@ -1,9 +1,13 @@
-.subckt comparator OUTP OUTN TAPP TAPN VRESET P1 P2 LAT LATB PS PR D DB VDD VSS
+.subckt comparator OUTP OUTN TAPP TAPN VRESET P1 P1B P2 LAT LATB PS PR D DB VDD VSS
 * INPUT SWITCHES
 XMTAPP TAPP P2 BOTTOMP VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ 10.6 k at most over 0.54 to 1.12 V at ss_cold, 3.5 ns into the plates
 XMTAPN TAPN P2 BOTTOMN VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMOUTP OUTP P1 BOTTOMP VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum size, so the charge it leaves on the plate as P1 opens stays small
 XMOUTN OUTN P1 BOTTOMN VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The y switches leave channel charge on the plates as P1 opens, more on the plate at the lower
+* level, which moved the outer thresholds by 1.75 mV. Shorted dummies on P1B take it back.
+XMDUMP BOTTOMP P1B BOTTOMP VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ as the y switch, outer thresholds within 0.25 mV at tt, ss_hot and sf_cold
+XMDUMN BOTTOMN P1B BOTTOMN VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMRSTP INP P2 VRESET VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ gates reset to VCMO, inside the native band, and fully within phase 2 through the 250 fF plates
 XMRSTN INN P2 VRESET VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

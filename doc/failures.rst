@@ -209,6 +209,21 @@ Comparator
   load, 98 s for the old comparator and 101 s for commit 404bdaa in runs one after the other, so
   the comparator does not change it.
 
+- **Two wrong decisions at sf, 1.62 V, -40 C with high passives.** ``make crossed`` on the present
+  design (commit 6f6c0d8 and before) failed the ramp's +-2 mV decisions there, and its nominal
+  outer thresholds sat 1.75 mV off at ss_hot and at that crossing, growing with the threshold
+  (0.25, 0.75, 1.25, 1.75 mV for thresholds 0 to 3/7 V). The cause is the y switches' channel
+  charge, which they leave on the plates as P1 opens: the plate at the lower level sees more gate
+  drive and takes more charge, so the error follows the threshold. Plates of 150 fF to VSS in
+  place of 76 fF (hand runner) removed the wrong decisions and brought the outer offsets to
+  1.25 mV at four corners, but raised the phase-1 kick to 455 to 506 fC and tap_settle_mv to
+  3.7 mV at ss_hot. Not kept. Shorted native dummies of the y switches' size on P1B take the
+  charge back instead: every nominal threshold then lies within 0.25 mV (the search's step) at the
+  five corners and at the crossing, with no wrong decision, the kick unchanged (307 fC at tt) and
+  tap_settle_mv at most 2.6 mV (ss_hot). The offset row gives 15.0 mV at tt and 14.1 mV at
+  ss_cold, ota_settle 0.0105 mV with kick recovery in 31.4 ns at tt, and one conversion at
+  +0.45 V 0.175 mA (signoff sim, schematic comparator, extracted OTA). The cell has 22 transistors.
+
 Whole converter
 ---------------
 
