@@ -210,7 +210,7 @@ Comparator
   the comparator does not change it.
 
 - **Two wrong decisions at sf, 1.62 V, -40 C with high passives.** ``make crossed`` on the present
-  design (commit 6f6c0d8 and before) failed the ramp's +-2 mV decisions there, and its nominal
+  design (commit 3c55977) failed the ramp's +-2 mV decisions there, and its nominal
   outer thresholds sat 1.75 mV off at ss_hot and at that crossing, growing with the threshold
   (0.25, 0.75, 1.25, 1.75 mV for thresholds 0 to 3/7 V). The cause is the y switches' channel
   charge, which they leave on the plates as P1 opens: the plate at the lower level sees more gate
