@@ -716,13 +716,13 @@ Newton iterations and time points, and accuracy by CODE, k[65] and the residue r
   two cycles -10.6 mV at tt. Five cycles held CODE, k[65] and the residue readings at +-0.9 V
   (readings within 0.044 mV) but saved only about 6 CPU s a conversion, and at 0 V they changed
   CODE through the input noise (next entry). The conversion benches keep the eight cycles.
-- **A CODE that moved with the lead-in came from the input noise.** With five reset cycles the
+- **A CODE that moved with the reset length came from the input noise.** With five reset cycles the
   conversion at 0 V gave CODE 227 and k[65] = 3 against 228 and 4 after eight, at tt and at
   ff_cold, while its residue reading moved by 0.02 mV. y[64] lies within 0.6 mV of comparator 3's
   threshold there, and the seeded input noise steps at fixed times, so an earlier conversion
   draws other samples. An eight-cycle run at ff_cold with the noise delayed by the same three
   cycles gave 227 and 3 as well. A lead-in is therefore compared with the noise moved along.
-- **CPU seconds did not show the lead-in's saving.** Five reset cycles took 2 to 5 % fewer Newton
+- **CPU seconds did not show the shorter reset's saving.** Five reset cycles took 2 to 5 % fewer Newton
   iterations and time points than eight, but the CPU seconds of the two runs, made side by side,
   differed by -5 to +3 %. The same conversion at tt with two noise alignments took 69.7 and
   144.6 CPU s at different times, with 55,143 and 56,119 iterations. ``make cost`` prints the
