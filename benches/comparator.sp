@@ -18,13 +18,11 @@ XLADDER VREFP VREFN T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 0 ladder
 VP1 P1SOURCE 0 PULSE(0 {vdd} 0 0.5n 0.5n 96.5n 200n)
 VP1B P1BSOURCE 0 PULSE({vdd} 0 0 0.5n 0.5n 96.5n 200n)
 VP2 P2SOURCE 0 PULSE(0 {vdd} 100.5n 0.5n 0.5n 95.5n 200n)
-VP2B P2BSOURCE 0 PULSE({vdd} 0 100.3n 0.5n 0.5n 95.5n 200n)
 VLAT LATSOURCE 0 PULSE(0 {vdd} 98n 0.5n 0.5n 101.5n 200n)
 VLATB LATBSOURCE 0 PULSE({vdd} 0 98n 0.5n 0.5n 101.5n 200n)
 RP1 P1SOURCE P1 100
 RP1B P1BSOURCE P1B 100
 RP2 P2SOURCE P2 100
-RP2B P2BSOURCE P2B 100
 RLAT LATSOURCE LAT 100
 RLATB LATBSOURCE LATB 100
 
@@ -429,10 +427,10 @@ destroy all
 alter vsearch = 0
 let high = supply
 alter @vp1[pulse] = [ $&high 0 97.5e-9 0.5e-9 0.5e-9 502e-9 2e-6 ]
+alter @vp1b[pulse] = [ 0 $&high 97.5e-9 0.5e-9 0.5e-9 502e-9 2e-6 ]
 alter @vlat[pulse] = [ 0 $&high 98e-9 0.5e-9 0.5e-9 501.5e-9 2e-6 ]
 alter @vlatb[pulse] = [ $&high 0 98e-9 0.5e-9 0.5e-9 501.5e-9 2e-6 ]
 alter @vp2[pulse] = [ 0 $&high 100.5e-9 0.5e-9 0.5e-9 495.5e-9 2e-6 ]
-alter @vp2b[pulse] = [ $&high 0 100.3e-9 0.5e-9 0.5e-9 495.5e-9 2e-6 ]
 save i(vddcomp) v(p1) v(lat) v(p2)
 tran 0.5n 0.95u 0 5n
 let idle_held = 1

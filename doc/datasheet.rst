@@ -467,15 +467,112 @@ At the balanced operating point the least Vsd - Vdsat of the tail, top sources a
 (tail_headroom, at least 50 mV) is 72.2 mV at tt, 78.7 mV at ss_hot, 74.1 mV at ss_cold,
 69.1 mV at ff_cold and 68.1 mV at ff_hot, the sinks having the least at every corner (same run).
 
+Comparators
+~~~~~~~~~~~
+
+Each comparator samples its tap pair on two 250 fF plates in phase 2 and moves the plates to y
+in phase 1, so the gates of its nfet_01v8 input pair (w=8 l=1), reset to VCMO in phase 2, carry
+the difference between y and the threshold. Shorted dummy switches on P1B take back the charge
+that the y switches leave on the plates as P1 opens. A double-tail latch decides when LAT rises
+at the end of phase 1: the first stage integrates on two nodes precharged to VDD, and the second
+stage regenerates and then holds D and DB statically through phase 2, with no current once it
+has decided. Phase 1 clears both outputs to VSS, so THERMO is valid from the decision until P1
+rises again, at least the 3 ns non-overlap after the rising CLK edge at which the controller
+registers it. PRESET holds one output low through the decision of cycle 1. A comparator holds
+22 transistors.
+
+The figures come from the comparator bench (schematic, nominal, CI run of commit 3d1000d), which
+drives y through 5 kohm and places P2 2.5 ns after LAT, and from 10 mismatch seeds at tt and
+ss_cold for the offset row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Decision after LAT (ns)
+     - Phase-1 kick on one y node (fC)
+     - Decision kick on y, left when P2 rises (mV)
+     - Taps at the end of phase 2 (mV)
+     - Idle current, all seven (uA)
+   * - tt
+     - 2.75
+     - 307
+     - 3.6, 2.0
+     - 1.2
+     - 0.04
+   * - ss_hot
+     - 2.75
+     - 344
+     - 3.3, 1.9
+     - 2.6
+     - 0.06
+   * - ss_cold
+     - 3.15
+     - 312
+     - 3.2, 1.7
+     - 1.5
+     - 0.04
+   * - ff_cold
+     - 2.85
+     - 274
+     - 3.8, 2.1
+     - 0.4
+     - 0.03
+   * - ff_hot
+     - 2.60
+     - 310
+     - 4.1, 2.4
+     - 0.8
+     - 0.59
+
+Every nominal threshold lies within 0.25 mV of its ideal value, the step of the threshold search,
+at every corner. The worst of the seven threshold offsets is 15.0 mV at tt and 14.1 mV at ss_cold
+as absolute mean plus 3 sigma over 10 seeds, against 20 mV (ladder included, commit cecb6a5,
+``signoff sim``). At ss_cold the phase generator raises P2I 8.43 ns after LAT (phases bench
+copy, hand runner), which leaves 5.3 ns between the slowest decision and the DAC drivers. In the
+converter the OTA recovers from the phase-1 kick within 31.4 ns at tt (``ota_settle``,
+kick_recovery_ns), against the 60 ns budget before the latch.
+
 Supply current
 ~~~~~~~~~~~~~~
 
-The analog current is taken from VDD alone in the supply bench, 0.443 mA at tt. Each comparator
-draws about 40 uA of it. Over the conversions of dc_transfer the mean current is highest at
-ff_hot (0.625 mA). The controller runs as RTL in these simulations and draws nothing, so its
+The supply bench converts +0.45 V at tt and reads the mean current of each supply pin over the
+conversion (``supply`` bench, CI run of commit 3d1000d, extracted OTA). The comparators draw
+current only while they decide and settle, so the OTA and the bias now take most of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Pin
+     - Current at tt (mA)
+   * - OTA with its CMFB
+     - VDDOTA
+     - 0.1027
+   * - Bias network
+     - VDDBIAS
+     - 0.0365
+   * - Seven comparators
+     - VDDCMP
+     - 0.0230
+   * - Sampler, phase generator and control buffers
+     - VDD
+     - 0.0127
+   * - All
+     -
+     - 0.1749
+
+The project holds the whole to 0.20 mA at tt (row supply_current_budget), beside the
+specification's 1.0 mA. With the clock stopped the seven comparators draw under 0.6 uA at every
+corner (comparator bench). Over the conversions of dc_transfer the mean current is highest at
+ff_hot (@@FFHOT mA). The controller runs as RTL in these simulations and draws nothing, so its
 power comes from the routed layout: 25.4 uW at 5 MHz, or 14 uA from 1.8 V, which gives about
-0.457 mA at tt in all. The ladder's current (about 33 uA) comes from the reference and is not
+0.189 mA at tt in all. The ladder's current (about 33 uA) comes from the reference and is not
 included.
+
+With the model's SNDR at its worst corner (53.85 dB), the Nyquist bandwidth of 37.88 kHz and
+0.1749 mA from 1.8 V, the Schreier figure of merit SNDR + 10 log10(BW/P) is 134.7 dB, or
+134.3 dB with the controller's power. The converter as first built drew 0.443 mA at tt (130.6 dB).
 
 Controller
 ~~~~~~~~~~

@@ -176,7 +176,9 @@ its margin for any bias that meets the start-up row.
      - serious
      - Two preamplifier stages, each with its offset stored on coupling capacitors in phase 2,
        and a larger latch pair. The sampling capacitors stay at 50 fF, so the load on the OTA
-       does not grow. Each comparator draws about 40 uA instead of 30 uA.
+       does not grow. Each comparator draws about 40 uA instead of 30 uA. The dynamic comparator
+       of finding R9 replaced this design: an nfet_01v8 input pair three times better matched,
+       250 fF plates and a larger latch, with no stored offset.
      - Row ``comparator_offset``: the worst of the seven threshold offsets within 20 mV as
        absolute mean plus 3 sigma over 10 seeds at tt and ss_cold; the comparator bench prints
        the nominal offsets at every corner.

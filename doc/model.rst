@@ -307,7 +307,7 @@ DAC run and the planted DAC fault
 We ran the model bench with the DAC run (``signoff sim signoff/binnacle.toml model --corner
 CORNER``, extracted OTA, the other blocks from their schematics) on commit 9bf278e and on a copy
 of it with ``tests/faults/dac_unit_size.patch`` applied. The fault draws unit 2's capacitor on
-the P side at the comparator's 50 fF size (w = l = 4.85 um), so the unit delivers about three
+the P side at 50 fF (w = l = 4.85 um), so the unit delivers about three
 quarters of a unit's charge. The CPU seconds are those of the dac block run alone, without and
 with the fault, with five to seven other simulations on the machine.
 
