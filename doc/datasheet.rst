@@ -481,9 +481,9 @@ rises again, at least the 3 ns non-overlap after the rising CLK edge at which th
 registers it. PRESET holds one output low through the decision of cycle 1. A comparator holds
 22 transistors.
 
-The figures come from the comparator bench (schematic, nominal, CI run of commit 3d1000d), which
-drives y through 5 kohm and places P2 2.5 ns after LAT, and from 10 mismatch seeds at tt and
-ss_cold for the offset row.
+The figures come from the comparator bench (schematic, nominal, ``signoff sim`` of commit
+204d396), which drives y through 5 kohm and places P2 2.5 ns after LAT, and from 10 mismatch
+seeds at tt and ss_cold for the offset row.
 
 .. list-table::
    :header-rows: 1
@@ -515,13 +515,13 @@ ss_cold for the offset row.
    * - ff_cold
      - 2.85
      - 274
-     - 3.8, 2.1
+     - 3.9, 2.1
      - 0.4
      - 0.03
    * - ff_hot
      - 2.60
      - 310
-     - 4.1, 2.4
+     - 4.0, 2.4
      - 0.8
      - 0.59
 
