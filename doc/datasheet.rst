@@ -126,7 +126,7 @@ Each figure names its source:
 - model: ``model/frontend.sv`` with the controller's RTL in Icarus, its parameters taken from
   block runs (extracted OTA) at the same corner by the ``model`` bench.
 
-Unless stated, a figure comes from the CI run of commit ebe4671 (``bash .ci/run`` in a clean
+Unless stated, a figure comes from the CI run of commit 3d1000d (``bash .ci/run`` in a clean
 clone held to two cores, ``signoff run`` of the converter's configuration) and is the worst over
 the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot). ``figures.rst`` gives every corner of
 this run.
@@ -140,7 +140,7 @@ this run.
      - Source
    * - Codes at -0.9, -0.45, 0, +0.45, +0.9 V
      - every corner
-     - 26, 127, 228, 328, 429 (227 at 0 V at ss_cold)
+     - 26, 127, 227, 328, 429 (228 at 0 V at ff_hot)
      - extracted
    * - Distance from the ideal transfer
      - five DC inputs, every corner, untrimmed
@@ -152,19 +152,19 @@ this run.
      - extracted
    * - Gain error, from code plus residue
      - five DC inputs, every corner, untrimmed
-     - -0.262 % (ff_hot) to +0.163 % (ff_cold)
+     - -0.110 % (ff_hot) to +0.155 % (ff_cold)
      - extracted
    * - Offset, from code plus residue
      - five DC inputs, every corner, untrimmed
-     - +0.000 to +0.012 mV
+     - -0.013 to +0.006 mV
      - extracted
    * - Distance from the line through the readings
      - five DC inputs, every corner
-     - 0.330 mV (ff_hot)
+     - 0.191 mV (ff_hot)
      - extracted
    * - Offset after one-step chopping, absolute mean plus 3 sigma
      - ss_hot, 1.62 V, 105 C, 10 mismatch seeds, untrimmed
-     - 0.33 mV
+     - 0.47 mV
      - extracted
    * - OTA input-referred offset, no chopping
      - ss_hot, 10 mismatch seeds (``make ota-offset``, earlier run)
@@ -172,15 +172,15 @@ this run.
      - schematic
    * - SNDR, 998.8 Hz at -1 dBFS, 2048 conversions
      - every corner
-     - 53.85 dB (ss_hot)
+     - 53.85 dB (ff_hot)
      - model
    * - DAC units against their mean, integrator gain
      - every corner, DAC bench
-     - within 1.7e-4, g 0.4984 to 0.4994
+     - within 2.1e-4, g 0.4989 to 0.4992, from the block runs of dc_transfer
      - extracted
    * - Code difference between the model and the transistors
      - five DC inputs, every corner
-     - 1 code (ss_cold)
+     - 1 code (tt, ss_hot, ss_cold)
      - model and extracted
    * - DNL and INL
      - every corner, 8192-point ramp (``make linearity``, commit f57f257)
@@ -188,15 +188,15 @@ this run.
      - model, block runs on the schematic
    * - Worst comparator threshold offset, absolute mean plus 3 sigma
      - tt and ss_cold, 10 mismatch seeds
-     - 14.9 mV (tt), 15.0 mV (ss_cold)
+     - 15.0 mV (tt), 14.1 mV (ss_cold)
      - schematic
    * - OTA DC gain
      - integration-phase network, every corner
-     - 67.5 dB (ff_hot)
+     - 67.3 dB (ff_hot)
      - extracted
    * - OTA DC gain with y at +-0.57 V
      - every corner
-     - 58.5 dB (ff_hot, ``signoff sim`` of commit 31596ae)
+     - 58.4 dB (ff_hot)
      - extracted
    * - OTA headroom with y at +-0.57 V, least Vds - Vdsat
      - every corner
@@ -204,15 +204,15 @@ this run.
      - extracted
    * - OTA phase margin, differential and common-mode loops
      - integration-phase network, every corner
-     - 74.8 and 88.3 degrees
+     - 74.8 and 89.6 degrees
      - extracted
    * - Error of the largest integrator step at 90 ns
      - every corner
-     - 0.017 mV (ss_hot)
+     - 0.012 mV (ss_hot)
      - extracted
    * - Bias start-up time and reference current
      - 10 us supply ramp and a start at full VDD, every corner
-     - 9.9 us, 3.74 uA (ss_cold)
+     - 9.8 us, 3.74 uA (ss_cold)
      - schematic
    * - First conversion after power-up, distance from ideal
      - tt, 10 us ramp, reset rule above
@@ -220,7 +220,7 @@ this run.
      - extracted
    * - Analog supply current
      - tt, 1.8 V, 27 C, one conversion at +0.45 V
-     - 0.443 mA
+     - 0.175 mA
      - extracted
    * - Controller power, routed
      - 5 MHz, sky130_fd_sc_hd tt Liberty at 1.8 V, 0.5 toggles a cycle on each input
@@ -228,7 +228,7 @@ this run.
      - routed layout, flow's own extraction
    * - Input-referred noise, one sample
      - tt
-     - 165 uV rms, estimate
+     - 167 uV rms, estimate
      - .noise and kT/C, extracted
    * - OTA area
      - drawn core with guard rings
@@ -238,12 +238,12 @@ this run.
 DC transfer
 ~~~~~~~~~~~
 
-The five DC inputs give codes 26, 127, 228, 328 and 429 at every corner but ss_cold, where 0 V
-gives 227 (ideal 227.5), and the model's codes differ from them by at most one. Integer codes
+The five DC inputs give codes 26, 127, 227, 328 and 429 at every corner but ff_hot, where 0 V
+gives 228 (ideal 227.5), and the model's codes differ from them by at most one. Integer codes
 resolve the transfer to half an LSB, and an ideal loop gives exactly these codes, so the
 gain error, offset and line error below are read from code plus residue instead. Each input is
 read as u = Vref (CODE - k[65] - 224)/224 + y[64]/(64 g) with the g of the DAC bench at the same
-corner, and a line is fitted to the five readings (CI run of commit ebe4671, extracted OTA).
+corner, and a line is fitted to the five readings (CI run of commit 3d1000d, extracted OTA).
 
 .. list-table::
    :header-rows: 1
@@ -254,46 +254,47 @@ corner, and a line is fitted to the five readings (CI run of commit ebe4671, ext
      - Offset (mV)
      - Worst distance from the line (mV)
    * - tt
-     - 0.49911
-     - +0.083
-     - +0.006
-     - 0.011
+     - 0.49896
+     - +0.068
+     - +0.003
+     - 0.018
    * - ss_hot
-     - 0.49899
+     - 0.49905
      - +0.008
-     - +0.008
-     - 0.023
+     - +0.006
+     - 0.034
    * - ss_cold
-     - 0.49916
-     - +0.077
-     - +0.004
-     - 0.005
+     - 0.49918
+     - +0.058
+     - -0.001
+     - 0.007
    * - ff_cold
-     - 0.49938
-     - +0.163
-     - +0.012
-     - 0.013
+     - 0.49913
+     - +0.155
+     - +0.006
+     - 0.005
    * - ff_hot
-     - 0.49844
-     - -0.262
-     - +0.000
-     - 0.330
+     - 0.49888
+     - -0.110
+     - -0.013
+     - 0.191
 
 The gain error is the slope of the readings against the input, untrimmed. At ff_hot the
-readings at +-0.45 V lie 0.33 mV inside the line through the others (0.07 LSB), a bow that the
-other corners do not show. The integer-code figures of the same run are a gain error of -0.099 %,
+readings lie up to 0.19 mV (0.04 LSB) from the line through them, a bow that the other corners
+show at a fifth of that or less. The integer-code figures of the same run are a gain error of -0.099 %,
 an offset of +-0.1 codes and a line error of 0.4 codes, each at the resolution of half an LSB.
 
-The offset bench reads a grounded-input conversion the same way, and gives 0.33 mV as
-absolute mean plus 3 sigma over 10 seeds at ss_hot, against 1.80 mV sigma of the OTA's own
+The offset bench reads a grounded-input conversion the same way, and gives 0.47 mV as
+absolute mean plus 3 sigma over 10 seeds at ss_hot (0.021 mV mean, 0.150 mV sigma), against 1.80 mV sigma of the OTA's own
 offset (``make ota-offset``, before the top sources moved to their own gate line). In the model with the OTA offset of one mismatch seed (0.48 mV at tt), a chopper held in
 either state leaves -0.48 or +0.47 mV, and one-step chopping leaves -0.01 mV (``make
 linearity``, a model-only comparison).
 
 The DAC bench (``benches/dac.sp``) flips each thermometer bit alone at u = 0 and reads each
-unit's delivered charge against the mean of the seven, and the integrator gain. In the same CI
-run the units lie within 1.7e-4 of their mean at every corner (0.99983 for the last unit at
-ff_hot), and g lies 0.12 to 0.31 % below its ratio of 0.5 (0.4984 to 0.4994). The OTA's finite
+unit's delivered charge against the mean of the seven, and the integrator gain. In the block
+runs of dc_transfer in the same CI run the units lie within 2.1e-4 of their mean at every corner
+(1.00020 for the last unit at ff_hot), and g lies 0.16 to 0.22 % below its ratio of 0.5 (0.4989
+to 0.4992). The OTA's finite
 gain accounts for about 0.05 % of that (Real-number model, section DAC run). The units carry no mismatch in
 these nominal runs, and the MIM capacitors carry no wiring of their own until the sampler is
 drawn.
@@ -317,41 +318,41 @@ run and the DAC bench at the corner, then converts the tone. Its parameters and 
      - Noise (uV rms)
      - SNDR (dB)
    * - tt
-     - 69.5
-     - 0.046
-     - 3.30
-     - 165
+     - 69.1
+     - 0.045
+     - 3.50
+     - 167
      - 53.85
    * - ss_hot
-     - 69.0
-     - 0.041
-     - 4.09
+     - 68.7
+     - 0.040
+     - 4.40
      - 184
      - 53.85
    * - ss_cold
-     - 69.7
+     - 69.2
      - 0.031
-     - 3.57
-     - 135
+     - 3.89
+     - 138
      - 53.85
    * - ff_cold
-     - 69.7
-     - 0.051
-     - 2.48
-     - 116
-     - 53.85
+     - 69.3
+     - 0.050
+     - 2.63
+     - 129
+     - 53.86
    * - ff_hot
-     - 67.5
+     - 67.3
      - 0.065
-     - 2.96
-     - 197
+     - 3.07
+     - 199
      - 53.85
 
 The SNDR is that of quantization, 53.8 dB for an ideal loop. Every step settles well inside
-phase 2, the leak of 67.5 to 69.7 dB of gain is small over 64 cycles, and the noise averages to about
+phase 2, the leak of 67.3 to 69.3 dB of gain is small over 64 cycles, and the noise averages to about
 21 uV over a conversion against 1.29 mV of quantization noise. The stretch target of 51 dB is
 met at every corner. The nominal runs hold no mismatch, so the comparators' offsets enter the
-model at their nominal values (0.25 mV at tt).
+model at their nominal values (within 0.25 mV at every corner).
 
 .. image:: model_spectrum.png
    :alt: model output spectrum at tt, generated by make plots
@@ -365,8 +366,8 @@ Noise
 ngspice has no periodic noise analysis, and its devices are silent in a transient, so the noise
 figure is an estimate. The noise bench holds the sampler, OTA, bias and ladder at their phase-2
 levels with the preset code and integrates, from 1 kHz to 10 GHz, the noise of the charge that
-the units keep at the end of phase 2 (124 uV at tt). The kT/C noise of phase 1 on the seven units
-(109 uV differential) is added in power. The estimate leaves out the aliasing of the OTA's
+the units keep at the end of phase 2 (127 uV at tt in the CI run of commit 3d1000d). The kT/C
+noise of phase 1 on the seven units (109 uV differential) is added in power. The estimate leaves out the aliasing of the OTA's
 wideband noise in the hold phase, the comparators' noise, which the loop corrects like an offset,
 the reference's noise and clock jitter.
 
@@ -375,9 +376,8 @@ OTA
 
 Gain and phase margins are read with the loops broken in the integration-phase network (bench
 ``ota_ac``). Below about 100 Hz the bench's DC-only closure of the common-mode loop shapes the
-curves, so the plot starts at 1 kHz. The table comes from ``signoff sim`` of ``ota_ac`` with the
-extracted OTA at commit 31596ae, after the top sources moved to their own gate line (VBPO). The
-plot is that of the CI run of commit ebe4671.
+curves, so the plot starts at 1 kHz. The table and the plot come from the CI run of commit
+3d1000d (extracted OTA).
 
 .. list-table::
    :header-rows: 1
@@ -387,33 +387,33 @@ plot is that of the CI run of commit ebe4671.
      - Differential margin (deg)
      - Common-mode margin (deg)
    * - tt
-     - 69.5
+     - 69.1
      - 75.8
-     - 88.5
+     - 89.7
    * - ss_hot
-     - 69.0
+     - 68.7
      - 75.6
-     - 88.6
+     - 89.8
    * - ss_cold
-     - 69.7
+     - 69.2
      - 76.5
-     - 88.3
+     - 89.6
    * - ff_cold
-     - 69.7
+     - 69.3
      - 75.3
-     - 88.8
+     - 89.9
    * - ff_hot
-     - 67.5
+     - 67.3
      - 74.8
-     - 89.2
+     - 90.3
 
 .. image:: ota_loop.png
    :alt: OTA loop gains, every corner, generated by make plots
 
 The integrator output reaches +-0.571 V differential. We hold it at +0.57 V and at -0.57 V
 about VCMO and read the least Vsd - Vdsat of the output cascodes, the top sources and the sinks
-(bench ``ota_op``), and the DC gain at 1 Hz (bench ``ota_ac``), both with the extracted OTA at
-commit 31596ae. The row on these margins (cascode_headroom, at least 50 mV) is met at every
+(bench ``ota_op``), and the DC gain at 1 Hz (bench ``ota_ac``), both with the extracted OTA in
+the CI run of commit 3d1000d. The row on these margins (cascode_headroom, at least 50 mV) is met at every
 corner. The NMOS cascodes at ff_hot and the sinks elsewhere have the least. Design failures,
 section Output range ends, gives the budget behind it and the mend that was not kept.
 
@@ -429,43 +429,46 @@ section Output range ends, gives the budget behind it and the mend that was not 
      - DC gain at the ends (dB)
    * - tt
      - 70.6
-     - 323.1
+     - 335.5
      - 172.7
-     - 117.4
+     - 105.1
      - 70.6
-     - 67.3
+     - 67.1
    * - ss_hot
      - 76.4
-     - 81.5
+     - 95.9
      - 92.0
-     - 131.6
+     - 117.6
      - 76.4
      - 62.1
    * - ss_cold
-     - 72.6
-     - 231.9
+     - 72.7
+     - 241.7
      - 255.9
-     - 88.9
-     - 72.6
-     - 68.6
+     - 79.3
+     - 72.7
+     - 68.2
    * - ff_cold
      - 67.6
-     - 549.7
+     - 560.4
      - 238.8
-     - 108.4
+     - 97.7
      - 67.6
-     - 68.6
+     - 68.3
    * - ff_hot
      - 64.9
-     - 389.0
+     - 404.6
      - 64.9
-     - 150.5
+     - 134.9
      - 65.2
-     - 58.5
+     - 58.4
 
 At the balanced operating point the least Vsd - Vdsat of the tail, top sources and sinks
 (tail_headroom, at least 50 mV) is 72.2 mV at tt, 78.7 mV at ss_hot, 74.1 mV at ss_cold,
 69.1 mV at ff_cold and 68.1 mV at ff_hot, the sinks having the least at every corner (same run).
+The OTA's cascode level was raised for the crossing at ff, 1.62 V, 105 C with low passives (Design
+failures, Crossed corners), which took 0.2 to 0.5 dB of DC gain and 10 to 16 mV of top-source
+margin at the locked corners.
 
 Comparators
 ~~~~~~~~~~~
@@ -565,7 +568,7 @@ current only while they decide and settle, so the OTA and the bias now take most
 The project holds the whole to 0.20 mA at tt (row supply_current_budget), beside the
 specification's 1.0 mA. With the clock stopped the seven comparators draw under 0.6 uA at every
 corner (comparator bench). Over the conversions of dc_transfer the mean current is highest at
-ff_hot (@@FFHOT mA). The controller runs as RTL in these simulations and draws nothing, so its
+ff_hot (0.252 mA). The controller runs as RTL in these simulations and draws nothing, so its
 power comes from the routed layout: 25.4 uW at 5 MHz, or 14 uA from 1.8 V, which gives about
 0.189 mA at tt in all. The ladder's current (about 33 uA) comes from the reference and is not
 included.

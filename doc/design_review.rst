@@ -314,6 +314,7 @@ Its findings R7 to R10 are below.
      - serious
      - The OTA's cascode level moved up by a smaller RPO (44.6 k in place of 47 k), which shares
        the room between the two. The top sources' shorter VSD costs 0.2 to 0.5 dB of DC gain.
-     - ``make crossed`` (``doc/crossed.rst``); doc/failures.rst, Crossed corners, gives the two
-       attempts.
-     - @@
+     - ``make crossed`` of commit 820724a: 70 of 70 bench runs met their rows, 54.6 mV of
+       cascode margin and 66.24 dB of gain at that crossing (``doc/crossed.rst``). Design
+       failures, Crossed corners, gives the two attempts.
+     - covered
