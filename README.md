@@ -37,8 +37,8 @@ cancel in the accumulated code.
 | core | `cells/binnacle_core.spice` | joins the analog blocks |
 | controller | `rtl/controller.sv` | 66-cycle sequence, accumulator of k[1] to k[65], CODE and EOC |
 
-The whole converter holds 354 transistor instances (469 counting parallel fingers): 140 in the
-seven comparators (20 each), 97 in the sampler, 35 in the OTA and the rest in the bias, phases and
+The whole converter holds 368 transistor instances (483 counting parallel fingers): 154 in the
+seven comparators (22 each), 97 in the sampler, 35 in the OTA and the rest in the bias, phases and
 control buffers. The OTA is drawn and extracted, and every other block is simulated from its
 schematic. The core has its own supply pins for the OTA (VDDOTA), the bias (VDDBIAS) and the
 comparators (VDDCMP) beside VDD for the sampler, phases and buffers, so the supply bench reads each
@@ -58,103 +58,122 @@ with the controller's RTL in Icarus. The controller goes through the stock OpenR
 sky130hd (`flow/`).
 
 The table gives the worst figure of each row over its corners, from the CI run of commit
-ebe4671 (`bash .ci/run` in a clean clone with an empty HOME, held to two cores, `signoff run` of
-every configuration). The converter's configuration ended in SIGNOFF PASS there, and the OTA's
-and the sampler's results follow the table. The sampler is not drawn yet, so its rows that need
-the layout stand in `signoff/pending`. The earlier schematic comparison (`make schematic` of
-commit 230b52d) predates the OTA's own top-source gate line, so it no longer matches the circuit
-and is not repeated here. `doc/figures.rst` gives every corner of the CI run, and
-`doc/datasheet.rst` every figure with its source and run.
+3d1000d (`bash .ci/run` in a clean clone with an empty HOME, held to two cores, `signoff run` of
+every configuration). The sampler is not drawn yet, so its rows that need the layout stand in
+`signoff/pending`. `doc/figures.rst` gives every corner of the CI run, and `doc/datasheet.rst`
+every figure with its source and run.
 
 Every locked row and every project row is met.
 
 | row | limit | figure (extracted OTA) | bench |
 |---|---|---|---|
-| OTA DC gain | at least 66 dB | 67.5 dB, ff_hot | ota_ac |
+| OTA DC gain | at least 66 dB | 67.3 dB, ff_hot | ota_ac |
 | OTA phase margin, differential loop | at least 55 deg | 74.8 deg, ff_hot | ota_ac |
-| OTA phase margin, common-mode loop | at least 55 deg | 88.3 deg, ss_cold | ota_ac |
-| largest step, error at 90 ns | at most 2 mV | 0.017 mV, ss_hot | ota_settle |
-| bias start-up time | at most 20 us | 9.9 us, ss_cold | startup |
+| OTA phase margin, common-mode loop | at least 55 deg | 89.6 deg, ss_cold | ota_ac |
+| largest step, error at 90 ns | at most 2 mV | 0.012 mV, ss_hot | ota_settle |
+| bias start-up time | at most 20 us | 9.8 us, ss_cold | startup |
 | bias reference current | at least 2 uA | 3.74 uA, ss_cold | startup |
 | conversion at typical, distance from ideal | at most 9 codes | 0.5 codes, tt | dc_transfer |
 | conversion, distance from ideal | at most 9 codes | 0.5 codes, every corner | dc_transfer |
 | DC linearity, distance from best-fit line | at most 3 codes | 0.4 codes, every corner | dc_transfer |
-| offset, absolute mean plus 3 sigma | within 4 mV | 0.33 mV, ss_hot, 10 seeds | offset |
-| supply current | at most 1.0 mA | 0.443 mA, tt | supply |
+| offset, absolute mean plus 3 sigma | within 4 mV | 0.47 mV, ss_hot, 10 seeds | offset |
+| supply current | at most 1.0 mA | 0.175 mA, tt | supply |
+| supply current budget | at most 0.20 mA | 0.175 mA, tt | supply |
 | first conversion after power-up | at most 9 codes | 0.3 codes, tt | powerup |
 | OTA headroom at the balanced point, least Vsd - Vdsat | at least 50 mV | 68.1 mV, ff_hot | ota_op |
 | OTA headroom with y at +-0.57 V, least Vds - Vdsat | at least 50 mV | 64.9 mV, ff_hot | ota_op |
 | output common mode of the AC operating point | within 10 mV | 2.3 mV, ff_hot | ota_ac |
-| output common mode at the end of reset | within 10 mV | -6.6 mV, ff_cold | dc_transfer |
+| output common mode at the end of reset | within 10 mV | -6.1 mV, ff_cold | dc_transfer |
 | comparator decisions at each threshold +-2 mV | no wrong decision | 0 | comparator |
-| worst comparator threshold offset, absolute mean plus 3 sigma | within 20 mV | 15.0 mV, ss_cold, 10 seeds | comparator |
+| worst comparator threshold offset, absolute mean plus 3 sigma | within 20 mV | 15.0 mV, tt, 10 seeds | comparator |
 | native switch on-resistance | at most 50 kohm | 10.6 kohm, ss_cold | switches |
 | phase non-overlap | at least 3 ns | 3.67 ns, ff_hot | phases |
 | phase non-overlap, both supply ends | at least 3 ns | 3.65 ns, ff_hot at 1.62 V | phases |
-| model SNDR, 1 kHz at -1 dBFS | at least 48 dB (51 dB stretch) | 53.85 dB, ss_hot (model) | model |
-| model against transistors, five DC inputs | at most 2 codes | 1 code, ss_cold | dc_transfer |
-| controller testbench around the model | 0 failures | 0 of 46 conversions | controller_bench |
+| model SNDR, 1 kHz at -1 dBFS | at least 48 dB (51 dB stretch) | 53.85 dB, ff_hot (model) | model |
+| model against transistors, five DC inputs | at most 2 codes | 1 code, tt | dc_transfer |
+| controller testbench around the model | 0 failures | 0 | controller_bench |
 | controller reset test | 0 unknown outputs | 0 | controller_bench |
 | controller slack, slow and fast Liberty, 5% derate | at least 0 ns | 0.29 ns, hold at ff_n40C_1v95 | controller_flow |
 | controller routing violations | 0 | 0 | controller_flow |
 
-The five DC inputs (-0.9, -0.45, 0, +0.45, +0.9 V) give codes 26, 127, 228, 328 and 429 at every
-corner but ss_cold, where 0 V gives 227, against 25.9, 126.7, 227.5, 328.3 and 429.1 ideal. Read
+The five DC inputs (-0.9, -0.45, 0, +0.45, +0.9 V) give codes 26, 127, 227, 328 and 429 at every
+corner but ff_hot, where 0 V gives 228, against 25.9, 126.7, 227.5, 328.3 and 429.1 ideal. Read
 from code plus residue with the integrator gain of the DAC bench, the same conversions give a gain
-error of -0.262 % (ff_hot) to +0.163 % (ff_cold), an offset of +0.000 to +0.012 mV and a worst
-distance from the line of 0.330 mV (ff_hot, 0.07 LSB). The integer-code figures resolve only half
+error of -0.110 % (ff_hot) to +0.155 % (ff_cold), an offset of -0.013 to +0.006 mV and a worst
+distance from the line of 0.191 mV (ff_hot, 0.04 LSB). The integer-code figures resolve only half
 an LSB. The supply current excludes the ladder's current from the reference and the controller,
-which runs as RTL and draws nothing in these runs.
+which runs as RTL and draws nothing in these runs. Of the 0.175 mA at tt the OTA takes 0.103 mA,
+the bias 0.036 mA, the seven comparators 0.023 mA and the sampler with the phase generator and
+the control buffers 0.013 mA. The converter first drew 0.443 mA, 0.29 mA of it in the
+comparators' static preamplifiers.
 
-The DAC bench finds the seven units within 1.7e-4 of their mean and the integrator gain at 0.4984
-to 0.4994 over the corners. The planted DAC fault (one P-side unit drawn at 50 fF instead of
-100 fF) takes the model's SNDR to 32.5 to 32.7 dB and fails `model_sndr` at every corner.
+The comparators are double-tail latches with no static current: 0.04 uA for all seven at tt with
+the clock stopped, at most 0.59 uA (ff_hot). They decide within 3.15 ns of LAT at ss_cold, where
+the DAC drivers close 8.43 ns after LAT, and every nominal threshold lies within 0.25 mV of its
+ideal value at every corner (comparator bench, schematic, same run). The DAC units are driven by
+a reference inverter and a transmission gate each, 32 transistors in the drivers in place of 84.
+The DAC bench's units lie within 2.1e-4 of their mean and the integrator gain at 0.4989 to
+0.4992 over the corners.
+
+Every planted fault was caught in the same run, at every corner of its row:
+
+| fault | slip | row it fails | figure |
+|---|---|---|---|
+| `early_chop` | CHOP in cycle 32 | controller_bench | 100 failed checks |
+| `open_startup` | start-up branch open | startup_current | 1.1e-9 to 3.5e-5 uA |
+| `tail_on_vcp` | OTA tail gate on the cascode level | settling | 84.8 to 591 mV |
+| `dac_unit_size` | one P-side DAC unit drawn at 50 fF | model_sndr | 32.49 to 32.71 dB |
+| `open_precharge` | one comparator precharge device left out | comparator_thresholds | 98 wrong decisions |
 
 The drawn OTA alone (`signoff run signoff/ota.toml` in the same run) passed DRC in the kit's
 KLayout deck and Magic's rules, LVS and its gain row on 9,428 um2 (84.9 by 111.1 um,
-`doc/ota_layout.png`). Its planted layout fault (one source chopper switch gated from the wrong
-line) could not be judged in that run: `make layout` then also ran the extraction, whose own
-layout-against-schematic check stopped the fault's build before LVS could fail it. The
-extraction now has a target of its own (`make extracted`). In a clean clone of that fix (commit
-6215480) `signoff run signoff/ota.toml` ended in SIGNOFF PASS with the layout fault failing LVS,
-and `signoff run signoff/sampler.toml` in SIGNOFF OPEN, its settling row met on the schematic
-and pending for the layout. The whole CI run was not repeated after the fix.
+`doc/ota_layout.png`), and its planted layout fault (one source chopper switch gated from the
+wrong line) failed LVS: SIGNOFF PASS. `signoff run signoff/sampler.toml` ended in SIGNOFF OPEN,
+with its settling row met on the schematic and pending for the layout.
 
 Over 10 mismatch seeds at ss_hot the OTA's own input-referred offset was -0.20 mV mean and
 1.80 mV sigma (`make ota-offset`, schematic, before the top sources moved to their own gate
-line), against 0.33 mV for the whole converter after one-step chopping. The comparators' nominal
-worst threshold offset is 0.25 mV at tt, ss_hot and ss_cold, 0.75 mV at ff_cold and 1.25 mV at
-ff_hot (comparator bench, schematic, same run). The short benches met their rows at the ten crossed corners
-(`doc/crossed.rst`) before the OTA's bias change, and have not been run there since.
+line), against 0.47 mV for the whole converter after one-step chopping. The short benches met
+their rows at all ten crossed corners (`doc/crossed.rst`, `make crossed` of commit 820724a,
+schematic).
 
 ## Run time
 
-The CI run of commit ebe4671 was held to two cores (`HOME=$(mktemp -d) taskset -c 0,1
+The CI run of commit 3d1000d was held to two cores (`HOME=$(mktemp -d) taskset -c 0,1
 /usr/bin/time -v bash .ci/run` in a clean clone with `shared/` beside it, nothing else running on
-those cores). It took 2 h 8.5 min (7,713 s) of wall time and 14,778 CPU s (246 CPU minutes, user
-plus system over the process tree). The converter's configuration took 6,773 s for its rows and
-778 s for its four planted faults and ended in SIGNOFF PASS. That is over the budget of this
-step, which allows 160 CPU minutes and 100 minutes on two cores. A run on eight cores was not
-made for this tree. The longest chain in it is dc_transfer at ff_cold, about 35 minutes of
-conversions and block runs in one process, so such a run cannot end in less.
+those cores). It took 42 min 54 s (2,574 s) of wall time and 5,042 CPU s (84 CPU minutes, user
+plus system over the process tree) and exited 0. The converter's configuration took 2,178 s for
+its rows and 256 s for its five planted faults, the OTA's 85 s and the sampler's 43 s. The budget
+is 160 CPU minutes and 100 minutes on two cores. The run before the comparators and DAC drivers
+were redesigned (commit ebe4671) took 246 CPU minutes and 2 h 8.5 min. A run on eight cores was
+not made for this tree.
 
 Conversions took these CPU seconds in one ngspice thread each, with one other simulation beside
-them:
+them (dc_transfer of the same run):
 
 | corner | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| one conversion, CPU seconds | 224 to 300 | 229 to 293 | 227 to 296 | 321 to 438 | 214 to 268 |
-| block runs of the model, CPU seconds | 127 | 81 | 99 | 144 | 97 |
+| one conversion, CPU seconds | 67 to 87 | 61 to 89 | 87 to 97 | 112 to 142 | 52 to 84 |
+| block runs of the model, CPU seconds | 39 | 30 | 35 | 45 | 38 |
 
-Against the CI run of commit 5ae6dcf (eight runs on eight cores) a conversion is 10 to 25 %
-cheaper, from the OTA's joined fingers and the 20 ns largest step, and the block runs about half
-as dear. By count the conversions were 38.5 of the run (25 in dc_transfer, 10 in offset, 2.5 in
-powerup, one in supply), about 175 CPU minutes, the block runs of the model and of dc_transfer
-about 20, the comparator bench with its 20 seeds about 20, and the planted faults 13. The
-Newton iterations of a conversion gather at the switching edges of the phases, the latches and
-the DAC, so step control reaches only a small part of the cost (`doc/failures.rst`, Conversion
-cost). What remains is device count: the seven comparators hold about half the transistors that
-a conversion evaluates, and the DAC drivers another sixth.
+`make cost` counts where a conversion's time goes (`rusage all`, one conversion at +0.3 V at tt
+and at ff_cold, two side by side on the eight-core machine, extracted OTA):
+
+| | tt, commit 3375726 | tt, commit 3d1000d | ff_cold, commit 3375726 | ff_cold, commit 3d1000d |
+|---|---|---|---|---|
+| circuit equations | 2,958 | 2,120 | 2,958 | 2,120 |
+| accepted (rejected) time points | 11,347 (2,141) | 12,778 (2,553) | 12,729 (2,848) | 14,543 (3,304) |
+| Newton iterations, per point | 56,379, 4.97 | 66,387, 5.20 | 96,186, 7.56 | 101,378, 6.97 |
+| matrix load, s | 97.3 | 38.2 | 143.0 | 61.7 |
+| CPU, s | 130.6 | 56.0 | 188.4 | 87.3 |
+
+The older runs had other simulations beside them, so their seconds are high by up to a third, but
+the counts show the cause: the time points and iterations rose a little, while each iteration
+costs less than half, because the seven comparators lost their resistor loads, coupling
+capacitors and static stages and the DAC drivers 52 transistors. By count the conversions were
+38.5 of the run (25 in dc_transfer, 10 in offset, 2.5 in powerup, one in supply). Releasing RST_N
+after five cycles instead of eight would save about 6 CPU s a conversion, and was measured and not
+kept (`doc/failures.rst`, Conversion cost).
 
 Every whole-converter bench holds one ngspice process, and the sign-off run starts as many
 benches as there are cores, so no run holds more simulations than cores.
