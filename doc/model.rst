@@ -222,9 +222,9 @@ above, and the SNDR was 53.86 dB at both corners.
      - 30.4
      - 27.2
 
-In the CI run of commit ebe4671 (``signoff run signoff/binnacle.toml`` held to two cores,
-extracted OTA with its top sources on their own gate line, the DAC run in place) the model bench
-gave these parameters and SNDRs. The CPU column adds the six block runs and the tone, one thread
+In the CI run of commit 3d1000d (``signoff run signoff/binnacle.toml`` held to two cores,
+extracted OTA, dynamic comparators, the DAC run in place) the model bench gave these parameters
+and SNDRs. The CPU column adds the six block runs and the tone, one thread
 with one other simulation beside it.
 
 .. list-table::
@@ -241,49 +241,49 @@ with one other simulation beside it.
      - CPU (s)
    * - tt
      - 53.85
-     - 0.49911
-     - 69.5
-     - 0.0462
-     - 3.30
-     - 165
-     - 1.00000
-     - 127
+     - 0.49896
+     - 69.1
+     - 0.0450
+     - 3.50
+     - 167
+     - 0.99999
+     - 46
    * - ss_hot
      - 53.85
-     - 0.49899
-     - 69.0
-     - 0.0414
-     - 4.09
+     - 0.49905
+     - 68.7
+     - 0.0403
+     - 4.40
      - 184
-     - 0.99997
-     - 81
+     - 1.00001
+     - 35
    * - ss_cold
      - 53.85
-     - 0.49916
-     - 69.7
-     - 0.0313
-     - 3.57
-     - 135
-     - 1.00001
-     - 99
+     - 0.49918
+     - 69.2
+     - 0.0308
+     - 3.89
+     - 138
+     - 0.99994
+     - 41
    * - ff_cold
-     - 53.85
-     - 0.49938
-     - 69.7
-     - 0.0512
-     - 2.48
-     - 116
-     - 1.00009
-     - 144
+     - 53.86
+     - 0.49913
+     - 69.3
+     - 0.0504
+     - 2.63
+     - 129
+     - 0.99982
+     - 51
    * - ff_hot
      - 53.85
-     - 0.49844
-     - 67.5
-     - 0.0650
-     - 2.96
-     - 197
-     - 0.99983
-     - 97
+     - 0.49888
+     - 67.3
+     - 0.0651
+     - 3.07
+     - 199
+     - 1.00020
+     - 47
 
 The SNDR is that of the quantization (53.8 dB for an ideal loop), since the noise of about
 0.17 mV a sample averages to about 20 uV over a conversion and every step settles.
