@@ -17,7 +17,7 @@ XCN BOTTOMN INN sky130_fd_pr__cap_mim_m3_1 w=10.95 l=10.95
 * The plates float while the first stage decides, and the gates follow its source down by a few
 * hundred millivolts. The bottom-plate capacitors hold the plates above the point where the native
 * switches (gates at VSS) start to conduct, which moved the outer thresholds by 6.75 mV at tt.
-XCBP BOTTOMP VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6   $ 76 fF, outer thresholds within 1.75 mV at all five corners
+XCBP BOTTOMP VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6   $ 76 fF
 XCBN BOTTOMN VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 CWBP BOTTOMP VSS 3f   $ wire load estimate
 CWBN BOTTOMN VSS 3f   $ wire load estimate
@@ -25,7 +25,7 @@ CWIP INP VSS 1f   $ wire load estimate
 CWIN INN VSS 1f   $ wire load estimate
 
 * FIRST STAGE
-XMTAIL TAIL LAT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 2 mV decided within 3.6 ns of LAT at ss_cold
+XMTAIL TAIL LAT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 2 mV decided within 3.2 ns of LAT at ss_cold
 XMINP DIP INP TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 8 um2, 1.2 mV Vth sigma each at 3.36 mV um, 2.2 mV at y
 XMINN DIN INN TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPREP DIP LAT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
