@@ -28,7 +28,7 @@ CWIN INN VSS 1f   $ wire load estimate
 XMTAIL TAIL LAT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 2 mV decided within 3.2 ns of LAT at ss_cold
 XMINP DIP INP TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 8 um2, 1.2 mV Vth sigma each at 3.36 mV um, 2.2 mV at y
 XMINN DIN INN TAIL VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMPREP DIP LAT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPREP DIP LAT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, DIP has all of phase 1 to charge
 XMPREN DIN LAT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 CWTAIL TAIL VSS 1f   $ wire load estimate
 CWDIP DIP VSS 2f   $ wire load estimate
@@ -37,7 +37,7 @@ CWDIN DIN VSS 2f   $ wire load estimate
 * SECOND STAGE
 * LAT starts both stages. Once DIP and DIN have fallen the first stage draws nothing, and the
 * latch holds D and DB statically through phase 2 until LAT falls.
-XMTOP TOP LATB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTOP TOP LATB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ as wide as one pull-up, so TOP stays near VDD while the latch regenerates
 XMUPD D DB TOP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 5.9 mV Vth sigma each, 1.3 mV at y
 XMUPDB DB D TOP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDND D DB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 0.3 mV at y
@@ -51,6 +51,6 @@ CWDB DB VSS 5f   $ wire load estimate
 * PRESET
 * The preset device holds one output low through the decision, so the other side wins. It sits
 * beside that output's clearing device and meets no fight in reset.
-XMPS DB PS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ D decides 1
-XMPR D PR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ D decides 0
+XMPS DB PS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ D decides 1; w=1 holds DB against the w=4 pull-up, w=0.42 lost 28 presets
+XMPR D PR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ D decides 0
 .ends
