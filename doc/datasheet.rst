@@ -126,7 +126,7 @@ Each figure names its source:
 - model: ``model/frontend.sv`` with the controller's RTL in Icarus, its parameters taken from
   block runs (extracted OTA) at the same corner by the ``model`` bench.
 
-Unless stated, a figure comes from the CI run of commit 3d1000d (``bash .ci/run`` in a clean
+Unless stated, a figure comes from the CI run of commit f203f8f (``bash .ci/run`` in a clean
 clone held to two cores, ``signoff run`` of the converter's configuration) and is the worst over
 the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot). ``figures.rst`` gives every corner of
 this run.
@@ -152,15 +152,15 @@ this run.
      - extracted
    * - Gain error, from code plus residue
      - five DC inputs, every corner, untrimmed
-     - -0.110 % (ff_hot) to +0.155 % (ff_cold)
+     - -0.109 % (ff_hot) to +0.155 % (ff_cold)
      - extracted
    * - Offset, from code plus residue
      - five DC inputs, every corner, untrimmed
-     - -0.013 to +0.006 mV
+     - -0.019 to +0.008 mV
      - extracted
    * - Distance from the line through the readings
      - five DC inputs, every corner
-     - 0.191 mV (ff_hot)
+     - 0.199 mV (ff_hot)
      - extracted
    * - Offset after one-step chopping, absolute mean plus 3 sigma
      - ss_hot, 1.62 V, 105 C, 10 mismatch seeds, untrimmed
@@ -188,7 +188,7 @@ this run.
      - model, block runs on the schematic
    * - Worst comparator threshold offset, absolute mean plus 3 sigma
      - tt and ss_cold, 10 mismatch seeds
-     - 15.0 mV (tt), 14.1 mV (ss_cold)
+     - 15.0 mV (tt), 14.2 mV (ss_cold)
      - schematic
    * - OTA DC gain
      - integration-phase network, every corner
@@ -243,7 +243,7 @@ gives 228 (ideal 227.5), and the model's codes differ from them by at most one. 
 resolve the transfer to half an LSB, and an ideal loop gives exactly these codes, so the
 gain error, offset and line error below are read from code plus residue instead. Each input is
 read as u = Vref (CODE - k[65] - 224)/224 + y[64]/(64 g) with the g of the DAC bench at the same
-corner, and a line is fitted to the five readings (CI run of commit 3d1000d, extracted OTA).
+corner, and a line is fitted to the five readings (CI run of commit f203f8f, extracted OTA).
 
 .. list-table::
    :header-rows: 1
@@ -255,14 +255,14 @@ corner, and a line is fitted to the five readings (CI run of commit 3d1000d, ext
      - Worst distance from the line (mV)
    * - tt
      - 0.49896
-     - +0.068
+     - +0.069
      - +0.003
-     - 0.018
+     - 0.012
    * - ss_hot
      - 0.49905
+     - +0.007
      - +0.008
-     - +0.006
-     - 0.034
+     - 0.038
    * - ss_cold
      - 0.49918
      - +0.058
@@ -271,16 +271,16 @@ corner, and a line is fitted to the five readings (CI run of commit 3d1000d, ext
    * - ff_cold
      - 0.49913
      - +0.155
-     - +0.006
-     - 0.005
+     - +0.007
+     - 0.008
    * - ff_hot
      - 0.49888
-     - -0.110
-     - -0.013
-     - 0.191
+     - -0.109
+     - -0.019
+     - 0.199
 
 The gain error is the slope of the readings against the input, untrimmed. At ff_hot the
-readings lie up to 0.19 mV (0.04 LSB) from the line through them, a bow that the other corners
+readings lie up to 0.20 mV (0.04 LSB) from the line through them, a bow that the other corners
 show at a fifth of that or less. The integer-code figures of the same run are a gain error of -0.099 %,
 an offset of +-0.1 codes and a line error of 0.4 codes, each at the resolution of half an LSB.
 
@@ -326,7 +326,7 @@ run and the DAC bench at the corner, then converts the tone. Its parameters and 
    * - ss_hot
      - 68.7
      - 0.040
-     - 4.40
+     - 4.41
      - 184
      - 53.85
    * - ss_cold
@@ -343,7 +343,7 @@ run and the DAC bench at the corner, then converts the tone. Its parameters and 
      - 53.86
    * - ff_hot
      - 67.3
-     - 0.065
+     - 0.064
      - 3.07
      - 199
      - 53.85
@@ -366,7 +366,7 @@ Noise
 ngspice has no periodic noise analysis, and its devices are silent in a transient, so the noise
 figure is an estimate. The noise bench holds the sampler, OTA, bias and ladder at their phase-2
 levels with the preset code and integrates, from 1 kHz to 10 GHz, the noise of the charge that
-the units keep at the end of phase 2 (127 uV at tt in the CI run of commit 3d1000d). The kT/C
+the units keep at the end of phase 2 (127 uV at tt in the CI run of commit f203f8f). The kT/C
 noise of phase 1 on the seven units (109 uV differential) is added in power. The estimate leaves out the aliasing of the OTA's
 wideband noise in the hold phase, the comparators' noise, which the loop corrects like an offset,
 the reference's noise and clock jitter.
@@ -377,7 +377,7 @@ OTA
 Gain and phase margins are read with the loops broken in the integration-phase network (bench
 ``ota_ac``). Below about 100 Hz the bench's DC-only closure of the common-mode loop shapes the
 curves, so the plot starts at 1 kHz. The table and the plot come from the CI run of commit
-3d1000d (extracted OTA).
+f203f8f (extracted OTA).
 
 .. list-table::
    :header-rows: 1
@@ -413,7 +413,7 @@ curves, so the plot starts at 1 kHz. The table and the plot come from the CI run
 The integrator output reaches +-0.571 V differential. We hold it at +0.57 V and at -0.57 V
 about VCMO and read the least Vsd - Vdsat of the output cascodes, the top sources and the sinks
 (bench ``ota_op``), and the DC gain at 1 Hz (bench ``ota_ac``), both with the extracted OTA in
-the CI run of commit 3d1000d. The row on these margins (cascode_headroom, at least 50 mV) is met at every
+the CI run of commit f203f8f. The row on these margins (cascode_headroom, at least 50 mV) is met at every
 corner. The NMOS cascodes at ff_hot and the sinks elsewhere have the least. Design failures,
 section Output range ends, gives the budget behind it and the mend that was not kept.
 
@@ -484,8 +484,8 @@ rises again, at least the 3 ns non-overlap after the rising CLK edge at which th
 registers it. PRESET holds one output low through the decision of cycle 1. A comparator holds
 22 transistors.
 
-The figures come from the comparator bench (schematic, nominal, ``signoff sim`` of commit
-204d396), which drives y through 5 kohm and places P2 2.5 ns after LAT, and from 10 mismatch
+The figures come from the comparator bench (schematic, nominal, CI run of commit f203f8f),
+which drives y through 5 kohm and places P2 2.5 ns after LAT, and from 10 mismatch
 seeds at tt and ss_cold for the offset row.
 
 .. list-table::
@@ -529,9 +529,8 @@ seeds at tt and ss_cold for the offset row.
      - 0.59
 
 Every nominal threshold lies within 0.25 mV of its ideal value, the step of the threshold search,
-at every corner. The worst of the seven threshold offsets is 15.0 mV at tt and 14.1 mV at ss_cold
-as absolute mean plus 3 sigma over 10 seeds, against 20 mV (ladder included, commit cecb6a5,
-``signoff sim``). At ss_cold the phase generator raises P2I 8.43 ns after LAT (phases bench
+at every corner. The worst of the seven threshold offsets is 15.0 mV at tt and 14.2 mV at ss_cold
+as absolute mean plus 3 sigma over 10 seeds, against 20 mV (ladder included, same run). At ss_cold the phase generator raises P2I 8.43 ns after LAT (phases bench
 copy, hand runner), which leaves 5.3 ns between the slowest decision and the DAC drivers. In the
 converter the OTA recovers from the phase-1 kick within 31.4 ns at tt (``ota_settle``,
 kick_recovery_ns), against the 60 ns budget before the latch.
@@ -540,7 +539,7 @@ Supply current
 ~~~~~~~~~~~~~~
 
 The supply bench converts +0.45 V at tt and reads the mean current of each supply pin over the
-conversion (``supply`` bench, CI run of commit 3d1000d, extracted OTA). The comparators draw
+conversion (``supply`` bench, CI run of commit f203f8f, extracted OTA). The comparators draw
 current only while they decide and settle, so the OTA and the bias now take most of it.
 
 .. list-table::

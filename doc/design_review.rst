@@ -216,8 +216,8 @@ datasheet must state) is taken up with the drawn sampler.
        (``doc/failures.rst``, Conversion cost).
      - The CI run of commit ebe4671 held to two cores: 246 CPU minutes and 2 h 8.5 min of wall
        time, against 160 CPU minutes and 100 minutes. A conversion still took 214 to 300 CPU s
-       (321 to 438 s at ff_cold). Closed under R7: the CI run of commit 3d1000d took 84 CPU
-       minutes and 43 minutes.
+       (321 to 438 s at ff_cold). Closed under R7: the CI run of commit f203f8f took 80 CPU
+       minutes and 41 minutes.
      - covered
    * - R2
      - Gain error, offset and line error came from integer codes, which an ideal loop reproduces
@@ -289,8 +289,8 @@ Its findings R7 to R10 are below.
      - Dynamic comparators of 22 transistors in place of 35, and DAC drivers of 32 transistors
        in place of 84 (with 28 reference devices in place of 28 switches), which take the
        converter from 511 to 368 transistors (483 counting fingers).
-     - The CI run of commit 3d1000d held to two cores: 84 CPU minutes and 43 minutes of wall
-       time, with conversions of 52 to 142 CPU s; ``make cost`` gives the counts before and
+     - The CI run of commit f203f8f held to two cores: 80 CPU minutes and 41 minutes of wall
+       time, with conversions of 52 to 129 CPU s; ``make cost`` gives the counts before and
        after (README, Run time).
      - covered
    * - R8
@@ -309,8 +309,8 @@ Its findings R7 to R10 are below.
      - Project row ``supply_current_budget`` (at most 0.20 mA at tt), the supply bench's split by
        block, the comparator rows over 10 seeds, and the planted comparator slip
        ``open_precharge``, which must fail ``comparator_thresholds``. In the CI run of commit
-       3d1000d the converter drew 0.175 mA at tt, 0.023 mA of it in the comparators, whose
-       offset row gave 15.0 mV at tt and 14.1 mV at ss_cold.
+       f203f8f the converter drew 0.175 mA at tt, 0.023 mA of it in the comparators, whose
+       offset row gave 15.0 mV at tt and 14.2 mV at ss_cold.
      - covered
    * - R10
      - At ff, 1.62 V, 105 C with low passives the PMOS cascodes kept 39.7 mV of margin with y at

@@ -222,7 +222,7 @@ above, and the SNDR was 53.86 dB at both corners.
      - 30.4
      - 27.2
 
-In the CI run of commit 3d1000d (``signoff run signoff/binnacle.toml`` held to two cores,
+In the CI run of commit f203f8f (``signoff run signoff/binnacle.toml`` held to two cores,
 extracted OTA, dynamic comparators, the DAC run in place) the model bench gave these parameters
 and SNDRs. The CPU column adds the six block runs and the tone, one thread
 with one other simulation beside it.
@@ -243,20 +243,20 @@ with one other simulation beside it.
      - 53.85
      - 0.49896
      - 69.1
-     - 0.0450
+     - 0.0453
      - 3.50
      - 167
      - 0.99999
-     - 46
+     - 43
    * - ss_hot
      - 53.85
      - 0.49905
      - 68.7
      - 0.0403
-     - 4.40
+     - 4.41
      - 184
      - 1.00001
-     - 35
+     - 45
    * - ss_cold
      - 53.85
      - 0.49918
@@ -265,7 +265,7 @@ with one other simulation beside it.
      - 3.89
      - 138
      - 0.99994
-     - 41
+     - 43
    * - ff_cold
      - 53.86
      - 0.49913
@@ -274,16 +274,16 @@ with one other simulation beside it.
      - 2.63
      - 129
      - 0.99982
-     - 51
+     - 66
    * - ff_hot
      - 53.85
      - 0.49888
      - 67.3
-     - 0.0651
+     - 0.0642
      - 3.07
      - 199
      - 1.00020
-     - 47
+     - 44
 
 The SNDR is that of the quantization (53.8 dB for an ideal loop), since the noise of about
 0.17 mV a sample averages to about 20 uV over a conversion and every step settles.

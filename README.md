@@ -58,7 +58,7 @@ with the controller's RTL in Icarus. The controller goes through the stock OpenR
 sky130hd (`flow/`).
 
 The table gives the worst figure of each row over its corners, from the CI run of commit
-3d1000d (`bash .ci/run` in a clean clone with an empty HOME, held to two cores, `signoff run` of
+f203f8f (`bash .ci/run` in a clean clone with an empty HOME, held to two cores, `signoff run` of
 every configuration). The sampler is not drawn yet, so its rows that need the layout stand in
 `signoff/pending`. `doc/figures.rst` gives every corner of the CI run, and `doc/datasheet.rst`
 every figure with its source and run.
@@ -83,7 +83,7 @@ Every locked row and every project row is met.
 | OTA headroom at the balanced point, least Vsd - Vdsat | at least 50 mV | 68.1 mV, ff_hot | ota_op |
 | OTA headroom with y at +-0.57 V, least Vds - Vdsat | at least 50 mV | 64.9 mV, ff_hot | ota_op |
 | output common mode of the AC operating point | within 10 mV | 2.3 mV, ff_hot | ota_ac |
-| output common mode at the end of reset | within 10 mV | -6.1 mV, ff_cold | dc_transfer |
+| output common mode at the end of reset | within 10 mV | -6.6 mV, ff_cold | dc_transfer |
 | comparator decisions at each threshold +-2 mV | no wrong decision | 0 | comparator |
 | worst comparator threshold offset, absolute mean plus 3 sigma | within 20 mV | 15.0 mV, tt, 10 seeds | comparator |
 | native switch on-resistance | at most 50 kohm | 10.6 kohm, ss_cold | switches |
@@ -99,8 +99,8 @@ Every locked row and every project row is met.
 The five DC inputs (-0.9, -0.45, 0, +0.45, +0.9 V) give codes 26, 127, 227, 328 and 429 at every
 corner but ff_hot, where 0 V gives 228, against 25.9, 126.7, 227.5, 328.3 and 429.1 ideal. Read
 from code plus residue with the integrator gain of the DAC bench, the same conversions give a gain
-error of -0.110 % (ff_hot) to +0.155 % (ff_cold), an offset of -0.013 to +0.006 mV and a worst
-distance from the line of 0.191 mV (ff_hot, 0.04 LSB). The integer-code figures resolve only half
+error of -0.109 % (ff_hot) to +0.155 % (ff_cold), an offset of -0.019 to +0.008 mV and a worst
+distance from the line of 0.199 mV (ff_hot, 0.04 LSB). The integer-code figures resolve only half
 an LSB. The supply current excludes the ladder's current from the reference and the controller,
 which runs as RTL and draws nothing in these runs. Of the 0.175 mA at tt the OTA takes 0.103 mA,
 the bias 0.036 mA, the seven comparators 0.023 mA and the sampler with the phase generator and
@@ -139,11 +139,14 @@ schematic).
 
 ## Run time
 
-The CI run of commit 3d1000d was held to two cores (`HOME=$(mktemp -d) taskset -c 0,1
+The CI run of commit f203f8f was held to two cores (`HOME=$(mktemp -d) taskset -c 0,1
 /usr/bin/time -v bash .ci/run` in a clean clone with `shared/` beside it, nothing else running on
-those cores). It took 42 min 54 s (2,574 s) of wall time and 5,042 CPU s (84 CPU minutes, user
-plus system over the process tree) and exited 0. The converter's configuration took 2,178 s for
-its rows and 256 s for its five planted faults, the OTA's 85 s and the sampler's 43 s. The budget
+those cores). It took 40 min 39 s (2,439 s) of wall time and 4,791 CPU s (80 CPU minutes, user
+plus system over the process tree) and exited 0, and it never held more than two ngspice processes
+(`pgrep -c ngspice`, once a minute). The converter's configuration took 2,052 s for its rows and
+278 s for its five planted faults, the OTA's 59 s and the sampler's 26 s. An earlier CI run
+(commit 3d1000d, before the comparator's preset devices moved from L = 0.15 to 0.18 um and the
+comparator bench's idle run was corrected) took 84 CPU minutes and 43 minutes. The budget
 is 160 CPU minutes and 100 minutes on two cores. The run before the comparators and DAC drivers
 were redesigned (commit ebe4671) took 246 CPU minutes and 2 h 8.5 min. A run on eight cores was
 not made for this tree.
@@ -153,8 +156,8 @@ them (dc_transfer of the same run):
 
 | corner | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| one conversion, CPU seconds | 67 to 87 | 61 to 89 | 87 to 97 | 112 to 142 | 52 to 84 |
-| block runs of the model, CPU seconds | 39 | 30 | 35 | 45 | 38 |
+| one conversion, CPU seconds | 57 to 76 | 52 to 74 | 69 to 98 | 87 to 129 | 58 to 87 |
+| block runs of the model, CPU seconds | 37 | 38 | 37 | 57 | 36 |
 
 `make cost` counts where a conversion's time goes (`rusage all`, one conversion at +0.3 V at tt
 and at ff_cold, two side by side on the eight-core machine, extracted OTA):
